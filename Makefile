@@ -1,0 +1,58 @@
+# Rebtune build
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+IVFLAGS  := -g2012 -Wall
+CONFIG   := signoff/rebtune.toml
+TOOLS    := ngspice $(IVERILOG) $(VVP) $(SIGNOFF)
+CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
+
+.PHONY: all setup logic logic-test tables unit-test test convert
+
+all: logic
+
+# Install the Python packages and check the tools on PATH
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	mkdir -p build
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Compile the logic for d_cosim
+logic: build/tuner.vvp
+
+build/tuner.vvp: rtl/tuner_cosim.sv rtl/tuner.sv
+	mkdir -p build
+	$(IVERILOG) $(IVFLAGS) -s tuner_cosim -o $@ $^
+
+# Run the logic testbench
+build/tuner_tb.vvp: tests/logic/tuner_tb.sv rtl/tuner.sv
+	mkdir -p build
+	$(IVERILOG) $(IVFLAGS) -s tuner_tb -o $@ $^
+
+logic-test: build/tuner_tb.vvp
+	$(VVP) -N $<
+
+# Regenerate the gm/ID tables and check them against the committed ones
+tables: setup
+	$(PYTHON) sizing/gmid.py
+	git diff --exit-code -- sizing/tables
+
+# Test the project's own measurements
+unit-test: setup
+	$(PYTHON) -m pytest -v tests
+
+# Run every test and the whole sign-off
+test: setup logic tables unit-test logic-test
+	$(SIGNOFF) run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Run the typical conversion and plot its sinc2 output
+convert: setup logic
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+	$(PYTHON) -m rebtune.plot $(CONVERT)/convert.dat build/convert.png

@@ -1,0 +1,27 @@
+Conversion at +0.9 FS through the electrode model
+.param ramp_time=5u clock_delay=1u clock_cycles=1e9
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/supplies.spice
+.include $ROOT/benches/clock.spice
+.include $ROOT/benches/released.spice
+
+* electrodes: +0.9 FS with 8 mV of half-cell mismatch, common mode 0.3 V
+vsignalp ep 0 {0.3 + 0.086 + 0.005}
+vsignaln en 0 {0.3 - 0.086 - 0.003}
+rseriesp ep ap 1k
+rseriesn en an 1k
+rtissuep ap inp 51k
+rtissuen an inn 51k
+ctissuep ap inp 47n
+ctissuen an inn 47n
+
+.option method=gear reltol=1e-3
+.control
+save v(clk) v(bs) v(inp) v(inn) v(ready) v(vdd) v(vref) i(vsupply) i(vreference)
+tran 100n 1.34m
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat v(clk) v(bs) v(inp) v(inn) v(ready) v(vdd) v(vref) i(vsupply) i(vreference)
+rusage time
+.endc
+.end

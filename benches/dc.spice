@@ -1,0 +1,21 @@
+* DC conversion from a 1 kOhm source
+.param ramp_time=5u clock_delay=1u clock_cycles=1e9
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/supplies.spice
+.include $ROOT/benches/clock.spice
+.include $ROOT/benches/released.spice
+
+* source: 1 kOhm in each lead, common mode 0.3 V
+vsignalp sp 0 {0.3 + level/2}
+vsignaln sn 0 {0.3 - level/2}
+rsourcep sp inp 1k
+rsourcen sn inn 1k
+
+.option method=gear reltol=1e-4
+.control
+save v(clk) v(bs) v(ready) v(vdd)
+tran 100n 1.34m
+set wr_singlescale
+set wr_vecnames
+wrdata dc.dat v(clk) v(bs) v(ready) v(vdd)
+.endc

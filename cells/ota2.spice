@@ -1,0 +1,75 @@
+* Two-stage Miller OTA, second integrator
+.subckt ota2 inp inn outp outn vcm ib vdd vss
+
+* Every mirror and replica keeps one finger width per device type, because the
+* narrow-width shift of VT would otherwise break the current ratios.
+
+* mirror the 1 uA reference
+xreference ib ib vdd vdd sg13_lv_pmos w=3.4u l=4u ng=8 as=1.156p ad=1.156p ps=7.48u pd=7.48u                     $ gm/ID 10.5 (pmos L 4u, 0.29 uA/um), 1 uA
+xreplica_feed load_gate ib vdd vdd sg13_lv_pmos w=1.275u l=4u ng=3 as=0.4335p ad=0.4335p ps=3.23u pd=3.23u       $ 0.375 uA, reference point
+xcmfb_feed cmfb_tail ib vdd vdd sg13_lv_pmos w=1.7u l=4u ng=4 as=0.578p ad=0.578p ps=4.08u pd=4.08u              $ 0.5 uA, reference point
+xsourcep outp ib vdd vdd sg13_lv_pmos w=3.825u l=4u ng=9 as=1.301p ad=1.301p ps=8.33u pd=8.33u                   $ 1.125 uA, reference point
+xsourcen outn ib vdd vdd sg13_lv_pmos w=3.825u l=4u ng=9 as=1.301p ad=1.301p ps=8.33u pd=8.33u                   $ 1.125 uA, reference point
+
+* bias the loads from a half-size replica
+xreplica_top load_gate load_gate replica1 vss sg13_lv_nmos w=3u l=4u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ half a load, 0.375 uA
+xreplica1 replica1 load_gate replica2 vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      $ half a load, 0.375 uA
+xreplica2 replica2 load_gate replica3 vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      $ half a load, 0.375 uA
+xreplica3 replica3 load_gate replica4 vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      $ half a load, 0.375 uA
+xreplica4 replica4 load_gate vss vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u           $ half a load, 0.375 uA
+
+* take the input on the PMOS pair
+* The pair's wells are tied to vdd. The body effect then lifts the tail node,
+* which leaves the pair about 0.3 V of drain headroom at a 0.3 V input level.
+xinputp firstp inp tail vdd sg13_lv_pmos w=50u l=4u ng=5 as=17p ad=17p ps=100.7u pd=100.7u                       $ gm/ID 26 (pmos L 4u, 0.015 uA/um), offset 200 um2
+xinputn firstn inn tail vdd sg13_lv_pmos w=50u l=4u ng=5 as=17p ad=17p ps=100.7u pd=100.7u                       $ gm/ID 26 (pmos L 4u, 0.015 uA/um), offset 200 um2
+
+* load with a wide cascode over a long stack
+xloadp_top firstp load_gate loadp1 vss sg13_lv_nmos w=6u l=4u ng=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u         $ cascode, gm/ID 22 (nmos L 4u, 0.13 uA/um)
+xloadp1 loadp1 load_gate loadp2 vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u              $ gm/ID 9 as one 3u x 32u (nmos L 8u, 1 uA/um), 96 um2
+xloadp2 loadp2 load_gate loadp3 vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u              $ gm/ID 9 as one 3u x 32u (nmos L 8u, 1 uA/um), 96 um2
+xloadp3 loadp3 load_gate loadp4 vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u              $ gm/ID 9 as one 3u x 32u (nmos L 8u, 1 uA/um), 96 um2
+xloadp4 loadp4 load_gate vss vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u                 $ gm/ID 9 as one 3u x 32u (nmos L 8u, 1 uA/um), 96 um2
+xloadn_top firstn load_gate loadn1 vss sg13_lv_nmos w=6u l=4u ng=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u         $ cascode, gm/ID 22 (nmos L 4u, 0.13 uA/um)
+xloadn1 loadn1 load_gate loadn2 vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u              $ gm/ID 9 as one 3u x 32u (nmos L 8u, 1 uA/um), 96 um2
+xloadn2 loadn2 load_gate loadn3 vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u              $ gm/ID 9 as one 3u x 32u (nmos L 8u, 1 uA/um), 96 um2
+xloadn3 loadn3 load_gate loadn4 vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u              $ gm/ID 9 as one 3u x 32u (nmos L 8u, 1 uA/um), 96 um2
+xloadn4 loadn4 load_gate vss vss sg13_lv_nmos w=3u l=8u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u                 $ gm/ID 9 as one 3u x 32u (nmos L 8u, 1 uA/um), 96 um2
+
+* feed the tail from the CMFB
+* The CMFB sets the whole tail current. The tail then settles at twice the load
+* current, and a replica ratio error barely moves the output common mode.
+xtail tail tail_gate vdd vdd sg13_lv_pmos w=4.5u l=2u ng=6 as=1.53p ad=1.53p ps=9.68u pd=9.68u                   $ gm/ID 13 (pmos L 2u, 0.33 uA/um), 1.5 uA
+
+* drive the outputs
+xdrivep outp firstp vss vss sg13_lv_nmos w=0.87u l=4u ng=1 as=0.2958p ad=0.2958p ps=2.42u pd=2.42u               $ gm/ID 10.5 (nmos L 4u, 1.3 uA/um), 1.125 uA
+xdriven outn firstn vss vss sg13_lv_nmos w=0.87u l=4u ng=1 as=0.2958p ad=0.2958p ps=2.42u pd=2.42u               $ gm/ID 10.5 (nmos L 4u, 1.3 uA/um), 1.125 uA
+
+* compensate
+* The nulling resistor is about twice 1/gm of the driver. Its zero then cancels
+* the output pole that the integrating capacitor and the virtual ground form.
+xmillerp zerop outp cap_cmim w=36.5u l=36.5u                                                                     $ 2 pF, GBW 1.3 MHz
+xmillern zeron outn cap_cmim w=36.5u l=36.5u                                                                     $ 2 pF, GBW 1.3 MHz
+xnullp zerop firstp vss rppd w=1u l=500u b=0                                                                     $ 130 kOhm, about 2/gm of the driver
+xnulln zeron firstn vss rppd w=1u l=500u b=0                                                                     $ 130 kOhm, about 2/gm of the driver
+
+* sense the output common mode
+* The bypass capacitors are larger than the sensing resistors' own capacitance
+* to the substrate. Without them the common-mode loop loses about 20 degrees.
+xsensep outp sense vss rppd w=0.5u l=1946u b=0                                                                   $ 1 MOhm, light on the outputs
+xsensen outn sense vss rppd w=0.5u l=1946u b=0                                                                   $ 1 MOhm, light on the outputs
+xbypassp sense outp cap_cmim w=18.2u l=18.2u                                                                     $ 0.5 pF
+xbypassn sense outn cap_cmim w=18.2u l=18.2u                                                                     $ 0.5 pF
+
+* compare with vcm and steer the tail
+xcmfb_sense cmfb_dump sense cmfb_tail cmfb_tail sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ gm/ID 15 (pmos L 4u, 0.12 uA/um)
+xcmfb_reference cmfb_mirror vcm cmfb_tail cmfb_tail sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gm/ID 15 (pmos L 4u, 0.12 uA/um)
+xdump_top cmfb_dump cmfb_dump dump_source vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ cascode, gm/ID 28 (nmos L 2u, 0.06 uA/um)
+xdump dump_source cmfb_dump vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ gm/ID 11 (nmos L 8u, 0.5 uA/um), 0.25 uA
+xdiode_top cmfb_mirror cmfb_mirror diode_source vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, gm/ID 28 (nmos L 2u, 0.06 uA/um)
+xdiode diode_source cmfb_mirror vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ gm/ID 11 (nmos L 8u, 0.5 uA/um), 0.25 uA
+xmirror_top tail_gate cmfb_mirror mirror_source vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, gm/ID 28 (nmos L 2u, 0.06 uA/um)
+xmirror mirror_source cmfb_mirror vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ gm/ID 11 (nmos L 8u, 0.5 uA/um), 0.25 uA
+xtail_diode tail_gate tail_gate vdd vdd sg13_lv_pmos w=0.75u l=2u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u     $ 0.25 uA, a sixth of the tail
+
+.ends ota2

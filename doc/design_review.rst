@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading alone. The first round gave
+findings R1 to R12, the second the cases S1 to S4. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it, with its state in this release. A
+state of *open* means the covering run exists but does not pass yet; *later* means the part
+that covers it is not built yet and the row is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - R1
+     - critical
+     - A tuning capacitor of the same unit and word as C1 moves ten times the reference
+       charge each clock, so every trial loses and the word ends at 0.
+     - ``cscbank`` is a cell of its own with Csc(w) = C1(w)/10 from a unit sized with its edge
+       capacitance, far plates switched between VREF and VSS on two phases, and the balance
+       equation in the cell's comment.
+     - tune bench (tau row)
+     - STATE_R1
+   * - R2
+     - critical
+     - Reading x2 while x1 carries the switched-capacitor sawtooth makes the decision depend on
+       packet timing, up to 13 LSB.
+     - Window of exactly four clocks with packets at the falling edges and INT2 in reset, then
+       a freeze clock in which INT2 integrates the held x1; the comparator strobes after it.
+     - tune bench prints x1 and x2 at every strobe
+     - STATE_R2
+   * - R3
+     - high
+     - Offsets referred to x2 exceed the quarter-LSB rule; ota2 had no offset budget.
+     - Freeze scheme; offset budgets of 0.4 mV (ota1), 0.6 mV (ota2) and 1.5 mV (comparator).
+     - tau_mismatch row, six samples
+     - STATE_R3
+   * - R4
+     - medium
+     - With S_in open in power-down, each electrode's 47 nF recharges for 2.3 ms after a wake,
+       about 1.9% FS against the settled source.
+     - The convert bench compares the sinc2 of bs with the same window of the pin voltage.
+     - function rows; ``tests/test_measure.py`` checks the weighting on a known ramp
+     - STATE_R4
+   * - R5
+     - medium
+     - The noise budget left out ota1's noise gain of 1.5.
+     - ota1 input devices of at least 500 um2 each; the noise bench prints ota1's block noise
+       and the total.
+     - noise row at 0 and 70 C
+     - STATE_R5
+   * - R6
+     - high
+     - A comparator decision of up to 100 ns spreads with abs(x2) and moves the DAC edges, an
+       error that is not noise-shaped.
+     - Decision within 10 ns at 1 mV (slow), t(1 mV) - t(100 mV) within 5 ns.
+     - comparator bench (no row; the model carries it later)
+     - STATE_R6
+   * - R7
+     - high
+     - pd seen only through the synchroniser leaves ready high after a short pulse or with the
+       clock stopped, and a search resumes with stale integrators.
+     - pd clears the sequencer, SAR and ready asynchronously; every analog power-down control
+       is raw pd OR the logic's state, made in kit cells.
+     - wake bench: 0.3 T pulse, clock stopped in pd, pd mid-search
+     - STATE_R7
+   * - R8
+     - high
+     - On a 1 ms supply ramp with pd low, por releases near 0.8 V and a search stores a bad
+       word as valid.
+     - por puts everything into power-down and clears the flag; a wake needs a pd falling edge
+       of an armed chip; pd must be high until VDD reaches 1.08 V.
+     - wake bench: brown-out and 1 ms ramp with pd low, then a release that must search
+     - STATE_R8
+   * - R9
+     - high
+     - A DAC level equal to FS puts the specified input at the loop's overload point.
+     - DAC level 300 mV (Rdac1 = 2 Rin, C1 = 9.77 pF); convert runs at +0.9 FS.
+     - function rows
+     - STATE_R9
+   * - R10
+     - medium
+     - Synchroniser, settle and reset in series with a registered ready give 31.3 us for a
+       warm wake.
+     - Bias enabled and integrators held in reset by raw pd; settle counted from the
+       synchroniser's edge; ready within five clocks.
+     - warm_wake row
+     - STATE_R10
+   * - R11
+     - medium
+     - ota1's offset times its noise gain alone used the whole DC offset budget.
+     - ota1 offset sigma within 0.4 mV, NMOS loads of at least 50 um2 with gm_n/gm_p within 0.35.
+     - dc mismatch rows
+     - STATE_R11
+   * - R12
+     - medium
+     - About 11,000 whole-circuit clocks over all runs at an unknown cost a clock.
+     - One deck per DC level; CPU seconds a clock measured on the convert bench and reported;
+       benches kept short.
+     - CI wall time printed by ``.ci/run``
+     - STATE_R12
+   * - S1
+     - high
+     - The search keeps a bit when the reference wins, so it ends on the largest word below
+       balance and rounds down by up to 1 LSB. A word found hot and reused cold then misses the
+       6% limit by the resistor's drift.
+     - The fixed part of Csc is 35.5 units instead of 36, so balance shifts by half a step and
+       the search rounds to the nearest word. The cross-temperature case (word found at 70 C,
+       tau measured at 0 C) is not run yet.
+     - tune bench; cross-temperature tune run
+     - STATE_S1
+   * - S2
+     - high
+     - The datasheet asks only that pd stay high until VDD reaches 1.08 V. If por is still
+       active then, the pd edge is ignored and the chip never wakes.
+     - por has a maximum release time at every corner; pd must stay high for that time after
+       VDD reaches 1.08 V. The wake bench ramps the supply in 5 us and releases pd at that limit.
+     - wake bench, first wake
+     - STATE_S2
+   * - S3
+     - high
+     - pd near the edge that writes the word and the flag can store a cleared word as valid.
+     - The word is written on one edge and the flag on the next, with the word's write enable
+       straight from a flop.
+     - ``tests/logic/tuner_tb.sv`` (pd 1 ns either side of both edges)
+     - STATE_S3
+   * - S4
+     - medium
+     - The forced wake and the pd mid-search step came after a completed search, when no search
+       could run anyway.
+     - The wake bench runs the forced wake and the aborted search before any search completes,
+       then a full cold wake that must search.
+     - wake bench, force_err and ready_margin_us
+     - STATE_S4

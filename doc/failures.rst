@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and its fix. The runs named are
+schematic runs at the typical corner unless a corner is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - failure
+     - cause
+     - fix
+   * - The tuning bank moved half the charge the balance needs (ratio 0.0495 against 0.1 in
+       a transient of ``cscbank`` alone).
+     - A half bank that leaves a virtual ground takes its charge with it; only the half bank
+       that arrives draws charge from the node. Each node thus sees one half bank a phase
+       change, not two.
+     - Each half bank is the full Csc(w) = C1(w)/10, from an 18.9 fF unit that includes its
+       edge capacitance. The same transient then gave 0.0990 at w = 15 (0.1 less half a unit).
+   * - The tuning bank's unused units floated, and their near plates followed the far-plate
+       swing below ground.
+     - Word switches on the near side left an unused unit's near plate open while its far
+       plate moved 0.6 V.
+     - An unused unit is shorted by a switch across it, so it holds no charge. The bank needs
+       28 transistors instead of 48.
+   * - The search ended about 0.6 LSB high (word 17 where 16 balanced) in the tune bench.
+     - The DAC resistors' own capacitance delays their current by about 0.2 us. The reference
+       window started on the reset release, with the current already flowing, but ended on a
+       DAC edge, so it ran 0.2 us long.
+     - The DAC reference is off in the reset clock too (frz is high in the reset and freeze
+       clocks), so the window starts and stops on DAC edges and the delay cancels.
+   * - The second integrator's time constant read 23% high after the search.
+     - The fit used the integrator's output, and ota2's gain falls at the 0.4 V swing reached
+       with the clock stopped, so its virtual ground moved.
+     - The tune bench fits the voltage across each capacitor (output less virtual ground)
+       against the voltage across its resistor, which holds whatever the amplifier's gain.
+   * - The tuner logic stepped twice a clock under d_cosim (a search of 16 clocks).
+     - An adc_bridge with two thresholds passes an unknown state between them, and Verilog
+       counts both 0 to x and x to 1 as rising edges.
+     - Every adc_bridge has one threshold, vdd/2.
+   * - ngspice refused the compiled logic.
+     - The Icarus 12 in /usr/bin writes a .vvp that the libvvp of ngspice (Icarus 13) refuses.
+     - The Makefile uses the iverilog on PATH, which is Icarus 13.
+   * - A whole-circuit clock cost about 6 s of CPU in the first runs.
+     - A 20 ns print step also capped the time step, and reltol 1e-4 halved the steps at every
+       clock edge; each of the 300 or so transistors costs about 7 us an iteration.
+     - The benches use a 100 ns step and reltol 1e-3 (checked against 1e-4 on the typical
+       conversion), the pin buffers and delay cells were removed, and the tuning bank was cut
+       to 28 transistors.
+   * - The noise bench's ota1 alone read 8 V rms.
+     - Holding the outputs on the inputs through inductors let the operating point settle in
+       the amplifier's latched state (outputs near VDD, input pair off).
+     - The outputs are held through a behavioural difference source and inductors, which sets
+       the operating point to zero difference.
+   * - ota1 mirrors missed their ratios in the first cut.
+     - Narrow fingers shift VT, so devices of different finger widths did not mirror.
+     - Every mirror and replica uses one finger width for each device type.

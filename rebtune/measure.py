@@ -1,0 +1,214 @@
+"""Rebtune measurements"""
+import math
+
+import numpy
+
+CLOCK_PERIOD = 1 / 256e3
+FULL_SCALE = 0.2
+DAC_LEVEL = 0.3
+SINC_LENGTH = 128
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from the data it was given."""
+
+
+def read_waves(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} has no data")
+    try:
+        data = numpy.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a garbled line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns for {len(header)} names")
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    time = data[:, 0]
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def sinc2_weights(length=SINC_LENGTH):
+    """Triangular window of two boxcars of `length` samples, summing to one."""
+    box = numpy.ones(length)
+    window = numpy.convolve(box, box)
+    return window / window.sum()
+
+
+def sinc2(samples, length=SINC_LENGTH):
+    """Sinc2 average of the last full window of `samples`."""
+    weights = sinc2_weights(length)
+    samples = numpy.asarray(samples, dtype=float)
+    if samples.size < weights.size:
+        raise MeasureError(f"sinc2 needs {weights.size} samples, got {samples.size}")
+    return float(numpy.dot(weights, samples[-weights.size:]))
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which `signal` crosses `level` in the given direction, interpolated."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    above = signal > level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, signal, at):
+    """Values of `signal` at the times `at`, by linear interpolation inside the record."""
+    at = numpy.atleast_1d(numpy.asarray(at, dtype=float))
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError("a sample time lies outside the record")
+    return numpy.interp(at, time, signal)
+
+
+def interval_means(time, signal, edges):
+    """Mean of `signal` over each interval between consecutive `edges` (trapezoidal)."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("interval means need at least two edges")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("an interval lies outside the record")
+    grid = numpy.union1d(time, edges)
+    values = numpy.interp(grid, time, signal)
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(grid) * (values[1:] + values[:-1]) / 2)))
+    at_edges = numpy.interp(edges, grid, area)
+    return numpy.diff(at_edges) / numpy.diff(edges)
+
+
+def bits_at_edges(time, bitstream, edges, threshold):
+    """Bitstream read at the given clock edges, as +1 and -1."""
+    values = sample(time, bitstream, edges)
+    return numpy.where(values > threshold, 1.0, -1.0)
+
+
+def conversion_error(time, clock, bitstream, pin, start, vdd, samples=2 * SINC_LENGTH - 1,
+                     delay_clocks=2):
+    """Sinc2 of the bitstream against the same window of the pin voltage, in % of full scale.
+
+    Bit k is read at rising clock edge k; it was decided `delay_clocks` edges earlier, so it is
+    weighted against the pin voltage averaged over the clock before that decision.
+    """
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[edges >= start]
+    needed = samples + delay_clocks + 1
+    if edges.size < needed:
+        raise MeasureError(f"{edges.size} clock edges after {start:.6g} s, {needed} needed")
+    edges = edges[:needed]
+    bit_edges = edges[delay_clocks + 1:]
+    bits = bits_at_edges(time, bitstream, bit_edges, vdd / 2)
+    pin_means = interval_means(time, pin, edges[:samples + 1])
+    weights = sinc2_weights()
+    converted = DAC_LEVEL * float(numpy.dot(weights, bits))
+    applied = float(numpy.dot(weights, pin_means))
+    return 100 * (converted - applied) / FULL_SCALE, converted, applied
+
+
+def dc_error(time, clock, bitstream, source, start, vdd):
+    """Sinc2 of the bitstream against a DC source voltage, in % of full scale."""
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[edges >= start]
+    count = 2 * SINC_LENGTH - 1
+    if edges.size < count:
+        raise MeasureError(f"{edges.size} clock edges after {start:.6g} s, {count} needed")
+    bits = bits_at_edges(time, bitstream, edges[:count], vdd / 2)
+    converted = DAC_LEVEL * sinc2(bits)
+    return 100 * (converted - source) / FULL_SCALE, converted
+
+
+def first_rise(time, signal, level, after):
+    """First time after `after` at which `signal` rises through `level`."""
+    times = crossings(time, signal, level, rising=True)
+    times = times[times > after]
+    if times.size == 0:
+        raise MeasureError(f"no rise through {level:g} after {after:.6g} s")
+    return float(times[0])
+
+
+def last_violation(time, good, before, after):
+    """End of the last stretch before `before` (and after `after`) where `good` is false.
+
+    Returns `after` when the condition holds over the whole interval.
+    """
+    mask = (time > after) & (time <= before)
+    if not numpy.any(mask):
+        raise MeasureError("no samples in the interval")
+    bad = numpy.nonzero(mask & ~numpy.asarray(good, dtype=bool))[0]
+    if bad.size == 0:
+        return after
+    index = bad[-1]
+    return float(time[min(index + 1, time.size - 1)])
+
+
+def fit_time_constant(derivative_of, driver):
+    """Time constant from y' = a - x / tau, by least squares of y' against x.
+
+    `derivative_of` holds y' samples and `driver` the matching x; returns tau.
+    """
+    derivative_of = numpy.asarray(derivative_of, dtype=float)
+    driver = numpy.asarray(driver, dtype=float)
+    if derivative_of.size < 3 or derivative_of.size != driver.size:
+        raise MeasureError("a time-constant fit needs three or more matching samples")
+    spread = numpy.ptp(driver)
+    if spread <= 0:
+        raise MeasureError("the driving voltage does not move: no time constant to fit")
+    slope, _ = numpy.polyfit(driver, derivative_of, 1)
+    if slope >= 0:
+        raise MeasureError("the integrator does not integrate against its input (slope of wrong sign)")
+    return -1 / slope
+
+
+def integrator_tau(time, output, driver, start, stop, points=200):
+    """Time constant of an inverting integrator whose output is `output` and input `driver`."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the fit window lies outside the record")
+    grid = numpy.linspace(start, stop, points)
+    out = numpy.interp(grid, time, output)
+    derivative = numpy.gradient(out, grid)
+    return fit_time_constant(derivative[1:-1], numpy.interp(grid, time, driver)[1:-1])
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no value to pick the worst of")
+    if any(math.isnan(value) for value in values):
+        raise MeasureError("a value to pick the worst of is not a number")
+    return max(values, key=abs)
+
+
+def lowest(values):
+    """The smallest value: the worst of a margin."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no value to pick the worst of")
+    if any(math.isnan(value) for value in values):
+        raise MeasureError("a value to pick the worst of is not a number")
+    return min(values)
+
+
+def word_at(time, bits, at, vdd):
+    """Five-bit word read from bit waveforms (LSB first) at time `at`."""
+    levels = [float(sample(time, bit, at)[0]) for bit in bits]
+    for level in levels:
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise MeasureError(f"a word bit sits at {level:.3g} V, neither 0 nor 1")
+    return sum(1 << index for index, level in enumerate(levels) if level > vdd / 2)
+
+
+def differing_bits(first, second):
+    """Number of bits in which two words differ."""
+    return bin(int(first) ^ int(second)).count("1")

@@ -1,0 +1,236 @@
+"""Bench figures from simulated waveforms"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import measure
+from .measure import CLOCK_PERIOD, MeasureError
+
+SETTLE_CLOCKS = 32
+EXPECTED_WAKES = 6
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def differential(waves, positive, negative):
+    return waves[positive] - waves[negative]
+
+
+def supply_level(waves):
+    """Settled supply voltage: the median over the last tenth of the record."""
+    vdd = waves["v(vdd)"]
+    return float(numpy.median(vdd[-max(1, vdd.size // 10):]))
+
+
+def cpu_seconds(folder):
+    """Simulation CPU time that ngspice reports in the run log, if it does."""
+    log = folder / "run.log"
+    if not log.exists():
+        return None
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"))
+    return float(match.group(1)) if match else None
+
+
+def convert(folder):
+    waves = measure.read_waves(folder / "convert.dat")
+    time = waves["time"]
+    vdd = supply_level(waves)
+    ready = measure.first_rise(time, waves["v(ready)"], vdd / 2, after=0)
+    start = ready + SETTLE_CLOCKS * CLOCK_PERIOD
+    pin = differential(waves, "v(inp)", "v(inn)")
+    error, converted, applied = measure.conversion_error(time, waves["v(clk)"], waves["v(bs)"], pin, start, vdd)
+    stop = start + (2 * measure.SINC_LENGTH + 2) * CLOCK_PERIOD
+    power = -(waves["i(vsupply)"] * waves["v(vdd)"] + waves["i(vreference)"] * waves["v(vref)"])
+    power_uw = 1e6 * float(measure.interval_means(time, power, [start, stop])[0])
+    figures = {"err_pct": error, "power_uw": power_uw, "converted_mv": 1e3 * converted,
+               "applied_mv": 1e3 * applied, "ready_us": 1e6 * ready}
+    seconds = cpu_seconds(folder)
+    if seconds is not None:
+        figures["cpu_s_per_clock"] = seconds / (time[-1] / CLOCK_PERIOD)
+    return figures
+
+
+def dc(folder, level):
+    waves = measure.read_waves(folder / "dc.dat")
+    time = waves["time"]
+    vdd = supply_level(waves)
+    ready = measure.first_rise(time, waves["v(ready)"], vdd / 2, after=0)
+    start = ready + SETTLE_CLOCKS * CLOCK_PERIOD
+    error, converted = measure.dc_error(time, waves["v(clk)"], waves["v(bs)"], level, start, vdd)
+    return {"err_pct": error, "converted_mv": 1e3 * converted}
+
+
+def word_waves(waves, prefix):
+    return [waves[f"v({prefix}{bit})"] for bit in range(5)]
+
+
+def tune(folder):
+    waves = measure.read_waves(folder / "tune.dat")
+    time = waves["time"]
+    vdd = supply_level(waves)
+    figures = {}
+
+    # Read the held x1 mid-freeze and x2 just before its strobe
+    x1 = differential(waves, "v(xdut.x1p)", "v(xdut.x1n)")
+    x2 = differential(waves, "v(xdut.x2p)", "v(xdut.x2n)")
+    freezes = measure.crossings(time, waves["v(xdut.rst2)"], vdd / 2, rising=False)
+    freezes = freezes[:-1]
+    if freezes.size != 5:
+        raise MeasureError(f"{freezes.size} freeze clocks seen, 5 expected")
+    for index, begin in enumerate(freezes):
+        bit = 4 - index
+        figures[f"x1_bit{bit}_mv"] = 1e3 * float(measure.sample(time, x1, begin + CLOCK_PERIOD / 2)[0])
+        figures[f"x2_bit{bit}_mv"] = 1e3 * float(measure.sample(time, x2, begin + CLOCK_PERIOD - 20e-9)[0])
+
+    # Fit both integrators after the final release, with the clock stopped
+    releases = measure.crossings(time, waves["v(xdut.rst1)"], vdd / 2, rising=False)
+    if releases.size == 0:
+        raise MeasureError("the first integrator never leaves reset")
+    release = float(releases[-1])
+    clock_edges = measure.crossings(time, waves["v(clk)"], vdd / 2, rising=True)
+    start, stop = release + 0.3e-6, time[-1] - 0.5e-6
+    if numpy.any((clock_edges > start) & (clock_edges < stop)):
+        raise MeasureError("the clock still runs inside the fit window")
+    # Fit the voltage across each capacitor, so the amplifiers' finite gain drops out
+    first_ground = differential(waves, "v(xdut.xint1.sp)", "v(xdut.xint1.sn)")
+    second_ground = differential(waves, "v(xdut.xint2.sp)", "v(xdut.xint2.sn)")
+    first_driver = differential(waves, "v(xdut.ip)", "v(xdut.in)") - first_ground
+    second_driver = x1 - second_ground
+    first_tau = measure.integrator_tau(time, x1 - first_ground, first_driver, start, stop)
+    second_tau = measure.integrator_tau(time, x2 - second_ground, second_driver, start, stop)
+    figures["tau1_err_pct"] = 100 * (first_tau / (2 * CLOCK_PERIOD) - 1)
+    figures["tau2_err_pct"] = 100 * (second_tau / CLOCK_PERIOD - 1)
+    figures["tau_err_pct"] = measure.worst([figures["tau1_err_pct"], figures["tau2_err_pct"]])
+    figures["word"] = measure.word_at(time, word_waves(waves, "w"), release, vdd)
+    return figures
+
+
+class Wake:
+    """One release of pd and what followed it, up to the next pd or brown-out."""
+
+    def __init__(self, waves, release, end, vdd):
+        time = waves["time"]
+        self.release = release
+        self.end = end
+        rises = measure.crossings(time, waves["v(ready)"], vdd / 2, rising=True)
+        rises = rises[(rises > release) & (rises < end)]
+        self.ready = float(rises[0]) if rises.size else None
+        tunes = measure.crossings(time, waves["v(xdut.tunebuf)"], vdd / 2, rising=True)
+        self.searched = bool(numpy.any((tunes > release) & (tunes < end)))
+        self.word = measure.word_at(time, word_waves(waves, "w"), end - 1e-6, vdd)
+
+    def valid_from(self, waves, vdd):
+        """Time from which the loop stays valid until the end of the wake."""
+        time = waves["time"]
+        final = numpy.searchsorted(time, self.end - 1e-6)
+        bias = waves["v(xdut.ib1)"]
+        half = waves["v(vref)"] / 2
+        conditions = [
+            numpy.abs(bias - bias[final]) <= 2e-3,
+            numpy.abs((waves["v(xdut.x1p)"] + waves["v(xdut.x1n)"]) / 2 - half) <= 30e-3,
+            numpy.abs((waves["v(xdut.x2p)"] + waves["v(xdut.x2n)"]) / 2 - half) <= 30e-3,
+            waves["v(xdut.rst1)"] < 0.1 * vdd,
+            waves["v(xdut.rst2)"] < 0.1 * vdd,
+        ]
+        for bit in range(5):
+            level = waves[f"v(w{bit})"]
+            conditions.append(numpy.abs(level - level[final]) < 0.1 * vdd)
+        return max(measure.last_violation(time, good, self.end - 1e-6, self.release) for good in conditions)
+
+
+def wake(folder):
+    waves = measure.read_waves(folder / "wake.dat")
+    time = waves["time"]
+    vdd = float(numpy.max(waves["v(vdd)"]))
+    pd = waves["v(pd)"]
+    releases = measure.crossings(time, pd, vdd / 2, rising=False)
+    asserts = measure.crossings(time, pd, vdd / 2, rising=True)
+    if releases.size != EXPECTED_WAKES:
+        raise MeasureError(f"{releases.size} pd releases, {EXPECTED_WAKES} expected")
+    brown_out = measure.crossings(time, waves["v(vdd)"], 0.9 * vdd, rising=False)
+    if brown_out.size != 1:
+        raise MeasureError(f"{brown_out.size} supply drops, 1 expected")
+    brown_out = float(brown_out[0])
+
+    # Split the record into wakes
+    wakes = []
+    for release in releases:
+        later = asserts[asserts > release]
+        end = float(later[0]) if later.size else float(time[-1])
+        if release < brown_out < end:
+            end = brown_out
+        wakes.append(Wake(waves, float(release), end, vdd))
+    forced, aborted, cold, warm, pulsed, after_ramp = wakes
+
+    # Check the slow ramp with pd low: no ready, no search
+    ramp = (time > brown_out) & (time < after_ramp.release)
+    supply = waves["v(vdd)"]
+    ramp_wake = bool(numpy.any(ramp & (supply > 0.3) & ((waves["v(ready)"] > supply / 2) | (waves["v(xdut.tunebuf)"] > supply / 2))))
+
+    # Time the wakes and their margins
+    for name, item in (("forced", forced), ("cold", cold), ("warm", warm), ("pulsed", pulsed)):
+        if item.ready is None:
+            raise MeasureError(f"ready never rose in the {name} wake at {1e6 * item.release:.1f} us")
+    margins = [item.ready - item.valid_from(waves, vdd) for item in (forced, cold, warm, pulsed)]
+    if aborted.ready is not None:
+        margins.append(aborted.ready - aborted.valid_from(waves, vdd))
+    margin_us = 1e6 * measure.lowest(margins)
+    if ramp_wake:
+        print("wake: ready or tune rose during the supply ramp with pd low", file=sys.stderr)
+        margin_us = min(margin_us, -1.0)
+
+    pins = measure.word_at(time, word_waves(waves, "fw"), forced.end - 1e-6, vdd)
+    force_err = measure.differing_bits(forced.word, pins) + int(forced.searched) + int(not cold.searched)
+    word_lost = max(measure.differing_bits(cold.word, later.word) for later in (warm, pulsed))
+
+    # Average the power-down current with the clock stopped
+    gap_assert = asserts[(asserts > cold.release) & (asserts < warm.release)]
+    if gap_assert.size != 1:
+        raise MeasureError("no single power-down between the cold and the warm wake")
+    window = [float(gap_assert[0]) + 20e-6, warm.release - 5e-6]
+    current = -(waves["i(vsupply)"] + waves["i(vreference)"])
+    pd_na = 1e9 * float(measure.interval_means(time, current, window)[0])
+
+    return {"cold_us": 1e6 * (cold.ready - cold.release),
+            "warm_us": 1e6 * max(warm.ready - warm.release, pulsed.ready - pulsed.release),
+            "ready_margin_us": margin_us, "word_lost": word_lost, "force_err": force_err,
+            "pd_na": pd_na, "forced_us": 1e6 * (forced.ready - forced.release),
+            "cold_word": cold.word, "por_search": int(after_ramp.searched)}
+
+
+BENCHES = {"convert": convert, "tune": tune, "wake": wake}
+
+
+def main(arguments):
+    if not arguments:
+        raise SystemExit("usage: python3 -m rebtune.post BENCH [LEVEL]")
+    bench = arguments[0]
+    folder = run_folder()
+    print(f"post: reading {bench} waveforms in {folder}", file=sys.stderr)
+    try:
+        if bench == "dc":
+            if len(arguments) != 2:
+                raise SystemExit("usage: python3 -m rebtune.post dc LEVEL")
+            figures = dc(folder, float(arguments[1]))
+        elif bench in BENCHES:
+            figures = BENCHES[bench](folder)
+        else:
+            raise SystemExit(f"unknown bench {bench}")
+    except MeasureError as error:
+        print(f"post: {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

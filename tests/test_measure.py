@@ -1,0 +1,256 @@
+"""Tests of the project's measurements"""
+from pathlib import Path
+
+import numpy
+import pytest
+
+from rebtune import measure, post
+from rebtune.measure import CLOCK_PERIOD, MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+def clock_wave(cycles, start=1e-6, points_per_half=4):
+    """A clock with 2 ns edges, as the benches drive it."""
+    times, values = [0.0], [0.0]
+    for cycle in range(cycles):
+        rise = start + cycle * CLOCK_PERIOD
+        fall = rise + CLOCK_PERIOD / 2
+        times += [rise, rise + 2e-9, fall, fall + 2e-9]
+        values += [0.0, VDD, VDD, 0.0]
+    times.append(start + cycles * CLOCK_PERIOD)
+    values.append(0.0)
+    return numpy.array(times), numpy.array(values)
+
+
+def dense(times, values, grid):
+    return numpy.interp(grid, times, values)
+
+
+# sinc2 window
+
+def test_sinc2_window_is_two_boxcars():
+    weights = measure.sinc2_weights()
+    print("sinc2: 255 taps, peak 128/16384")
+    assert weights.size == 255
+    assert weights.sum() == pytest.approx(1.0, abs=1e-12)
+    assert weights[127] == pytest.approx(128 / 16384, rel=1e-12)
+    assert weights[0] == pytest.approx(1 / 16384, rel=1e-12)
+
+
+def test_sinc2_of_a_ramp_is_its_centre():
+    samples = 0.1 + 0.001 * numpy.arange(255)
+    assert measure.sinc2(samples) == pytest.approx(0.1 + 0.001 * 127, abs=1e-12)
+
+
+def test_sinc2_uses_the_last_window():
+    samples = numpy.concatenate((numpy.full(100, 5.0), numpy.full(255, -1.0)))
+    assert measure.sinc2(samples) == pytest.approx(-1.0, abs=1e-12)
+
+
+def test_sinc2_refuses_a_short_record():
+    with pytest.raises(MeasureError):
+        measure.sinc2(numpy.ones(254))
+
+
+# edges and sampling
+
+def test_crossings_tell_rising_from_falling():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = numpy.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(time, signal, 0.5, rising=True) == pytest.approx([0.5])
+    assert measure.crossings(time, signal, 0.5, rising=False) == pytest.approx([2.5])
+
+
+def test_sample_refuses_times_outside_the_record():
+    with pytest.raises(MeasureError):
+        measure.sample(numpy.array([0.0, 1.0]), numpy.array([0.0, 1.0]), 2.0)
+
+
+def test_interval_means_of_a_ramp():
+    time = numpy.array([0.0, 10.0])
+    ramp = numpy.array([0.0, 10.0])
+    assert measure.interval_means(time, ramp, [1.0, 3.0, 7.0]) == pytest.approx([2.0, 5.0])
+
+
+# conversion against the pin voltage
+
+def conversion_case(slope, bit_value=1.0, delay_clocks=2):
+    cycles = 300
+    clock_time, clock = clock_wave(cycles)
+    grid = numpy.union1d(clock_time, numpy.linspace(0, clock_time[-1], 20000))
+    clock_dense = dense(clock_time, clock, grid)
+    bitstream = numpy.full(grid.size, VDD if bit_value > 0 else 0.0)
+    pin = 0.1 + slope * grid
+    start = 10e-6
+    error, converted, applied = measure.conversion_error(grid, clock_dense, bitstream, pin, start, VDD,
+                                                         delay_clocks=delay_clocks)
+    edges = 1e-6 + CLOCK_PERIOD * numpy.arange(cycles)
+    first = edges[edges >= start][0]
+    centre = first + 1e-9 + 127 * CLOCK_PERIOD + CLOCK_PERIOD / 2
+    return error, converted, applied, 0.1 + slope * centre
+
+
+def test_pin_weighting_on_a_known_ramp():
+    error, converted, applied, expected = conversion_case(slope=50.0)
+    print(f"conversion: applied {applied:.6f} V, expected {expected:.6f} V")
+    assert converted == pytest.approx(0.3, abs=1e-12)
+    assert applied == pytest.approx(expected, abs=1e-9)
+    assert error == pytest.approx(100 * (0.3 - expected) / 0.2, abs=1e-6)
+
+
+def test_bits_are_read_after_the_loop_delay():
+    cycles = 300
+    clock_time, clock = clock_wave(cycles)
+    grid = numpy.union1d(clock_time, numpy.linspace(0, clock_time[-1], 20000))
+    clock_dense = dense(clock_time, clock, grid)
+    edges = 1e-6 + 1e-9 + CLOCK_PERIOD * numpy.arange(cycles)
+    first = int(numpy.argmax(edges >= 10e-6))
+    switch = edges[first + 150] - CLOCK_PERIOD / 2
+    bitstream = numpy.where(grid < switch, VDD, 0.0)
+    pin = numpy.zeros(grid.size)
+    weights = measure.sinc2_weights()
+    for delay in (2, 3):
+        _, converted, _ = measure.conversion_error(grid, clock_dense, bitstream, pin, 10e-6, VDD,
+                                                   delay_clocks=delay)
+        read_at = edges[first + delay + 1:first + delay + 1 + 255]
+        bits = numpy.where(read_at < switch, 1.0, -1.0)
+        print(f"conversion: delay {delay}, converted {converted:.6f} V")
+        assert converted == pytest.approx(0.3 * float(numpy.dot(weights, bits)), abs=1e-12)
+
+
+def test_conversion_sign_follows_the_bits():
+    high = conversion_case(slope=0.0, bit_value=1.0)
+    low = conversion_case(slope=0.0, bit_value=-1.0)
+    assert high[1] == pytest.approx(0.3)
+    assert low[1] == pytest.approx(-0.3)
+    assert high[0] == pytest.approx(100 * 0.2 / 0.2)
+    assert low[0] == pytest.approx(100 * -0.4 / 0.2)
+
+
+def test_conversion_refuses_a_short_record():
+    clock_time, clock = clock_wave(100)
+    with pytest.raises(MeasureError):
+        measure.conversion_error(clock_time, clock, clock, clock, 0.0, VDD)
+
+
+def test_dc_error_of_a_known_density():
+    clock_time, clock = clock_wave(300)
+    grid = numpy.union1d(clock_time, numpy.linspace(0, clock_time[-1], 20000))
+    clock_dense = dense(clock_time, clock, grid)
+    edges = 1e-6 + CLOCK_PERIOD * numpy.arange(300)
+    # three ones in four
+    pattern = numpy.where(numpy.arange(300) % 4 == 3, 0.0, VDD)
+    bitstream = numpy.interp(grid, edges - CLOCK_PERIOD / 2, pattern)
+    error, converted = measure.dc_error(grid, clock_dense, bitstream, 0.1, 20e-6, VDD)
+    bits = numpy.where(numpy.arange(300) % 4 == 3, -1.0, 1.0)
+    first = int(numpy.argmax(edges >= 20e-6))
+    expected = 0.3 * float(numpy.dot(measure.sinc2_weights(), bits[first:first + 255]))
+    assert converted == pytest.approx(expected, abs=1e-9)
+    assert abs(expected - 0.15) < 0.002
+    assert error == pytest.approx(100 * (expected - 0.1) / 0.2, abs=1e-6)
+
+
+# time constants
+
+def test_time_constant_of_a_known_integrator():
+    tau = 7.8125e-6
+    time = numpy.linspace(0, 10e-6, 5001)
+    driver = 0.05 * (1 - numpy.exp(-time / 2e-6)) + 0.01
+    output = -numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (driver[1:] + driver[:-1]) / 2))) / tau
+    output += 0.02 * time / 1e-6 * 1e-3
+    assert measure.integrator_tau(time, output, driver, 0.5e-6, 9.5e-6) == pytest.approx(tau, rel=1e-3)
+
+
+def test_time_constant_refuses_the_wrong_sign():
+    time = numpy.linspace(0, 1, 100)
+    with pytest.raises(MeasureError):
+        measure.fit_time_constant(time, time)
+
+
+def test_time_constant_refuses_a_still_driver():
+    with pytest.raises(MeasureError):
+        measure.fit_time_constant([1.0, 2.0, 3.0], [0.5, 0.5, 0.5])
+
+
+# worst-of
+
+@pytest.mark.parametrize("values, expected", [([1.0, -3.0], -3.0), ([-3.0, 1.0], -3.0),
+                                              ([2.0, -1.0], 2.0), ([-1.0, 2.0], 2.0)])
+def test_worst_keeps_the_largest_magnitude_and_its_sign(values, expected):
+    assert measure.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [[0.5, 2.0], [2.0, 0.5]])
+def test_lowest_margin_in_both_orders(values):
+    assert measure.lowest(values) == 0.5
+
+
+@pytest.mark.parametrize("picker", [measure.worst, measure.lowest])
+def test_worst_of_nothing_or_nan_fails(picker):
+    with pytest.raises(MeasureError):
+        picker([])
+    with pytest.raises(MeasureError):
+        picker([1.0, float("nan")])
+
+
+# words and margins
+
+def test_word_is_read_lsb_first():
+    time = numpy.array([0.0, 1.0])
+    bits = [numpy.full(2, VDD), numpy.zeros(2), numpy.zeros(2), numpy.zeros(2), numpy.full(2, VDD)]
+    assert measure.word_at(time, bits, 0.5, VDD) == 17
+    assert measure.differing_bits(17, 16) == 1
+
+
+def test_word_refuses_a_bit_between_levels():
+    time = numpy.array([0.0, 1.0])
+    bits = [numpy.full(2, VDD / 2)] + [numpy.zeros(2)] * 4
+    with pytest.raises(MeasureError):
+        measure.word_at(time, bits, 0.5, VDD)
+
+
+def test_last_violation_ends_where_the_condition_holds():
+    time = numpy.arange(10.0)
+    good = numpy.array([False, False, True, True, False, True, True, True, True, True])
+    assert measure.last_violation(time, good, before=9.0, after=0.0) == 5.0
+    assert measure.last_violation(time, numpy.ones(10, bool), before=9.0, after=2.0) == 2.0
+
+
+def wake_waves(ready_at, valid_at):
+    """One wake: pd released at 10 us, reset released at `valid_at`, ready at `ready_at`."""
+    time = numpy.linspace(0, 60e-6, 6001)
+    step = lambda at: numpy.where(time >= at, VDD, 0.0)
+    waves = {"time": time, "v(ready)": step(ready_at), "v(xdut.tunebuf)": numpy.zeros(time.size),
+             "v(xdut.ib1)": numpy.full(time.size, 0.7), "v(vref)": numpy.full(time.size, 0.6),
+             "v(xdut.x1p)": numpy.full(time.size, 0.3), "v(xdut.x1n)": numpy.full(time.size, 0.3),
+             "v(xdut.x2p)": numpy.full(time.size, 0.3), "v(xdut.x2n)": numpy.full(time.size, 0.3),
+             "v(xdut.rst1)": VDD - step(valid_at), "v(xdut.rst2)": VDD - step(valid_at)}
+    for bit in range(5):
+        waves[f"v(w{bit})"] = numpy.full(time.size, VDD if bit in (0, 2) else 0.0)
+    return waves
+
+
+@pytest.mark.parametrize("ready_at, valid_at", [(30e-6, 25e-6), (25e-6, 30e-6)])
+def test_ready_margin_has_the_sign_of_ready_after_valid(ready_at, valid_at):
+    waves = wake_waves(ready_at, valid_at)
+    wake = post.Wake(waves, 10e-6, 50e-6, VDD)
+    margin = wake.ready - wake.valid_from(waves, VDD)
+    assert wake.ready == pytest.approx(ready_at, abs=2e-8)
+    assert wake.word == 5
+    assert margin == pytest.approx(ready_at - valid_at, abs=2e-8)
+
+
+# input files
+
+@pytest.mark.parametrize("name", ["garbled.dat", "columns.dat", "backwards.dat", "empty.dat", "missing.dat"])
+def test_bad_wave_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_waves(CASES / name)
+
+
+def test_post_fails_on_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["convert"]) == 1
+    assert post.main(["wake"]) == 1

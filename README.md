@@ -1,0 +1,129 @@
+# Rebtune
+
+Rebtune is a direct-digitizing ECG front end for a duty-cycled wearable patch, at transistor
+level on the open IHP SG13G2 kit. A second-order continuous-time delta-sigma modulator turns a
+400 mVpp differential electrode signal into a 1-bit stream at 256 kHz, an oversampling ratio of
+512 over a 250 Hz band. At a cold wake an RC tuner balances the first integrator's reference
+current against a switched-capacitor current and a 5-bit search sets every integrating
+capacitor bank. Warm wakes reuse the stored word, so the patch can sleep between bursts.
+
+```
+ inp ─[Rp]─┬─[R1]─[S_in]─┐         ┌─[R2]─┐                  clk
+ inn ─[Rp]─┼─[R1]─[S_in]─┤  int1   │      │  int2            │
+        Cd (input_rc)    ├─ ota1 ──┤ x1   ├─ ota2 ──┬─ x2 ─> comparator (StrongARM + SR) ─> q
+                         │ C1(w)   │      │ C2(w)   │               │
+           Rdac1 ────────┘ Csc(w)  │ Rdac2┘         │               ├─> dac (drivers on VREF) ─> Rdac1, Rdac2
+                                                                    └─> tuner logic: bs, search, sequencer
+ bias (beta multiplier, Rb in rppd) ─> ota1, ota2      vcm = VREF/2      por ─> tuner logic
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+You need the tools listed under [Tools](#tools) on your PATH. Two commands do all the set-up
+on a fresh machine (they install the Python packages and build the logic first):
+
+```
+make convert    # the typical conversion: figures, and the plot build/convert.png
+make test       # every test and the whole sign-off
+```
+
+`make convert` runs the whole modulator at the typical corner through a cold wake and a
+conversion at +0.9 FS, prints its figures and plots the sinc2 output of the bitstream against
+the same window of the pin voltage. `make test` runs the measurement tests, the logic
+testbench and `signoff run signoff/rebtune.toml`, then prints the open items. CI runs
+`.ci/run`, which calls `make test` and prints the wall time.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: `signoff run signoff/rebtune.toml` runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. |
+| ngspice 45 | every circuit simulation, with the kit's PSP and r3_cmc models through OSDI |
+| Icarus Verilog 13 | the tuner logic, co-simulated in ngspice through d_cosim, and its testbench. The `.vvp` file must come from the Icarus release that ngspice's libvvp was built from. |
+| Python 3 with numpy, matplotlib, pytest | measurements on the waveforms, plots and tests (`requirements.txt`) |
+| the IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd, cap_cmim and the sg13g2_stdcell cells at transistor level |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| inp, inn | in | electrode pair, common mode 0.3 V, 400 mVpp differential full scale |
+| clk | in | 256 kHz sample clock |
+| pd | in | power-down, asynchronous; a wake starts when pd falls |
+| force_en, fw0 to fw4 | in | force the banks to fw at the next wake, skipping the search |
+| vref | in | 0.6 V reference |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| bs | out | bitstream, registered on the falling edge of clk |
+| ready | out | the loop runs on its final word |
+| w0 to w4 | out | the word on the banks |
+
+## Operation
+
+A wake starts on a falling edge of pd, after the power-on reset has released and pd has been
+high. Hold pd high after power-up until VDD has reached 1.08 V and the power-on reset has
+released (POR_RELEASE). A falling pd while the power-on reset is still active is ignored.
+
+| wake | when | ready after pd falls |
+|---|---|---|
+| cold | no stored word, force_en low | search of 5 bits of 6 clocks, at most 36 clocks |
+| warm | stored word, force_en low | at most 5 clocks |
+| forced | force_en high as pd falls | at most 5 clocks, banks on fw, no search, stored word untouched |
+
+pd high stops everything at once, with or without a clock, and never touches the stored word
+or its flag. A pd during a search aborts it and the next wake searches again. The power-on
+reset clears the word.
+
+After a wake the input switches close and each electrode's capacitance recharges through the
+electrode and the 1 MΩ input resistance. With the electrode model of the benches (1 kΩ in
+series with 51 kΩ and 47 nF) this takes a time constant of 2.3 ms. The conversion is exact
+against the voltage at the pins; against the settled electrode source it is off by the
+remaining recharge.
+
+### Tuning
+
+In tune mode the input switch S_in opens, DAC1 sends (VREF/2) T / Rdac1 into each virtual
+ground and the switched-capacitor bank `cscbank` takes Csc(w) VREF back once a clock. The
+balance Csc(w) = T / (2 Rdac1) with Csc(w) = C1(w)/10 sets Rdac1 C1(w) = 5 T, so
+Rin C1(w) = 2.5 T. Each bit takes six clocks: a reset clock, a window of exactly four clocks
+with the switched-capacitor packets at the falling edges, and a freeze clock in which the second
+integrator integrates the held x1. The comparator strobes at the next rising edge and the bit is
+kept when the reference wins. Csc's fixed part is half a unit short, so the search rounds to the
+nearest word.
+
+## Blocks
+
+Each block is one subcircuit in `cells/`, hand-written SPICE. Devices are sized from the gm/ID
+tables in `sizing/tables`, which `sizing/gmid.py` generates in ngspice; the reason for each size
+is the label beside the device.
+
+BLOCK_TABLE
+
+Three ports differ from the block table of the plan. `int1` has no frz port, because DAC1 alone
+makes the freeze. `dac` has a vdd port for its gating logic. In tune mode both DAC2 resistors
+are parked at VSS rather than alternated, since the second integrator is held in reset except
+during the freeze clock.
+
+The tuner logic is `rtl/tuner.sv`; `rtl/README.md` gives its timing and ports. In ngspice it
+runs through d_cosim with Icarus, and each of its outputs reaches the analog blocks through a
+kit standard cell at transistor level.
+
+## Benches
+
+BENCH_TABLE
+
+## Open items
+
+Every row of the specification that is not met yet, and every cell, bench and planted fault not
+built yet, is listed in `signoff/pending` with its figure and reason. CI prints that list.
+
+## Documents
+
+| file | contents |
+|---|---|
+| `doc/design_review.rst` | the findings of the plan's review and the runs that cover them |
+| `doc/failures.rst` | the design failures met on the way, with cause and fix |
+| `rtl/README.md` | the tuner logic |
