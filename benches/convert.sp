@@ -18,7 +18,7 @@ ctissuen an inn 47n
 .option method=gear reltol=1e-3
 .control
 save v(clk) v(bs) v(inp) v(inn) v(ready) v(vdd) v(vref) i(vsupply) i(vreference)
-tran 100n 1.34m
+tran 100n 1.31m
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(clk) v(bs) v(inp) v(inn) v(ready) v(vdd) v(vref) i(vsupply) i(vreference)

@@ -1,7 +1,7 @@
 * One cold wake, no force
 
 * power-down released after the supply has settled
-vpd pdsource 0 pwl(0 0 {ramp_time} {vdd} 30u {vdd} 30.002u 0)
+vpd pdsource 0 pwl(0 0 {ramp_time} {vdd} 80u {vdd} 80.002u 0)
 rpd pdsource pd 50
 
 * force pins low

@@ -1,19 +1,20 @@
 Tuned time constants of both integrators after a cold wake
-.param ramp_time=5u clock_delay=1u clock_cycles=43
-.param step_at={clock_delay + (clock_cycles - 1) * 3.90625u + 1u}
+.param ramp_time=5u clock_delay=1u clock_cycles=56
+.param release_at={clock_delay + (clock_cycles - 1) * 3.90625u}
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clock.spice
 .include $ROOT/benches/released.spice
 
-* source: 1 kOhm a lead at 0 FS, stepped by 0.1 V once the clock has stopped
-vsignalp sp 0 pwl(0 0.3 {step_at} 0.3 {step_at + 2n} 0.35)
-vsignaln sn 0 pwl(0 0.3 {step_at} 0.3 {step_at + 2n} 0.25)
+* source: 1 kOhm a lead, ramping through the release at 20 mV/us
+* A ramp turns the DAC and input resistors' own delay into an offset, which the fit absorbs.
+vsignalp sp 0 pwl(0 0.2 {release_at - 10u} 0.2 {release_at + 10u} 0.4)
+vsignaln sn 0 pwl(0 0.4 {release_at - 10u} 0.4 {release_at + 10u} 0.2)
 rsourcep sp inp 1k
 rsourcen sn inn 1k
 
 .option method=gear reltol=1e-3
-.tran 100n {step_at + 6u}
+.tran 100n {release_at + 6u}
 .control
 save v(clk) v(ready) v(vdd) v(xdut.frzbuf) v(xdut.rst1) v(xdut.rst2) v(xdut.ip) v(xdut.in)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sp) v(xdut.xint1.sn)

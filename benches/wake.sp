@@ -1,33 +1,33 @@
 Wake sequences: forced, aborted, cold, warm, short power-down and brown-out
-.param ramp_time=5u por_wait=20u
+.param ramp_time=5u por_wait=80u
 .include $ROOT/benches/harness.spice
 
 * supply: fast ramp, then a brown-out and a 1 ms ramp with pd low
-vsupply supply 0 pwl(0 0 5u {vdd} 440u {vdd} 445u 0 450u 0 1450u {vdd})
+vsupply supply 0 pwl(0 0 5u {vdd} 500u {vdd} 505u 0 510u 0 1510u {vdd})
 rsupply supply vdd 1
 vreference reference 0 pwl(0 0 5u {vref})
 rreference reference vref 10
 creference vref 0 100n
 
-* clock, stopped during the power-down at 310 us
+* clock, stopped during the power-down at 370 us
 vclockraw clockraw 0 pulse(0 {vdd} 1u 2n 2n {period/2-2n} {period})
-vclockgate clockgate 0 pwl(0 1 312u 1 312.002u 0 351u 0 351.002u 1)
+vclockgate clockgate 0 pwl(0 1 371u 1 371.002u 0 411u 0 411.002u 1)
 bclock clocksource 0 v = v(clockraw) * v(clockgate)
 rclock clocksource clk 50
 
 * power-down pin: a forced wake released por_wait after the supply passes 1.08 V,
-* a search aborted at 125 us, a full cold wake, a warm wake, a 0.3 T pulse,
+* a search aborted at 185 us, a full cold wake, a warm wake, a 0.3 T pulse,
 * and after the brown-out one more release that must search
 vpd pdsource 0 pwl(0 0 5u {vdd} {4.5u+por_wait} {vdd} {4.5u+por_wait+2n} 0
-+ 62u 0 62.002u {vdd} 72u {vdd} 72.002u 0
-+ 125u 0 125.002u {vdd} 135u {vdd} 135.002u 0
-+ 310u 0 310.002u {vdd} 355u {vdd} 355.002u 0
-+ 400u 0 400.002u {vdd} 401.172u {vdd} 401.174u 0
-+ 1470u 0 1470.002u {vdd} 1490u {vdd} 1490.002u 0)
++ 122u 0 122.002u {vdd} 132u {vdd} 132.002u 0
++ 185u 0 185.002u {vdd} 195u {vdd} 195.002u 0
++ 370u 0 370.002u {vdd} 415u {vdd} 415.002u 0
++ 460u 0 460.002u {vdd} 461.172u {vdd} 461.174u 0
++ 1530u 0 1530.002u {vdd} 1550u {vdd} 1550.002u 0)
 rpd pdsource pd 50
 
 * force pins: word 10110, force released while pd is high
-vforce forcesource 0 pwl(0 0 5u {vdd} 64u {vdd} 64.002u 0)
+vforce forcesource 0 pwl(0 0 5u {vdd} 124u {vdd} 124.002u 0)
 rforce forcesource force_en 50
 vword wordsource 0 pwl(0 0 5u {vdd})
 rfw0 0 fw0 50
@@ -41,12 +41,12 @@ vinput common 0 0.3
 rinputp common inp 1k
 rinputn common inn 1k
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 save v(clk) v(pd) v(ready) v(vdd) v(vref) v(w0) v(w1) v(w2) v(w3) v(w4) v(fw0) v(fw1) v(fw2) v(fw3) v(fw4)
 + v(force_en) v(xdut.ib1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.rst1) v(xdut.rst2)
 + v(xdut.tunebuf) i(vsupply) i(vreference)
-tran 100n 1530u
+tran 100n 1590u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(clk) v(pd) v(ready) v(vdd) v(vref) v(w0) v(w1) v(w2) v(w3) v(w4) v(fw0) v(fw1) v(fw2) v(fw3) v(fw4)

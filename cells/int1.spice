@@ -29,8 +29,8 @@ xtunen tuneb tune vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.4
 xota sn sp x1p x1n vcm ib vdd vss ota1
 
 * integrating banks
-xbankp sp x1p vcm w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c1bank
-xbankn sn x1n vcm w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c1bank
+xbankp sp x1p w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c1bank
+xbankn sn x1n w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c1bank
 
 * tuning bank
 xcsc sp sn w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 ph1 ph2 vref vdd vss cscbank

@@ -13,8 +13,8 @@ xrdn dac2n sp vss rppd w=0.5u l=6480u b=0
 xota sn sp x2p x2n vcm ib vdd vss ota2
 
 * integrating banks
-xbankp sp x2p vcm w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c2bank
-xbankn sn x2n vcm w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c2bank
+xbankp sp x2p w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c2bank
+xbankn sn x2n w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c2bank
 
 * reset switches
 xrstp x2p rst sp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts C2 in 10 ns

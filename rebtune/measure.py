@@ -152,32 +152,31 @@ def last_violation(time, good, before, after):
     return float(time[min(index + 1, time.size - 1)])
 
 
-def fit_time_constant(derivative_of, driver):
-    """Time constant from y' = a - x / tau, by least squares of y' against x.
+def integrator_tau(time, across, driver, ground, start, stop, points=400):
+    """Time constant of an inverting RC integrator, from its waveforms.
 
-    `derivative_of` holds y' samples and `driver` the matching x; returns tau.
+    `across` is the voltage across the integrating capacitor, `driver` the voltage across the
+    input resistor and `ground` the virtual ground. The fit is of the integrated form
+    across(t) = -(1/tau) * integral(driver) + a t + k ground(t) + b: the constant a takes steady
+    currents such as a held DAC, and k the charge of the capacitance at the virtual ground.
     """
-    derivative_of = numpy.asarray(derivative_of, dtype=float)
-    driver = numpy.asarray(driver, dtype=float)
-    if derivative_of.size < 3 or derivative_of.size != driver.size:
-        raise MeasureError("a time-constant fit needs three or more matching samples")
-    spread = numpy.ptp(driver)
-    if spread <= 0:
-        raise MeasureError("the driving voltage does not move: no time constant to fit")
-    slope, _ = numpy.polyfit(driver, derivative_of, 1)
-    if slope >= 0:
-        raise MeasureError("the integrator does not integrate against its input (slope of wrong sign)")
-    return -1 / slope
-
-
-def integrator_tau(time, output, driver, start, stop, points=200):
-    """Time constant of an inverting integrator whose output is `output` and input `driver`."""
+    time = numpy.asarray(time, dtype=float)
     if stop <= start or start < time[0] or stop > time[-1]:
         raise MeasureError("the fit window lies outside the record")
     grid = numpy.linspace(start, stop, points)
-    out = numpy.interp(grid, time, output)
-    derivative = numpy.gradient(out, grid)
-    return fit_time_constant(derivative[1:-1], numpy.interp(grid, time, driver)[1:-1])
+    output = numpy.interp(grid, time, across)
+    drive = numpy.interp(grid, time, driver)
+    level = numpy.interp(grid, time, ground)
+    if numpy.ptp(drive) <= 0:
+        raise MeasureError("the driving voltage does not move: no time constant to fit")
+    charge = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(grid) * (drive[1:] + drive[:-1]) / 2)))
+    columns = numpy.vstack([charge, grid - grid[0], level, numpy.ones_like(grid)]).T
+    solution, _, rank, _ = numpy.linalg.lstsq(columns, output, rcond=None)
+    if rank < columns.shape[1]:
+        raise MeasureError("the waveforms do not separate the time constant from the other terms")
+    if solution[0] >= 0:
+        raise MeasureError("the integrator does not integrate against its input (slope of wrong sign)")
+    return -1 / solution[0]
 
 
 def worst(values):

@@ -9,7 +9,8 @@ import numpy
 from . import measure
 from .measure import CLOCK_PERIOD, MeasureError
 
-SETTLE_CLOCKS = 32
+SETTLE_CLOCKS = 16
+STROBE_LEAD = 50e-9
 EXPECTED_WAKES = 6
 
 
@@ -104,8 +105,8 @@ def tune(folder):
     second_ground = differential(waves, "v(xdut.xint2.sp)", "v(xdut.xint2.sn)")
     first_driver = differential(waves, "v(xdut.ip)", "v(xdut.in)") - first_ground
     second_driver = x1 - second_ground
-    first_tau = measure.integrator_tau(time, x1 - first_ground, first_driver, start, stop)
-    second_tau = measure.integrator_tau(time, x2 - second_ground, second_driver, start, stop)
+    first_tau = measure.integrator_tau(time, x1 - first_ground, first_driver, first_ground, start, stop)
+    second_tau = measure.integrator_tau(time, x2 - second_ground, second_driver, second_ground, start, stop)
     figures["tau1_err_pct"] = 100 * (first_tau / (2 * CLOCK_PERIOD) - 1)
     figures["tau2_err_pct"] = 100 * (second_tau / CLOCK_PERIOD - 1)
     figures["tau_err_pct"] = measure.worst([figures["tau1_err_pct"], figures["tau2_err_pct"]])
@@ -128,22 +129,34 @@ class Wake:
         self.word = measure.word_at(time, word_waves(waves, "w"), end - 1e-6, vdd)
 
     def valid_from(self, waves, vdd):
-        """Time from which the loop stays valid until the end of the wake."""
+        """Time from which the loop stays valid until the end of the wake.
+
+        Common modes are read just before each strobe, where the comparator uses them, so the
+        comparator's own kickback after a strobe does not count.
+        """
         time = waves["time"]
         final = numpy.searchsorted(time, self.end - 1e-6)
         bias = waves["v(xdut.ib1)"]
-        half = waves["v(vref)"] / 2
         conditions = [
             numpy.abs(bias - bias[final]) <= 2e-3,
-            numpy.abs((waves["v(xdut.x1p)"] + waves["v(xdut.x1n)"]) / 2 - half) <= 30e-3,
-            numpy.abs((waves["v(xdut.x2p)"] + waves["v(xdut.x2n)"]) / 2 - half) <= 30e-3,
             waves["v(xdut.rst1)"] < 0.1 * vdd,
             waves["v(xdut.rst2)"] < 0.1 * vdd,
         ]
         for bit in range(5):
             level = waves[f"v(w{bit})"]
             conditions.append(numpy.abs(level - level[final]) < 0.1 * vdd)
-        return max(measure.last_violation(time, good, self.end - 1e-6, self.release) for good in conditions)
+        valid = max(measure.last_violation(time, good, self.end - 1e-6, self.release) for good in conditions)
+
+        edges = measure.crossings(time, waves["v(clk)"], vdd / 2, rising=True)
+        before = edges[(edges > self.release + STROBE_LEAD) & (edges < self.end - 1e-6)] - STROBE_LEAD
+        half = measure.sample(time, waves["v(vref)"], before) / 2
+        for positive, negative in (("v(xdut.x1p)", "v(xdut.x1n)"), ("v(xdut.x2p)", "v(xdut.x2n)")):
+            common = (measure.sample(time, waves[positive], before) + measure.sample(time, waves[negative], before)) / 2
+            bad = numpy.nonzero(numpy.abs(common - half) > 30e-3)[0]
+            if bad.size:
+                later = before[bad[-1] + 1] if bad[-1] + 1 < before.size else self.end
+                valid = max(valid, float(later))
+        return valid
 
 
 def wake(folder):
@@ -171,8 +184,11 @@ def wake(folder):
     forced, aborted, cold, warm, pulsed, after_ramp = wakes
 
     # Check the slow ramp with pd low: no ready, no search
-    ramp = (time > brown_out) & (time < after_ramp.release)
     supply = waves["v(vdd)"]
+    empty = numpy.nonzero((time > brown_out) & (supply < 0.1 * vdd))[0]
+    if empty.size == 0:
+        raise MeasureError("the supply never drops below 10% in the brown-out")
+    ramp = (time > time[empty[0]]) & (time < after_ramp.release)
     ramp_wake = bool(numpy.any(ramp & (supply > 0.3) & ((waves["v(ready)"] > supply / 2) | (waves["v(xdut.tunebuf)"] > supply / 2))))
 
     # Time the wakes and their margins

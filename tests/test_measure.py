@@ -154,24 +154,44 @@ def test_dc_error_of_a_known_density():
 
 # time constants
 
+def known_integrator(tau, leak=0.0, parasitic=0.3):
+    """An inverting integrator with a held DAC current and charge at its virtual ground."""
+    time = numpy.linspace(0, 10e-6, 5001)
+    driver = 0.05 * (1 - numpy.exp(-time / 2e-6)) + 0.02 * time / 1e-6
+    ground = 2e-3 * numpy.sin(time / 1.5e-6)
+    integral = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (driver[1:] + driver[:-1]) / 2)))
+    across = -integral / tau + leak * time + parasitic * ground
+    return time, across, driver, ground
+
+
 def test_time_constant_of_a_known_integrator():
     tau = 7.8125e-6
-    time = numpy.linspace(0, 10e-6, 5001)
-    driver = 0.05 * (1 - numpy.exp(-time / 2e-6)) + 0.01
-    output = -numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (driver[1:] + driver[:-1]) / 2))) / tau
-    output += 0.02 * time / 1e-6 * 1e-3
-    assert measure.integrator_tau(time, output, driver, 0.5e-6, 9.5e-6) == pytest.approx(tau, rel=1e-3)
+    time, across, driver, ground = known_integrator(tau, leak=3e4)
+    print(f"tau: fitted {measure.integrator_tau(time, across, driver, ground, 0.5e-6, 9.5e-6):.4e} s")
+    assert measure.integrator_tau(time, across, driver, ground, 0.5e-6, 9.5e-6) == pytest.approx(tau, rel=1e-3)
+
+
+def test_time_constant_tells_the_two_integrators_apart():
+    time, across, driver, ground = known_integrator(3.90625e-6)
+    assert measure.integrator_tau(time, across, driver, ground, 0.5e-6, 9.5e-6) == pytest.approx(3.90625e-6, rel=1e-3)
 
 
 def test_time_constant_refuses_the_wrong_sign():
-    time = numpy.linspace(0, 1, 100)
+    time, across, driver, ground = known_integrator(7.8e-6)
     with pytest.raises(MeasureError):
-        measure.fit_time_constant(time, time)
+        measure.integrator_tau(time, -across, driver, -ground, 0.5e-6, 9.5e-6)
 
 
 def test_time_constant_refuses_a_still_driver():
+    time = numpy.linspace(0, 1e-6, 100)
     with pytest.raises(MeasureError):
-        measure.fit_time_constant([1.0, 2.0, 3.0], [0.5, 0.5, 0.5])
+        measure.integrator_tau(time, time, numpy.full(100, 0.5), time, 0.1e-6, 0.9e-6)
+
+
+def test_time_constant_refuses_a_window_outside_the_record():
+    time, across, driver, ground = known_integrator(7.8e-6)
+    with pytest.raises(MeasureError):
+        measure.integrator_tau(time, across, driver, ground, 5e-6, 12e-6)
 
 
 # worst-of
@@ -222,7 +242,8 @@ def wake_waves(ready_at, valid_at):
     """One wake: pd released at 10 us, reset released at `valid_at`, ready at `ready_at`."""
     time = numpy.linspace(0, 60e-6, 6001)
     step = lambda at: numpy.where(time >= at, VDD, 0.0)
-    waves = {"time": time, "v(ready)": step(ready_at), "v(xdut.tunebuf)": numpy.zeros(time.size),
+    clock = numpy.where(((time - 1e-6) % CLOCK_PERIOD) < CLOCK_PERIOD / 2, VDD, 0.0)
+    waves = {"time": time, "v(clk)": clock, "v(ready)": step(ready_at), "v(xdut.tunebuf)": numpy.zeros(time.size),
              "v(xdut.ib1)": numpy.full(time.size, 0.7), "v(vref)": numpy.full(time.size, 0.6),
              "v(xdut.x1p)": numpy.full(time.size, 0.3), "v(xdut.x1n)": numpy.full(time.size, 0.3),
              "v(xdut.x2p)": numpy.full(time.size, 0.3), "v(xdut.x2n)": numpy.full(time.size, 0.3),
@@ -240,6 +261,24 @@ def test_ready_margin_has_the_sign_of_ready_after_valid(ready_at, valid_at):
     assert wake.ready == pytest.approx(ready_at, abs=2e-8)
     assert wake.word == 5
     assert margin == pytest.approx(ready_at - valid_at, abs=2e-8)
+
+
+def test_common_mode_counts_before_a_strobe_not_after():
+    waves = wake_waves(30e-6, 20e-6)
+    time = waves["time"]
+    edges = 1e-6 + CLOCK_PERIOD * numpy.arange(1, 15)
+    kick = numpy.zeros(time.size)
+    for edge in edges:
+        kick += numpy.where((time > edge) & (time < edge + 200e-9), 60e-3, 0.0)
+    waves["v(xdut.x2p)"] = waves["v(xdut.x2p)"] + kick
+    waves["v(xdut.x2n)"] = waves["v(xdut.x2n)"] + kick
+    wake = post.Wake(waves, 10e-6, 50e-6, VDD)
+    assert wake.valid_from(waves, VDD) == pytest.approx(20e-6, abs=2e-8)
+    # a common mode still off just before the strobe at 40.06 us
+    late = (time > 39e-6) & (time < 41e-6)
+    waves["v(xdut.x1p)"] = numpy.where(late, 0.36, waves["v(xdut.x1p)"])
+    waves["v(xdut.x1n)"] = numpy.where(late, 0.36, waves["v(xdut.x1n)"])
+    assert wake.valid_from(waves, VDD) > 40e-6
 
 
 # input files
