@@ -100,7 +100,22 @@ Each block is one subcircuit in `cells/`, hand-written SPICE. Devices are sized 
 tables in `sizing/tables`, which `sizing/gmid.py` generates in ngspice; the reason for each size
 is the label beside the device.
 
-BLOCK_TABLE
+| cell | what it is | measured at tt, schematic (slow / fast where run) | run |
+|---|---|---|---|
+| `input_rc` | Rp = 0.2 MΩ a side (rppd), Cd = 10 pF differential | input pole near 40 kHz | by design |
+| `int1` | ota1, R1 = 0.8 MΩ, S_in, Rdac1 = 2 MΩ, two `c1bank`, `cscbank`, reset switches | R1 C1 within 1% of 2 T after the search (tau row) | `tune` |
+| `ota1` | two-stage Miller, PMOS pair 250/4 (1000 µm² each), cascoded NMOS loads, continuous CMFB, 14 µA | A0 74.7 dB, loop crossover 1.38 MHz, PM 76° (82 / 65), CM PM 75°, block noise 2.8 µVrms, offset sigma 0.13 mV | `loop1`, `noise`, `ota_char` |
+| `c1bank` | C1(w) = 9.77 pF (0.7 + 0.6 w/31), 189 fF units, unused units shorted | 6.81 / 9.64 / 12.67 pF at w = 0 / 15 / 31 | bank transient |
+| `cscbank` | two half banks of C1(w)/10 with a fixed part of 35.5 units, far plates on VREF and VSS | Csc/C1 = 0.0986 / 0.0990 / 0.0993 at w = 0 / 15 / 31 | bank transient |
+| `int2` | ota2, R2 = 1 MΩ, Rdac2 = 3.33 MΩ (crossed), two `c2bank`, reset switches | R2 C2 within 1% of T after the search | `tune` |
+| `ota2` | the same topology at 6 µA, PMOS pair 50/4 | A0 67.9 dB, PM 73° (82 / 64), CM PM 70°, offset sigma 0.26 mV | `loop2`, `ota_char` |
+| `c2bank` | C2(w) = 3.91 pF (0.7 + 0.6 w/31), 75.7 fF units | | |
+| `comparator` | PMOS-input StrongARM, input pair 24/0.5, NAND SR latch | 3.39 ns at 1 mV (4.98 at slow), t(1 mV) - t(100 mV) 0.80 ns, differential kickback 0.84 mV, offset sigma 1.47 mV | `comparator` |
+| `dac` | static CMOS gating from VDD, output inverters on VREF | Ron 306 / 452 Ω (P / N), 632 / 560 Ω at slow; P and N edges within 0.6 ns | helper bench, not in signoff |
+| `bias` | constant-gm beta multiplier, Rb 153 kΩ rppd, start-up, power-down | 1.00 µA a sink (0.80 / 1.33), 3.3 µA in all, start 0.44 µs | `bias` |
+| `vcm` | 2 x 1.5 MΩ rppd from VREF, 2 pF, PMOS switch | 0.2998 V, 0.20 µA from VREF, 8 µs to 1% after pd | helper bench, not in signoff |
+| `por` | supply sensor, latch, 2 MΩ x 2 pF timer | release 3.8 µs after a 5 µs ramp (62 at slow), at least 118 µs after 0.8 V on a 1 ms ramp, 0.10 nA | `por` |
+| `rebtune` | the top: every block, the logic through d_cosim and kit cells | see Results | `convert`, `wake` |
 
 Three ports differ from the block table of the plan. `int1` has no frz port, because DAC1 alone
 makes the freeze. `dac` has a vdd port for its gating logic. In tune mode both DAC2 resistors
