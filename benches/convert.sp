@@ -1,5 +1,5 @@
 Conversion at +0.9 FS through the electrode model
-.param ramp_time=5u clock_delay=76u clock_cycles=1e9
+.param ramp_time=5u clock_delay=1u clock_cycles=1e9
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clock.spice
@@ -18,7 +18,7 @@ ctissuen an inn 47n
 .option method=gear reltol=1e-3
 .control
 save v(clk) v(bs) v(inp) v(inn) v(ready) v(vdd) v(vref) i(vsupply) i(vreference)
-tran 200n 1.31m
+tran 100n 1.31m
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(clk) v(bs) v(inp) v(inn) v(ready) v(vdd) v(vref) i(vsupply) i(vreference)

@@ -1,5 +1,5 @@
 * DC conversion from a 1 kOhm source
-.param ramp_time=5u clock_delay=76u clock_cycles=1e9
+.param ramp_time=5u clock_delay=1u clock_cycles=1e9
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clock.spice
@@ -14,7 +14,7 @@ rsourcen sn inn 1k
 .option method=gear reltol=1e-3
 .control
 save v(clk) v(bs) v(ready) v(vdd)
-tran 200n 1.31m
+tran 100n 1.31m
 set wr_singlescale
 set wr_vecnames
 wrdata dc.dat v(clk) v(bs) v(ready) v(vdd)

@@ -10,7 +10,7 @@ rreference reference vref 10
 creference vref 0 100n
 
 * clock, stopped during the power-down at 370 us
-vclockraw clockraw 0 pulse(0 {vdd} 76u 2n 2n {period/2-2n} {period})
+vclockraw clockraw 0 pulse(0 {vdd} 1u 2n 2n {period/2-2n} {period})
 vclockgate clockgate 0 pwl(0 1 371u 1 371.002u 0 411u 0 411.002u 1)
 bclock clocksource 0 v = v(clockraw) * v(clockgate)
 rclock clocksource clk 50
@@ -46,7 +46,7 @@ rinputn common inn 1k
 save v(clk) v(pd) v(ready) v(vdd) v(vref) v(w0) v(w1) v(w2) v(w3) v(w4) v(fw0) v(fw1) v(fw2) v(fw3) v(fw4)
 + v(force_en) v(xdut.ib1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.rst1) v(xdut.rst2)
 + v(xdut.tunebuf) i(vsupply) i(vreference)
-tran 200n 1590u
+tran 100n 1590u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(clk) v(pd) v(ready) v(vdd) v(vref) v(w0) v(w1) v(w2) v(w3) v(w4) v(fw0) v(fw1) v(fw2) v(fw3) v(fw4)

@@ -25,7 +25,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        capacitance, far plates switched between VREF and VSS on two phases, and the balance
        equation in the cell's comment.
      - tune bench (tau row)
-     - STATE_R1
+     - closed at tt: tau 0.93% (schematic, ``signoff sim`` tune); slow and fast in ``signoff run``
    * - R2
      - critical
      - Reading x2 while x1 carries the switched-capacitor sawtooth makes the decision depend on
@@ -33,34 +33,34 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - Window of exactly four clocks with packets at the falling edges and INT2 in reset, then
        a freeze clock in which INT2 integrates the held x1; the comparator strobes after it.
      - tune bench prints x1 and x2 at every strobe
-     - STATE_R2
+     - closed at tt: x2 is -x1 within 0.1 mV at every bit
    * - R3
      - high
      - Offsets referred to x2 exceed the quarter-LSB rule; ota2 had no offset budget.
      - Freeze scheme; offset budgets of 0.4 mV (ota1), 0.6 mV (ota2) and 1.5 mV (comparator).
      - tau_mismatch row, six samples
-     - STATE_R3
+     - closed at tt: tau_mismatch worst 2.74% over six samples
    * - R4
      - medium
      - With S_in open in power-down, each electrode's 47 nF recharges for 2.3 ms after a wake,
        about 1.9% FS against the settled source.
      - The convert bench compares the sinc2 of bs with the same window of the pin voltage.
      - function rows; ``tests/test_measure.py`` checks the weighting on a known ramp
-     - STATE_R4
+     - closed at tt: function_typical -0.08% FS; weighting tested
    * - R5
      - medium
      - The noise budget left out ota1's noise gain of 1.5.
      - ota1 input devices of at least 500 um2 each; the noise bench prints ota1's block noise
        and the total.
      - noise row at 0 and 70 C
-     - STATE_R5
+     - closed at tt: 5.97 uVrms at 70 C, ota1 2.98 uVrms
    * - R6
      - high
      - A comparator decision of up to 100 ns spreads with abs(x2) and moves the DAC edges, an
        error that is not noise-shaped.
      - Decision within 10 ns at 1 mV (slow), t(1 mV) - t(100 mV) within 5 ns.
      - comparator bench (no row; the model carries it later)
-     - STATE_R6
+     - closed: 3.39 ns at 1 mV (4.98 at slow), spread 0.80 ns
    * - R7
      - high
      - pd seen only through the synchroniser leaves ready high after a short pulse or with the
@@ -68,7 +68,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - pd clears the sequencer, SAR and ready asynchronously; every analog power-down control
        is raw pd OR the logic's state, made in kit cells.
      - wake bench: 0.3 T pulse, clock stopped in pd, pd mid-search
-     - STATE_R7
+     - closed at tt: ready margin 3.9 us, word_lost 0
    * - R8
      - high
      - On a 1 ms supply ramp with pd low, por releases near 0.8 V and a search stores a bad
@@ -76,13 +76,13 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - por puts everything into power-down and clears the flag; a wake needs a pd falling edge
        of an armed chip; pd must be high until VDD reaches 1.08 V.
      - wake bench: brown-out and 1 ms ramp with pd low, then a release that must search
-     - STATE_R8
+     - closed at tt: no wake on the ramp, the next release searches
    * - R9
      - high
      - A DAC level equal to FS puts the specified input at the loop's overload point.
      - DAC level 300 mV (Rdac1 = 2 Rin, C1 = 9.77 pF); convert runs at +0.9 FS.
      - function rows
-     - STATE_R9
+     - closed at tt with the function row
    * - R10
      - medium
      - Synchroniser, settle and reset in series with a registered ready give 31.3 us for a
@@ -90,20 +90,20 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - Bias enabled and integrators held in reset by raw pd; settle counted from the
        synchroniser's edge; ready within five clocks.
      - warm_wake row
-     - STATE_R10
+     - closed at tt: warm wake 16.4 us
    * - R11
      - medium
      - ota1's offset times its noise gain alone used the whole DC offset budget.
      - ota1 offset sigma within 0.4 mV, NMOS loads of at least 50 um2 with gm_n/gm_p within 0.35.
      - dc mismatch rows
-     - STATE_R11
+     - open: dc mismatch rows run in ``signoff run``; see ``signoff/pending``
    * - R12
      - medium
      - About 11,000 whole-circuit clocks over all runs at an unknown cost a clock.
      - One deck per DC level; CPU seconds a clock measured on the convert bench and reported;
        benches kept short.
      - CI wall time printed by ``.ci/run``
-     - STATE_R12
+     - open: about 2 to 5 s of CPU a clock, more than the 1.2 s planned; CI takes longer than 30 minutes
    * - S1
      - high
      - The search keeps a bit when the reference wins, so it ends on the largest word below
@@ -113,7 +113,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        the search rounds to the nearest word. The cross-temperature case (word found at 70 C,
        tau measured at 0 C) is not run yet.
      - tune bench; cross-temperature tune run
-     - STATE_S1
+     - open: half-unit shift built; the cross-temperature run is listed as tune_drift
    * - S2
      - high
      - The datasheet asks only that pd stay high until VDD reaches 1.08 V. If por is still
@@ -121,14 +121,14 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - por has a maximum release time at every corner; pd must stay high for that time after
        VDD reaches 1.08 V. The wake bench ramps the supply in 5 us and releases pd at that limit.
      - wake bench, first wake
-     - STATE_S2
+     - closed at tt: por releases within 62 us at every corner; pd released 80 us after 1.08 V
    * - S3
      - high
      - pd near the edge that writes the word and the flag can store a cleared word as valid.
      - The word is written on one edge and the flag on the next, with the word's write enable
        straight from a flop.
      - ``tests/logic/tuner_tb.sv`` (pd 1 ns either side of both edges)
-     - STATE_S3
+     - closed: 103 checks pass in the logic testbench
    * - S4
      - medium
      - The forced wake and the pd mid-search step came after a completed search, when no search
@@ -136,4 +136,4 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - The wake bench runs the forced wake and the aborted search before any search completes,
        then a full cold wake that must search.
      - wake bench, force_err and ready_margin_us
-     - STATE_S4
+     - closed at tt: force_err 0, the aborted search stores nothing

@@ -64,8 +64,8 @@ testbench and `signoff run signoff/rebtune.toml`, then prints the open items. CI
 ## Operation
 
 A wake starts on a falling edge of pd, after the power-on reset has released and pd has been
-high. Hold pd high after power-up until VDD has reached 1.08 V and the power-on reset has
-released (POR_RELEASE). A falling pd while the power-on reset is still active is ignored.
+high. Hold pd high after power-up until VDD has reached 1.08 V and for 80 us after that: the
+power-on reset releases within 62 us of that point at every corner (`por` bench, slow). A falling pd while the power-on reset is still active is ignored.
 
 | wake | when | ready after pd falls |
 |---|---|---|
@@ -128,7 +128,26 @@ kit standard cell at transistor level.
 
 ## Benches
 
-BENCH_TABLE
+Every bench is a plain ngspice deck in `benches/` that prints `name = number`; signoff supplies
+the models, corner and cells. Whole-circuit decks include `benches/harness.spice` (the top cell
+and the logic), `supplies.spice` and `clock.spice`; their waveforms are reduced to figures by
+`python3 -m rebtune.post`, whose measurements are tested in `tests/test_measure.py`.
+
+| bench | what it runs | figures |
+|---|---|---|
+| convert | whole circuit: supply ramp, cold wake, +0.9 FS through the electrode model, sinc2 of bs against the same window of the pin voltage | err_pct, power_uw, cpu_s_per_clock |
+| dc_neg, dc_zero, dc_pos | whole circuit, 1 kΩ in each lead, -0.7, 0 and +0.7 FS | err_pct |
+| tune | whole circuit: cold wake, clock stopped at the release, input ramp; both integrators' RC fitted on their own devices | x1 and x2 at every strobe, tau1_err_pct, tau2_err_pct, tau_err_pct |
+| wake | whole circuit: 5 us supply ramp, forced wake, aborted search, cold wake, power-down with the clock stopped, warm wake, 0.3 T pd pulse, brown-out and 1 ms ramp with pd low, a release that must search | cold_us, warm_us, ready_margin_us, word_lost, force_err, pd_na, por_search |
+| noise | .noise of int1 with input_rc at the typical word, operating point held by inductors | in_uvrms, ota1_uvrms |
+| loop1, loop2 | each OTA in its integrator with its loads, loop broken by double injection | pm_deg, cm_pm_deg, ugf_mhz, a0_db |
+| bias | start-up after a supply ramp and after a pd release | start_us |
+| comparator | decision time at 1 mV and 100 mV, kickback | t1mv_ns, t100mv_ns, spread_ns, kickback_mv |
+| por | release after a fast and a slow ramp, static current | release_us, min_us, static_na |
+| ota_char | ota1 alone: gain, swing, current, offset and noise | ota1_noise_uvrms, ota1_offset_mv |
+
+The noise of the clocked circuit is an estimate from .noise: ngspice has no periodic noise
+analysis, and its devices are silent in a transient.
 
 ## Open items
 
