@@ -179,24 +179,24 @@ def integrator_tau(time, across, driver, ground, start, stop, points=400):
     return -1 / solution[0]
 
 
-def worst(values):
-    """The value of largest magnitude, keeping its sign."""
+def checked(values):
+    """Values to pick a worst from, as floats; none missing, none not a number."""
     values = [float(value) for value in values]
     if not values:
         raise MeasureError("no value to pick the worst of")
     if any(math.isnan(value) for value in values):
         raise MeasureError("a value to pick the worst of is not a number")
-    return max(values, key=abs)
+    return values
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    return max(checked(values), key=abs)
 
 
 def lowest(values):
     """The smallest value: the worst of a margin."""
-    values = [float(value) for value in values]
-    if not values:
-        raise MeasureError("no value to pick the worst of")
-    if any(math.isnan(value) for value in values):
-        raise MeasureError("a value to pick the worst of is not a number")
-    return min(values)
+    return min(checked(values))
 
 
 def word_at(time, bits, at, vdd):
