@@ -35,6 +35,26 @@ module tuner_cosim (
   assign dout = {bank, word_valid, ready, bs, tune, rst1, rst2, frz, phase,
                  sin_open, dac_hold, sleep, cmp_en};
 
-  tuner tuner (.*);
+  tuner tuner (
+    .clk       (clk),
+    .pd        (pd),
+    .por_n     (por_n),
+    .force_en  (force_en),
+    .fw        (fw),
+    .cmp       (cmp),
+    .bank      (bank),
+    .word_valid(word_valid),
+    .ready     (ready),
+    .bs        (bs),
+    .tune      (tune),
+    .rst1      (rst1),
+    .rst2      (rst2),
+    .frz       (frz),
+    .phase     (phase),
+    .sin_open  (sin_open),
+    .dac_hold  (dac_hold),
+    .sleep     (sleep),
+    .cmp_en    (cmp_en)
+  );
 
 endmodule
