@@ -9,7 +9,7 @@ CONFIG   := signoff/rebtune.toml
 TOOLS    := ngspice $(IVERILOG) $(VVP) $(SIGNOFF)
 CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
 
-.PHONY: all setup logic logic-test tables unit-test test convert
+.PHONY: all setup logic logic-test tables unit-test test convert dc-sweep
 
 all: logic
 
@@ -56,3 +56,9 @@ test: setup logic tables unit-test logic-test
 convert: setup logic
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 	$(PYTHON) -m rebtune.plot $(CONVERT)/convert.dat build/convert.png
+
+# Run the DC benches in full at every corner, mismatch at tt; about 10 hours of CPU
+dc-sweep: setup logic
+	for bench in dc_neg dc_zero dc_pos; do \
+	  for corner in tt slow fast; do $(SIGNOFF) sim sweeps/dc.toml $$bench --corner $$corner || exit 1; done; \
+	done

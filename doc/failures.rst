@@ -45,9 +45,27 @@ schematic runs at the typical corner unless a corner is given.
    * - A whole-circuit clock cost about 6 s of CPU in the first runs.
      - A 20 ns print step also capped the time step, and reltol 1e-4 halved the steps at every
        clock edge; each of the 300 or so transistors costs about 7 us an iteration.
-     - The benches use a 100 ns step and reltol 1e-3 (checked against 1e-4 on the typical
-       conversion), the pin buffers and delay cells were removed, and the tuning bank was cut
-       to 28 transistors.
+     - The benches use a 100 ns step and reltol 1e-3, the pin buffers and delay cells were
+       removed, and the tuning bank was cut to 28 transistors. A clock still costs about 3.3 s
+       of CPU alone and about 5.5 s with eight runs in parallel (convert bench, tt). Most time
+       points sit in the first 12 ns after each clock edge, where the kit cells and the
+       comparator switch.
+   * - Whole-circuit runs stop with 'timestep too small' at a clock edge at some corners
+       (convert at slow at 1.022 ms and at fast at 0.249 ms, dc_neg at fast at 0.667 ms).
+     - The benches run at reltol 1e-3 to keep CI within its time. A rerun of the fast
+       conversion at reltol 1e-4 passed the failing edge, with twice the time points. The node
+       that fails to converge is not found yet.
+     - Open: the affected rows are listed in ``signoff/pending``. The fix is at the cause (the
+       stiff node at the clock edge), or reltol 1e-4 once the whole-circuit runs are cheaper.
+   * - VCM wandered between -0.05 and 0.8 V in the first whole-circuit runs, and the OTAs
+       latched with their outputs near VDD.
+     - Unused bank units had their plate on VCM, so the integrator outputs drove up to 24 pF
+       into the 0.75 MOhm VCM divider, which has 2 pF of decoupling.
+     - Unused units are shorted instead (``c1bank``, ``c2bank``), which removes the VCM port of
+       the banks. The search then ended on word 16 at tt with x2 equal to -x1 at every bit.
+   * - The first search bit was decided with the amplifiers not yet biased.
+     - Same cause as above: VCM, the amplifiers' common-mode reference, had not settled.
+     - Fixed with the bank change above.
    * - The noise bench's ota1 alone read 8 V rms.
      - Holding the outputs on the inputs through inductors let the operating point settle in
        the amplifier's latched state (outputs near VDD, input pair off).
