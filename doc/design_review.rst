@@ -25,7 +25,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        capacitance, far plates switched between VREF and VSS on two phases, and the balance
        equation in the cell's comment.
      - tune bench (tau row)
-     - closed at tt: tau 0.93% (schematic, ``signoff sim`` tune); slow and fast in ``signoff run``
+     - closed: tau 0.93% at tt (word 16), 2.66% at slow (word 8), 1.93% at fast (word 28)
    * - R2
      - critical
      - Reading x2 while x1 carries the switched-capacitor sawtooth makes the decision depend on
@@ -39,7 +39,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - Offsets referred to x2 exceed the quarter-LSB rule; ota2 had no offset budget.
      - Freeze scheme; offset budgets of 0.4 mV (ota1), 0.6 mV (ota2) and 1.5 mV (comparator).
      - tau_mismatch row, six samples
-     - closed at tt: tau_mismatch worst 2.74% over six samples
+     - closed: tau_mismatch worst 2.74% over six samples
    * - R4
      - medium
      - With S_in open in power-down, each electrode's 47 nF recharges for 2.3 ms after a wake,
@@ -53,7 +53,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - ota1 input devices of at least 500 um2 each; the noise bench prints ota1's block noise
        and the total.
      - noise row at 0 and 70 C
-     - closed at tt: 5.97 uVrms at 70 C, ota1 2.98 uVrms
+     - closed: worst 6.23 uVrms (slow, 70 C), ota1 alone 3.10 uVrms
    * - R6
      - high
      - A comparator decision of up to 100 ns spreads with abs(x2) and moves the DAC edges, an
@@ -68,7 +68,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - pd clears the sequencer, SAR and ready asynchronously; every analog power-down control
        is raw pd OR the logic's state, made in kit cells.
      - wake bench: 0.3 T pulse, clock stopped in pd, pd mid-search
-     - closed at tt: ready margin 3.9 us, word_lost 0
+     - closed: ready margin 3.9 us and word_lost 0 at all three corners
    * - R8
      - high
      - On a 1 ms supply ramp with pd low, por releases near 0.8 V and a search stores a bad
@@ -76,7 +76,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - por puts everything into power-down and clears the flag; a wake needs a pd falling edge
        of an armed chip; pd must be high until VDD reaches 1.08 V.
      - wake bench: brown-out and 1 ms ramp with pd low, then a release that must search
-     - closed at tt: no wake on the ramp, the next release searches
+     - closed: no wake on the ramp and the next release searches, at all three corners
    * - R9
      - high
      - A DAC level equal to FS puts the specified input at the loop's overload point.
@@ -90,20 +90,20 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - Bias enabled and integrators held in reset by raw pd; settle counted from the
        synchroniser's edge; ready within five clocks.
      - warm_wake row
-     - closed at tt: warm wake 16.4 us
+     - closed: warm wake 16.4 us at all three corners
    * - R11
      - medium
      - ota1's offset times its noise gain alone used the whole DC offset budget.
      - ota1 offset sigma within 0.4 mV, NMOS loads of at least 50 um2 with gm_n/gm_p within 0.35.
      - dc mismatch rows
-     - open: dc mismatch rows run in ``signoff run``; see ``signoff/pending``
+     - open: the DC benches do not fit CI's time yet and are run by ``make dc-sweep``; listed in ``signoff/pending``
    * - R12
      - medium
      - About 11,000 whole-circuit clocks over all runs at an unknown cost a clock.
      - One deck per DC level; CPU seconds a clock measured on the convert bench and reported;
        benches kept short.
      - CI wall time printed by ``.ci/run``
-     - open: about 2 to 5 s of CPU a clock, more than the 1.2 s planned; CI takes longer than 30 minutes
+     - open: 3.3 s of CPU a clock alone and 5.5 s under CI load, against 1.2 s planned; CI takes 28 minutes with the DC benches stopped early (listed as ci_time)
    * - S1
      - high
      - The search keeps a bit when the reference wins, so it ends on the largest word below
@@ -121,7 +121,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - por has a maximum release time at every corner; pd must stay high for that time after
        VDD reaches 1.08 V. The wake bench ramps the supply in 5 us and releases pd at that limit.
      - wake bench, first wake
-     - closed at tt: por releases within 62 us at every corner; pd released 80 us after 1.08 V
+     - closed: por releases within 62 us at every corner; the wake bench releases pd 80 us after 1.08 V and wakes at all three corners
    * - S3
      - high
      - pd near the edge that writes the word and the flag can store a cleared word as valid.
@@ -136,4 +136,4 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - The wake bench runs the forced wake and the aborted search before any search completes,
        then a full cold wake that must search.
      - wake bench, force_err and ready_margin_us
-     - closed at tt: force_err 0, the aborted search stores nothing
+     - closed: force_err 0 and the aborted search stores nothing, at all three corners

@@ -46,7 +46,7 @@ def main(arguments):
     axis.set_ylabel("differential (mV)")
     axis.set_title("Typical conversion at +0.9 FS (schematic, tt)")
     axis.grid(True, alpha=0.3)
-    axis.legend(loc="lower right", fontsize=8)
+    axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
     print(f"plot: wrote {target}")
