@@ -103,7 +103,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - One deck per DC level; CPU seconds a clock measured on the convert bench and reported;
        benches kept short.
      - CI wall time printed by ``.ci/run``
-     - open: 3.3 s of CPU a clock alone and 5.5 s under CI load, against 1.2 s planned; CI takes 28 minutes with the DC benches stopped early (listed as ci_time)
+     - open: 3.3 s of CPU a clock alone and 4.9 to 5.6 s under CI load, against 1.2 s planned; CI takes 28 minutes with the DC benches stopped early (listed as ci_time)
    * - S1
      - high
      - The search keeps a bit when the reference wins, so it ends on the largest word below
