@@ -15,13 +15,13 @@ rtissuen an inn 51k
 ctissuep ap inp 47n
 ctissuen an inn 47n
 
-.option method=gear reltol=1e-3
 .control
 save v(clk) v(bs) v(inp) v(inn) v(ready) v(vdd) v(vref) i(vsupply) i(vreference)
-tran 100n 1.31m
+set xtrtol=7
+tran 100n 1.31m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(clk) v(bs) v(inp) v(inn) v(ready) v(vdd) v(vref) i(vsupply) i(vreference)
-rusage time
+rusage all
 .endc
 .end

@@ -11,11 +11,12 @@ vsignaln sn 0 {0.3 - level/2}
 rsourcep sp inp 1k
 rsourcen sn inn 1k
 
-.option method=gear reltol=1e-3
 .control
 save v(clk) v(bs) v(ready) v(vdd)
-tran 100n 1.31m
+set xtrtol=7
+tran 100n 1.31m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata dc.dat v(clk) v(bs) v(ready) v(vdd)
+rusage all
 .endc

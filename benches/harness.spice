@@ -18,3 +18,9 @@ cw1 w1 0 20f
 cw2 w2 0 20f
 cw3 w3 0 20f
 cw4 w4 0 20f
+
+* integration settings of every whole-circuit run
+* chgtol is raised from 1e-14 to 1e-13 C, about the charge of one small gate, so that the
+* kit cells' switching nodes stop shrinking the step. Each deck also sets xtrtol=7, because
+* ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is present.
+.option method=gear reltol=1e-3 chgtol=1e-13
