@@ -1,13 +1,19 @@
-Loop gain of ota2 in the second integrator, differential and common mode
+Loop gain of ota2 in the second integrator at the bank's end words, differential and common mode
 
 * feed the supply, the reference and the bench levels
 vsupply vdd 0 {vdd}
+vsense vdd otavdd 0
+vreference vref 0 {vref}
 vlevel level 0 {vref/2}
 vcommon common 0 {vref/2} ac 0
-ireference ib 0 1u
+
+* bias from the bias cell, ib1 loaded by ota1's reference diode
+xbias vdd 0 0 ib1 ib2 bias
+vbias ib2 ib 0
+xotaone ib1 ib1 vdd vdd sg13_lv_pmos w=3.4u l=4u ng=2 as=1.156p ad=1.156p ps=7.48u pd=7.48u
 
 * place the amplifier
-xota inp inn outp outn common ib vdd 0 ota2
+xota inp inn outp outn common ib otavdd 0 ota2
 
 * break the loop at the inputs by double injection
 * A series voltage and a shunt current are injected in turn, with opposite signs
@@ -17,9 +23,15 @@ vproben inn vgn dc 0 ac 1 180
 iprobep 0 vgp dc 0 ac 0
 iproben 0 vgn dc 0 ac 0 180
 
-* integrate on 3.91 pF a side
-xintegratep vgn outp cap_cmim w=51u l=51u
-xintegraten vgp outn cap_cmim w=51u l=51u
+* integrate on the banks, word set by alter below
+vword word 0 0
+vwordb wordb 0 {vdd}
+xbankp vgn outp word word word word word wordb wordb wordb wordb wordb vdd 0 c2bank
+xbankn vgp outn word word word word word wordb wordb wordb wordb wordb vdd 0 c2bank
+
+* reset switches, open
+xresetp outp 0 vgn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xresetn outn 0 vgp 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold the differential operating point
 * The integrator has no DC path. A bench feedback through 1e12 H inductors holds
@@ -29,116 +41,174 @@ eholdn holdn level outp outn 0.5
 lholdp holdp vgp 1e12
 lholdn holdn vgn 1e12
 
-* add the input and DAC resistors, the bank switch parasitics and the comparator
+* input and DAC resistors
 xinputp level vgp 0 rppd w=0.5u l=1946u b=0
 xinputn level vgn 0 rppd w=0.5u l=1946u b=0
-xdacp level vgp 0 rppd w=0.5u l=6481u b=0
-xdacn level vgn 0 rppd w=0.5u l=6481u b=0
-xswitchp vgp 0 cap_cmim w=18.2u l=18.2u
-xswitchn vgn 0 cap_cmim w=18.2u l=18.2u
-xcomparep outp 0 cap_cmim w=5.8u l=5.8u
-xcomparen outn 0 cap_cmim w=5.8u l=5.8u
+xdacp level vgp 0 rppd w=0.5u l=6480u b=0
+xdacn level vgn 0 rppd w=0.5u l=6480u b=0
+
+* load with the comparator, clock low
+xcomparator outp outn 0 q qb vdd 0 comparator
+
+* wire loads as in int2
+xwirevgp vgp 0 cparasitic c=30f
+xwirevgn vgn 0 cparasitic c=30f
+xwireoutp outp 0 cparasitic c=40f
+xwireoutn outn 0 cparasitic c=40f
 
 .control
 set num_threads=1
-
-* run the operating point and three injections
-op
-set operating = $curplot
-ac dec 40 1 1e9
-set voltage = $curplot
-alter vprobep acmag=0
-alter vproben acmag=0
-alter iprobep acmag=1
-alter iproben acmag=1
-ac dec 40 1 1e9
-set current = $curplot
-alter iprobep acmag=0
-alter iproben acmag=0
-alter vcommon acmag=1
-ac dec 40 1 1e9
-set common = $curplot
-
-* combine both injections into the loop gain
-let tv = -({$voltage}.v(vgp) - {$voltage}.v(vgn))/({$voltage}.v(inp) - {$voltage}.v(inn))
-let ix = -({$current}.i(vprobep) - {$current}.i(vproben))/2
-let ti = (1 - ix)/ix
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_phase = 180*ph(loop)/pi
-let gain = ({$voltage}.v(outp) - {$voltage}.v(outn))/({$voltage}.v(inp) - {$voltage}.v(inn))
-let gain_mag = mag(gain)
-let gain_db = db(gain)
-
-* read the common-mode loop at the CMFB pair
-* The loop closes inside the cell, so no bench element can cut it. The vcm pin is
-* the injection, and the loop gain is the sensed level over the pair's error.
-let cm_loop = {$common}.v(xota.sense)/({$common}.v(common) - {$common}.v(xota.sense))
-let cm_mag = mag(cm_loop)
-let cm_phase = 180*ph(cm_loop)/pi
-
-* measure with sentinels
-* A failed meas keeps its sentinel, and the deck then stops with an error.
-let loop_crossing_hz = -1e30
-let loop_crossing_deg = -1e30
-let cm_crossing_hz = -1e30
-let cm_crossing_deg = -1e30
-let gain_100khz = -1e30
-let gain_1hz_db = -1e30
-meas ac loop_crossing_hz when loop_mag=1 fall=last
-meas ac cm_crossing_hz when cm_mag=1 fall=last
-meas ac gain_100khz find gain_mag at=100k
-meas ac gain_1hz_db find gain_db at=1
 let failed = 0
-if loop_crossing_hz < 1e3
-  echo "error: the differential loop gain has no crossover above 1 kHz"
-  let failed = 1
-else
+op
+let supply_level = v(vdd)
+set high = "$&supply_level"
+
+foreach word 0 31
+  * set the word: every bit low for 0, high for 31
+  if $word = 0
+    alter vword dc = 0
+    alter vwordb dc = $high
+  else
+    alter vword dc = $high
+    alter vwordb dc = 0
+  end
+
+  * run the operating point and three injections
+  op
+  set operating = $curplot
+  alter vprobep acmag=1
+  alter vproben acmag=1
+  alter iprobep acmag=0
+  alter iproben acmag=0
+  alter vcommon acmag=0
+  ac dec 40 1 1e9
+  set voltage = $curplot
+  alter vprobep acmag=0
+  alter vproben acmag=0
+  alter iprobep acmag=1
+  alter iproben acmag=1
+  ac dec 40 1 1e9
+  set current = $curplot
+  alter iprobep acmag=0
+  alter iproben acmag=0
+  alter vcommon acmag=1
+  ac dec 40 1 1e9
+  set common = $curplot
+
+  * combine both injections into the loop gain
+  let tv = -({$voltage}.v(vgp) - {$voltage}.v(vgn))/({$voltage}.v(inp) - {$voltage}.v(inn))
+  let ix = -({$current}.i(vprobep) - {$current}.i(vproben))/2
+  let ti = (1 - ix)/ix
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_phase = 180*ph(loop)/pi
+  let gain = ({$voltage}.v(outp) - {$voltage}.v(outn))/({$voltage}.v(inp) - {$voltage}.v(inn))
+  let gain_mag = mag(gain)
+  let gain_db = db(gain)
+
+  * read the common-mode loop at the CMFB pair
+  * The loop closes inside the cell, so no bench element can cut it. The vcm pin is
+  * the injection, and the loop gain is the sensed level over the pair's error.
+  let cm_loop = {$common}.v(xota.sense)/({$common}.v(common) - {$common}.v(xota.sense))
+  let cm_mag = mag(cm_loop)
+  let cm_phase = 180*ph(cm_loop)/pi
+
+  * measure with sentinels
+  * A failed meas keeps its sentinel, and the deck then stops with an error.
+  let loop_crossing_hz = -1e30
+  let loop_crossing_deg = -1e30
+  let cm_crossing_hz = -1e30
+  let cm_crossing_deg = -1e30
+  let gain_100khz = -1e30
+  let gain_1hz_db = -1e30
+  meas ac loop_crossing_hz when loop_mag=1 fall=last
+  meas ac cm_crossing_hz when cm_mag=1 fall=last
+  meas ac gain_100khz find gain_mag at=100k
+  meas ac gain_1hz_db find gain_db at=1
+  if loop_crossing_hz < 1e3
+    echo "error: word $word: the differential loop gain has no crossover above 1 kHz"
+    quit 1
+  end
+  if cm_crossing_hz < 1e3
+    echo "error: word $word: the common-mode loop gain has no crossover above 1 kHz"
+    quit 1
+  end
   meas ac loop_crossing_deg find loop_phase at=loop_crossing_hz
-end
-if cm_crossing_hz < 1e3
-  echo "error: the common-mode loop gain has no crossover above 1 kHz"
-  let failed = 1
-else
   meas ac cm_crossing_deg find cm_phase at=cm_crossing_hz
-end
-if loop_crossing_deg < -1e29
-  echo "error: no phase at the differential crossover"
-  let failed = 1
-end
-if cm_crossing_deg < -1e29
-  echo "error: no phase at the common-mode crossover"
-  let failed = 1
-end
-if gain_100khz < -1e29
-  echo "error: no gain at 100 kHz"
-  let failed = 1
-end
-if gain_1hz_db < -1e29
-  echo "error: no gain at 1 Hz"
-  let failed = 1
-end
-if failed > 0
-  quit 1
+  if loop_crossing_deg < -1e29
+    echo "error: word $word: no phase at the differential crossover"
+    let failed = 1
+  end
+  if cm_crossing_deg < -1e29
+    echo "error: word $word: no phase at the common-mode crossover"
+    let failed = 1
+  end
+  if gain_100khz < -1e29
+    echo "error: word $word: no gain at 100 kHz"
+    let failed = 1
+  end
+  if gain_1hz_db < -1e29
+    echo "error: word $word: no gain at 1 Hz"
+    let failed = 1
+  end
+  if failed > 0
+    quit 1
+  end
+
+  * check the bias current from the bias cell
+  let bias = -1e6*{$operating}.i(vbias)
+  if bias < 0.5
+    echo "error: word $word: the bias cell gives $&bias uA"
+    quit 1
+  end
+
+  * wrap the margins into -180..180 degrees
+  let pm = 180 + loop_crossing_deg
+  if pm > 180
+    let pm = pm - 360
+  end
+  let cm_pm = 180 + cm_crossing_deg
+  if cm_pm > 180
+    let cm_pm = cm_pm - 360
+  end
+  let ugf = loop_crossing_hz/1e6
+  let gbw = 0.1*gain_100khz
+  let out_cm = 1000*({$operating}.v(outp) + {$operating}.v(outn))/2
+  let supply = 1e6*{$operating}.i(vsense)
+  echo "word $word: pm $&pm deg, cm pm $&cm_pm deg, crossover $&ugf MHz"
+  set pm_$word = "$&pm"
+  set cm_pm_$word = "$&cm_pm"
+  set ugf_$word = "$&ugf"
+  set gbw_$word = "$&gbw"
+  set a0_$word = "$&gain_1hz_db"
+  set out_cm_$word = "$&out_cm"
+  set supply_$word = "$&supply"
+  set bias_$word = "$&bias"
 end
 
-* report the figures
-* The margins are wrapped into -180..180 degrees. GBW is the gain at 100 kHz
-* times 0.1 MHz, on the single-pole slope, and ugf_mhz is the loop crossover.
-let pm_deg = 180 + loop_crossing_deg
-if pm_deg > 180
-  let pm_deg = pm_deg - 360
+* report the worst margin of the two words
+* ugf_mhz is the higher loop crossover and GBW the gain at 100 kHz times 0.1 MHz.
+let pm0_deg = $pm_0
+let pm31_deg = $pm_31
+let cm_pm0_deg = $cm_pm_0
+let cm_pm31_deg = $cm_pm_31
+let pm_deg = pm0_deg
+if pm31_deg < pm_deg
+  let pm_deg = pm31_deg
 end
-let cm_pm_deg = 180 + cm_crossing_deg
-if cm_pm_deg > 180
-  let cm_pm_deg = cm_pm_deg - 360
+let cm_pm_deg = cm_pm0_deg
+if cm_pm31_deg < cm_pm_deg
+  let cm_pm_deg = cm_pm31_deg
 end
-let ugf_mhz = loop_crossing_hz/1e6
-let cm_ugf_mhz = cm_crossing_hz/1e6
-let gbw_mhz = 0.1*gain_100khz
-let a0_db = gain_1hz_db
-let out_cm_mv = 1000*({$operating}.v(outp) + {$operating}.v(outn))/2
-let supply_ua = -1e6*{$operating}.i(vsupply)
-print pm_deg cm_pm_deg ugf_mhz cm_ugf_mhz gbw_mhz a0_db out_cm_mv supply_ua
+let ugf_mhz = $ugf_0
+if $ugf_31 > ugf_mhz
+  let ugf_mhz = $ugf_31
+end
+let gbw_mhz = $gbw_0
+let a0_db = $a0_0
+let out_cm_mv = $out_cm_0
+let supply_ua = $supply_0
+let bias_ua = $bias_0
+print pm_deg cm_pm_deg pm0_deg pm31_deg cm_pm0_deg cm_pm31_deg ugf_mhz gbw_mhz a0_db out_cm_mv supply_ua bias_ua
 .endc
 .end
