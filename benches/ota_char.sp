@@ -1,12 +1,17 @@
 Characterisation of ota1: gain, bandwidth, swing, current, offset and noise
 
-* feed the supply, the reference and the bench level
+* feed the supply and the bench level
 vsupply vdd 0 {vdd}
+vsense vdd otavdd 0
 vlevel level 0 {vref/2}
-ireference ib 0 1u
+
+* bias from the bias cell, ib2 loaded by ota2's reference diode
+xbias vdd 0 0 ib1 ib2 bias
+vbias ib1 ib 0
+xotatwo ib2 ib2 vdd vdd sg13_lv_pmos w=3.4u l=4u ng=8 as=1.156p ad=1.156p ps=7.48u pd=7.48u
 
 * place the amplifier with its resistive and capacitive load
-xota inp inn outp outn level ib vdd 0 ota1
+xota inp inn outp outn level ib otavdd 0 ota1
 xnextp outp level 0 rppd w=0.5u l=1946u b=0
 xnextn outn level 0 rppd w=0.5u l=1946u b=0
 xloadp outp 0 cap_cmim w=44.7u l=44.7u
@@ -41,8 +46,13 @@ ac dec 20 1 1e8
 set gain = $curplot
 noise v(outp,outn) vdrive dec 50 0.5 250
 set noise_total = $curplot
-dc vtarget -0.9 0.9 5m
-set sweep = $curplot
+
+* Sweep each half from zero outward, because a sweep that starts deep in saturation
+* can fail to find its first point with some mismatch samples.
+dc vtarget 0 0.45 2.5m
+set sweep_high = $curplot
+dc vtarget 0 -0.45 -2.5m
+set sweep_low = $curplot
 
 * measure with sentinels
 * A failed meas keeps its sentinel, and the deck then stops with an error.
@@ -67,46 +77,46 @@ if failed > 0
 end
 
 * find the swing edges
-* The swing ends where the incremental gain falls 6 dB below its value at zero.
-setplot {$sweep}
-let output = v(outp) - v(outn)
-let margin = db(abs(deriv(output)/deriv(v(inp) - v(inn)))) - ({$gain}.gain_1hz_db - 6)
-let edge_low = -1e30
-let edge_high = -1e30
-meas dc edge_low when margin=0 rise=1
-meas dc edge_high when margin=0 fall=last
-if edge_low < -1e29
-  echo "error: no lower edge of the output swing"
-  quit 1
-end
-if edge_high < -1e29
-  echo "error: no upper edge of the output swing"
-  quit 1
-end
-let swing_low = -1e30
-let swing_high = -1e30
-meas dc swing_low find output at=edge_low
-meas dc swing_high find output at=edge_high
-if swing_low < -1e29
-  echo "error: no output at the lower edge"
-  quit 1
-end
-if swing_high < -1e29
-  echo "error: no output at the upper edge"
-  quit 1
+* The swing ends at the first step where the incremental gain falls 6 dB below its value at
+* 1 Hz.
+set side = high
+foreach sweep $sweep_high $sweep_low
+  setplot $sweep
+  let output = v(outp) - v(outn)
+  let margin = db(abs(deriv(output)/deriv(v(inp) - v(inn)))) - ({$gain}.gain_1hz_db - 6)
+  let steps = length(output)
+  let index = vector(steps)
+  let outside = margin lt 0
+  let k = vecmin(index * outside + 1e9 * (1 - outside))
+  if k ge steps
+    echo "error: no {$side} edge of the output swing"
+    quit 1
+  end
+  if k lt 2
+    echo "error: the {$side} sweep starts outside the swing"
+    quit 1
+  end
+  let edge_output = output[k]
+  set swing_{$side} = "$&edge_output"
+  set side = low
 end
 
 * report the figures
 let ota1_a0_db = {$gain}.gain_1hz_db
 let ota1_gbw_mhz = 0.1*{$gain}.gain_100khz
-let ota1_swing_mv = 1000*swing_high
-if -swing_low < swing_high
-  let ota1_swing_mv = -1000*swing_low
+let ota1_swing_mv = 1000*$swing_high
+if -$swing_low < $swing_high
+  let ota1_swing_mv = -1000*$swing_low
 end
-let ota1_supply_ua = -1e6*{$operating}.i(vsupply)
+let ota1_supply_ua = 1e6*{$operating}.i(vsense)
+let ota1_bias_ua = -1e6*{$operating}.i(vbias)
 let ota1_offset_mv = 1000*({$operating}.v(inp) - {$operating}.v(inn))
 let ota1_out_cm_mv = 1000*({$operating}.v(outp) + {$operating}.v(outn))/2
 let ota1_noise_uvrms = 1e6*{$noise_total}.inoise_total
-print ota1_a0_db ota1_gbw_mhz ota1_swing_mv ota1_supply_ua ota1_offset_mv ota1_out_cm_mv ota1_noise_uvrms
+if ota1_bias_ua < 0.5
+  echo "error: the bias cell gives $&ota1_bias_ua uA"
+  quit 1
+end
+print ota1_a0_db ota1_gbw_mhz ota1_swing_mv ota1_supply_ua ota1_bias_ua ota1_offset_mv ota1_out_cm_mv ota1_noise_uvrms
 .endc
 .end
