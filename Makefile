@@ -8,8 +8,10 @@ IVFLAGS  := -g2012 -Wall
 CONFIG   := signoff/rebtune.toml
 TOOLS    := ngspice $(IVERILOG) $(VVP) $(SIGNOFF)
 CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
+CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator noise dac
+JOBS     ?= 2
 
-.PHONY: all setup logic logic-test tables unit-test test convert dc-sweep
+.PHONY: all setup logic logic-test tables unit-test test convert dc-sweep crossings
 
 all: logic
 
@@ -62,3 +64,10 @@ dc-sweep: setup logic
 	for bench in dc_neg dc_zero dc_pos; do \
 	  for corner in tt slow fast; do $(SIGNOFF) sim sweeps/dc.toml $$bench --corner $$corner || exit 1; done; \
 	done
+
+# Run each block bench once at the crossed corners, outside CI; about 10 minutes on two cores
+crossings: setup
+	$(SIGNOFF) validate crossings/crossings.toml
+	@echo "crossings: $(CROSSING_BENCHES) at the corners of crossings/crossings.toml"
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings
+	@echo "crossings: table in build/crossings/spec/table.md"

@@ -19,6 +19,9 @@ vhigh high 0 {vdd}
 xint1 ip in x1p x1n 0 0 high 0 0 0 0 0 high high high high high 0 vref vcm ib1 vref 0 vdd 0 int1
 
 * operating point held by inductors through R1, open above a millihertz
+* Start the levels at 0.3 V: without a guess the operating point diverges at ss, 0 C with
+* bcs passives.
+.nodeset v(vcm)=0.3 v(x1p)=0.3 v(x1n)=0.3 v(ip)=0.3 v(in)=0.3
 lholdp x1p ip 1e15
 lholdn x1n in 1e15
 

@@ -33,8 +33,9 @@ lholdp holdp inp 1e12
 lholdn holdn inn 1e12
 
 * tighten the tolerances
-* The swing is read from input steps of a microvolt.
-.option vntol=1e-10 abstol=1e-15 reltol=1e-7
+* The swing is read from input steps of a microvolt. A reltol of 1e-7 lost the sweep
+* at ff, 0 C, where the bias cell's start-up node failed to converge.
+.option vntol=1e-10 abstol=1e-15 reltol=1e-6
 
 .control
 set num_threads=1

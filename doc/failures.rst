@@ -74,3 +74,41 @@ schematic runs at the typical corner unless a corner is given.
    * - ota1 mirrors missed their ratios in the first cut.
      - Narrow fingers shift VT, so devices of different finger widths did not mirror.
      - Every mirror and replica uses one finger width for each device type.
+   * - The power-on reset released 62 us after the supply passed 1.08 V at slow, and on a
+       1 ms ramp it released at up to 1.06 V (fs, 70 C), 20 mV under the minimum supply
+       (``por`` bench at the corners and the crossings).
+     - The sense node sat three PMOS drops below vdd, set by leakage currents. At ss and 0 C
+       those currents are too small to move the node quickly, so the sensor lagged the supply.
+     - The sensor now runs on a 2 MOhm rppd current while the reset is asserted: one PMOS gate
+       drop and the detector's NMOS gate drop at a mirrored 2.5 times that current set the trip.
+       It switches off at the release, as before. Trip 0.53 to 0.90 V over the corners and
+       crossings, release within 3.3 us.
+   * - A first resistor-current sensor with square devices and a 1:1 mirror tripped between
+       0.30 and 0.69 V over the corners.
+     - The detector switched in weak inversion, where both gate drops move about 2 mV/K and
+       follow the process fully.
+     - Devices of 4 um length and a 2.5:1 mirror put the detector in moderate inversion, which
+       halves the spread and centres it at 0.74 V at tt.
+   * - After the supply fell to zero for 5 us, the power-on reset stayed released on the next
+       ramp (``por`` bench, brown-out case, tt). The first cut fails the same case.
+     - The timer's 2 pF only discharged through the charge switch's drain junction and the
+       2 MOhm resistor, so it still held 0.64 V when the supply came back. With the sensing off,
+       nothing emptied it.
+     - A diode-charged 0.1 pF node keeps the gate drive of a dump switch while vdd is gone, so
+       the timer empties within 0.1 us of the supply falling below that node.
+   * - A dump PMOS with its source on the timer left 0.18 to 0.24 V on it after 5 us, and
+       por_n rose with the supply up to 0.45 V on the next ramp.
+     - That switch stops conducting about a threshold above ground and discharges the rest
+       through its subthreshold tail.
+     - Replaced by the charge-held NMOS dump above.
+   * - The static current of the power-on reset at fast rose from 2.6 to 7.6 nA with a dump
+       switch of 0.5 by 0.5 um.
+     - In this kit the longer NMOS leaks more at Vgs = 0 than a 0.13 um one at fast and 70 C.
+     - The dump switch is 1 by 0.13 um and also serves as the timer's bleed, which replaced
+       the separate bleed device. Static current 3.3 nA at fast.
+   * - One of six mismatch samples of ``ota_char`` failed its swing sweep, so the offset row
+       had no value.
+     - The DC sweep started at -0.9 V of output difference, deep in saturation, and failed
+       to converge at -0.465 V.
+     - The sweep runs in two halves outward from zero to 0.45 V, past the widest swing
+       (0.33 V at slow).
