@@ -1,0 +1,67 @@
+# Crossed corners
+
+The sign-off corners tie process, supply, temperature and passives together: slow is ss at
+1.08 V and 0 C with wcs resistors and capacitors, fast is ff at 1.32 V and 70 C with bcs. The
+specification's ranges also allow the combinations in between. `crossings/crossings.toml`
+runs each block's shortest bench once at nine of them, without mismatch, and holds the
+figures to the specification's and the plan's block limits. CI does not run it.
+
+```
+make crossings          # about 6 minutes on one core, JOBS=2 halves it
+```
+
+The table is written to `build/crossings/spec/table.md`. The command exits with an error while
+any row is missed.
+
+## Corners
+
+| name | process | vdd (V) | temp (C) | res, cap | blocks |
+|---|---|---|---|---|---|
+| ss_hot | ss | 1.08 | 70 | wcs | all |
+| ff_low | ff | 1.08 | 70 | bcs | all |
+| ff_cold | ff | 1.32 | 0 | bcs | all |
+| ss_bcs | ss | 1.08 | 0 | bcs | all |
+| ff_wcs | ff | 1.32 | 70 | wcs | all |
+| sf_cold, sf_hot | sf | 1.08 | 0, 70 | typical | bias, por, comparator, dac |
+| fs_cold, fs_hot | fs | 1.08 | 0, 70 | typical | bias, por, comparator, dac |
+
+The sf and fs crossings apply to the blocks whose threshold is set by both device types: the
+bias start-up, the power-on reset, the comparator and the DAC drivers.
+
+## Results
+
+Schematic, from `make crossings` on the `blocks` branch at the commit that added this file.
+
+| figure | limit | ss_hot | ff_low | ff_cold | ss_bcs | ff_wcs | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bias.start_us | ≤ 10 | 0.47 | 0.44 | 0.42 | 0.40 | 0.49 | 0.44 | 0.45 | 0.43 | 0.46 |
+| ota_char.ota1_a0_db | ≥ 70 | 72.9 | 70.9 | 75.5 | 74.6 | 72.2 | | | | |
+| ota_char.ota1_noise_uvrms | ≤ 4.0 | 3.11 | 2.88 | 2.56 | 2.74 | 2.91 | | | | |
+| loop1.pm_deg | ≥ 50 | 73.5 | 65.9 | 69.3 | 68.4 | 74.5 | | | | |
+| loop1.cm_pm_deg | ≥ 50 | 73.2 | 66.0 | 68.6 | 68.0 | 74.2 | | | | |
+| loop2.pm_deg | ≥ 50 | 73.8 | 67.2 | 71.1 | 69.3 | 75.7 | | | | |
+| loop2.cm_pm_deg | ≥ 50 | 73.6 | 66.7 | 69.4 | 68.5 | 74.8 | | | | |
+| noise.in_uvrms | ≤ 10 | 6.23 | 5.81 | 5.11 | 5.32 | 6.17 | | | | |
+| por.release_us | ≤ 80 | 2.97 | 0.80 | 1.48 | 2.16 | 2.20 | 2.33 | 2.04 | 1.84 | 1.55 |
+| por.trip_v | ≤ 0.93 | 0.788 | 0.569 | 0.667 | 0.902 | 0.534 | 0.773 | 0.687 | 0.767 | 0.674 |
+| por.hold_us | ≥ 2 | 4.32 | 3.17 | 3.05 | 2.98 | 4.26 | 3.75 | 3.86 | 3.29 | 3.43 |
+| por.static_na | ≤ 10 | 0.07 | 2.24 | 0.81 | 0.02 | 3.26 | 0.05 | 0.26 | 0.14 | 0.91 |
+| comparator.t1mv_ns | ≤ 10 | 5.19 | 3.70 | 2.48 | 4.98 | 2.81 | 4.03 | 4.25 | 4.12 | 4.38 |
+| comparator.spread_ns | ≤ 5 | 1.37 | 0.90 | 0.51 | 1.35 | 0.55 | 1.00 | 1.01 | 1.09 | 1.13 |
+| comparator.kickback_mv | ≤ 1 | 0.75 | 0.67 | 0.81 | 0.85 | 0.67 | **1.009** | 0.85 | 0.86 | 0.71 |
+| dac.ron_p_ohm | ≤ 1000 | 463 | 193 | 215 | 618 | 193 | 265 | 232 | 441 | 355 |
+| dac.ron_n_ohm | ≤ 1000 | 617 | 548 | 381 | 557 | 437 | 535 | 593 | 500 | 558 |
+| dac.edge_match_ns | ≤ 2 | 0.56 | 0.27 | 0.34 | 0.87 | 0.32 | 0.44 | 0.39 | 0.50 | 0.33 |
+
+The loop margins are the worse of bank words 0 and 31 with the amplifiers biased by the bias
+cell. The lowest margins are at ff_low, where the fast devices and the 1.3 uA bias raise the
+crossover while the low supply leaves the least headroom.
+
+The power-on reset trips highest at ss_bcs, 0.90 V. Its six mismatch samples at slow spread
+the trip by 16 mV (sigma 5.7 mV, `signoff sim signoff/rebtune.toml por --samples 6`), so the
+worst sample at ss_bcs stays below 0.93 V. The trip is lowest at ff_wcs, 0.53 V, where the
+logic's own thresholds are lowest too.
+
+The comparator's kickback is 1.009 mV at sf_cold against the plan's 1 mV, with the comparator
+bench as it stands (x2 driven from 1 MOhm and 2 pF). This case is open, and the kick with int2
+as the source (design review, C3) is measured by a bench of its own.
