@@ -64,4 +64,4 @@ logic's own thresholds are lowest too.
 
 The comparator's kickback is 1.009 mV at sf_cold against the plan's 1 mV, with the comparator
 bench as it stands (x2 driven from 1 MOhm and 2 pF). This case is open, and the kick with int2
-as the source (design review, C3) is measured by a bench of its own.
+as the source (design review, C3) is outside this table.
