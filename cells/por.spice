@@ -3,7 +3,7 @@
 
 * The trip is one PMOS gate drop at the resistor's current plus the detector's NMOS gate
 * drop at a mirrored 2.5 times that current, so it follows the logic's thresholds over the
-* corners (0.54 V at ff 70 C to 0.88 V at ss 0 C with bcs resistors, static). The sensing is
+* corners (0.53 V at ff, 70 C to 0.90 V at ss, 0 C with bcs resistors, 1 ms ramp). The sensing is
 * switched off once the reset is released, so the release latches, the 0.2 uA that the sensor
 * draws during the reset stops, and a brown-out is not detected again.
 
