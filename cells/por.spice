@@ -5,7 +5,8 @@
 * drop at a mirrored 2.5 times that current, so it follows the logic's thresholds over the
 * corners (0.53 V at ff, 70 C to 0.90 V at ss, 0 C with bcs resistors, 1 ms ramp). The sensing is
 * switched off once the reset is released, so the release latches, the 0.2 uA that the sensor
-* draws during the reset stops, and a brown-out is not detected again.
+* draws during the reset stops. A supply dip is detected only if it collapses the supply (see
+* the dump below).
 
 * sense a PMOS gate drop below vdd while the reset is asserted
 xenable top por_n vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch, low leakage
