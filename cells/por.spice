@@ -4,7 +4,7 @@
 * The trip is one PMOS gate drop at the resistor's current plus the detector's NMOS gate
 * drop at a mirrored 2.5 times that current, so it follows the logic's thresholds over the
 * corners (0.53 V at ff, 70 C to 0.90 V at ss, 0 C with bcs resistors, 1 ms ramp). The sensing is
-* switched off once the reset is released, so the release latches, the 0.2 uA that the sensor
+* switched off once the reset is released, so the release latches and the 0.2 uA that the sensor
 * draws during the reset stops. A supply dip is detected only if it collapses the supply (see
 * the dump below).
 
