@@ -18,12 +18,15 @@ rsourcen sn inn 1k
 .control
 save v(clk) v(ready) v(vdd) v(xdut.frzbuf) v(xdut.rst1) v(xdut.rst2) v(xdut.ip) v(xdut.in)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sp) v(xdut.xint1.sn)
-+ v(xdut.xint2.sp) v(xdut.xint2.sn) v(w0) v(w1) v(w2) v(w3) v(w4)
++ v(xdut.xint2.sp) v(xdut.xint2.sn) v(xdut.dacp) v(xdut.dacn) v(xdut.dac2p) v(xdut.dac2n)
++ v(w0) v(w1) v(w2) v(w3) v(w4)
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
 wrdata tune.dat v(clk) v(ready) v(vdd) v(xdut.frzbuf) v(xdut.rst1) v(xdut.rst2) v(xdut.ip) v(xdut.in)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sp) v(xdut.xint1.sn)
-+ v(xdut.xint2.sp) v(xdut.xint2.sn) v(w0) v(w1) v(w2) v(w3) v(w4)
++ v(xdut.xint2.sp) v(xdut.xint2.sn) v(xdut.dacp) v(xdut.dacn) v(xdut.dac2p) v(xdut.dac2n)
++ v(w0) v(w1) v(w2) v(w3) v(w4)
 .endc
 .end

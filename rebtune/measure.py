@@ -152,31 +152,66 @@ def last_violation(time, good, before, after):
     return float(time[min(index + 1, time.size - 1)])
 
 
-def integrator_tau(time, across, driver, ground, start, stop, points=400):
+def resistor_drive(input_voltage, dac_voltage, ground, ratio):
+    """Drive of an integrator, referred to its input resistor R.
+
+    The input resistor sees input_voltage less the virtual ground, and the DAC resistor R / ratio
+    sees dac_voltage less the virtual ground.
+    """
+    return input_voltage - ground + ratio * (dac_voltage - ground)
+
+
+def integrator_tau(time, across, drive, ground, start, stop, points=400):
     """Time constant of an inverting RC integrator, from its waveforms.
 
-    `across` is the voltage across the integrating capacitor, `driver` the voltage across the
-    input resistor and `ground` the virtual ground. The fit is of the integrated form
-    across(t) = -(1/tau) * integral(driver) + a t + k ground(t) + b: the constant a takes steady
-    currents such as a held DAC, and k the charge of the capacitance at the virtual ground.
+    `across` is the voltage across the integrating capacitor, `drive` the voltage across the
+    input resistor with every other resistor's current referred to it (resistor_drive) and
+    `ground` the virtual ground. The fit is of the integrated form
+    across(t) = -(1/tau) * integral(drive) + k ground(t) + b, where k takes the charge of the
+    capacitance at the virtual ground.
     """
     time = numpy.asarray(time, dtype=float)
     if stop <= start or start < time[0] or stop > time[-1]:
         raise MeasureError("the fit window lies outside the record")
     grid = numpy.linspace(start, stop, points)
     output = numpy.interp(grid, time, across)
-    drive = numpy.interp(grid, time, driver)
-    level = numpy.interp(grid, time, ground)
-    if numpy.ptp(drive) <= 0:
-        raise MeasureError("the driving voltage does not move: no time constant to fit")
-    charge = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(grid) * (drive[1:] + drive[:-1]) / 2)))
-    columns = numpy.vstack([charge, grid - grid[0], level, numpy.ones_like(grid)]).T
+    level = numpy.interp(grid, time, drive)
+    virtual = numpy.interp(grid, time, ground)
+    if numpy.ptp(level) <= 0:
+        raise MeasureError("the drive does not move: no time constant to fit")
+    charge = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(grid) * (level[1:] + level[:-1]) / 2)))
+    columns = numpy.vstack([charge, virtual, numpy.ones_like(grid)]).T
     solution, _, rank, _ = numpy.linalg.lstsq(columns, output, rcond=None)
     if rank < columns.shape[1]:
         raise MeasureError("the waveforms do not separate the time constant from the other terms")
     if solution[0] >= 0:
         raise MeasureError("the integrator does not integrate against its input (slope of wrong sign)")
     return -1 / solution[0]
+
+
+def edge_kicks(time, signal, edges, lead=0.4e-6, guard=20e-9, span=1.5e-6):
+    """Largest departure of `signal` from its own trend after each edge.
+
+    The trend is a straight line fitted over [edge - lead, edge - guard] and carried on over
+    [edge, edge + span], so a steady ramp of the integrator does not count as a kick.
+    """
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    edges = numpy.atleast_1d(numpy.asarray(edges, dtype=float))
+    if edges.size == 0:
+        raise MeasureError("no edges to measure a kick at")
+    kicks = []
+    for edge in edges:
+        if edge - lead < time[0] or edge + span > time[-1]:
+            raise MeasureError(f"the kick window at {edge:.6g} s lies outside the record")
+        before = (time >= edge - lead) & (time <= edge - guard)
+        after = (time >= edge) & (time <= edge + span)
+        if numpy.count_nonzero(before) < 3 or not numpy.any(after):
+            raise MeasureError(f"too few samples around the edge at {edge:.6g} s")
+        slope, offset = numpy.polyfit(time[before] - edge, signal[before], 1)
+        trend = offset + slope * (time[after] - edge)
+        kicks.append(float(numpy.max(numpy.abs(signal[after] - trend))))
+    return numpy.array(kicks)
 
 
 def checked(values):

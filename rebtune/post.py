@@ -12,6 +12,13 @@ from .measure import CLOCK_PERIOD, MeasureError
 SETTLE_CLOCKS = 16
 STROBE_LEAD = 50e-9
 EXPECTED_WAKES = 6
+KICK_SPAN = 1.5e-6
+KICK_LEAD = 0.4e-6
+
+# DAC resistor against input resistor: R1 is two rppd units of Rdac1's five, R2 and Rdac2 are
+# single rppd strips of 1946 um and 6480 um
+FIRST_DAC_RATIO = 2 / 5
+SECOND_DAC_RATIO = 1946 / 6480
 
 
 def run_folder():
@@ -69,8 +76,85 @@ def dc(folder, level):
     return {"err_pct": error, "converted_mv": 1e3 * converted}
 
 
+def kick(folder):
+    waves = measure.read_waves(folder / "kick.dat")
+    time = waves["time"]
+    vdd = supply_level(waves)
+
+    # Take every strobe and reset from two clocks after the integrator leaves reset
+    releases = measure.crossings(time, waves["v(rst)"], vdd / 2, rising=False)
+    if releases.size != 1:
+        raise MeasureError(f"{releases.size} reset releases, 1 expected")
+    first = float(releases[0]) + 2 * CLOCK_PERIOD
+    last = time[-1] - KICK_SPAN
+    strobes = measure.crossings(time, waves["v(clk)"], vdd / 2, rising=True)
+    resets = measure.crossings(time, waves["v(clk)"], vdd / 2, rising=False)
+    strobes = strobes[(strobes > first) & (strobes < last)]
+    resets = resets[(resets > first) & (resets < last)]
+    if strobes.size < 10 or resets.size < 10:
+        raise MeasureError(f"{strobes.size} strobes and {resets.size} resets to measure, 10 of each needed")
+
+    # Skip edges near a step of the x1 source, whose change of slope is not a kick
+    x1 = differential(waves, "v(x1p)", "v(x1n)")
+    steady = [edge for edge in numpy.concatenate((strobes, resets))
+              if numpy.ptp(x1[(time > edge - KICK_LEAD) & (time < edge + KICK_SPAN)]) < 2e-3]
+    strobes = numpy.array([edge for edge in strobes if edge in steady])
+    resets = numpy.array([edge for edge in resets if edge in steady])
+    if strobes.size < 10 or resets.size < 10:
+        raise MeasureError(f"{strobes.size} strobes and {resets.size} resets with a steady x1, 10 of each needed")
+
+    positive, negative = waves["v(x2p)"], waves["v(x2n)"]
+    x2 = positive - negative
+    common = (positive + negative) / 2
+    figures = {
+        "kick_strobe_mv": 1e3 * float(numpy.max(measure.edge_kicks(time, x2, strobes, span=KICK_SPAN))),
+        "kick_reset_mv": 1e3 * float(numpy.max(measure.edge_kicks(time, x2, resets, span=KICK_SPAN))),
+        "kick_cm_mv": 1e3 * float(numpy.max(measure.edge_kicks(time, common, numpy.concatenate((strobes, resets)),
+                                                                span=KICK_SPAN))),
+    }
+    figures["kick_mv"] = max(figures["kick_strobe_mv"], figures["kick_reset_mv"])
+    window = time > first
+    figures["x2_low_mv"] = 1e3 * float(min(positive[window].min(), negative[window].min()))
+    figures["x2_high_mv"] = 1e3 * float(max(positive[window].max(), negative[window].max()))
+    return figures
+
+
 def word_waves(waves, prefix):
     return [waves[f"v({prefix}{bit})"] for bit in range(5)]
+
+
+def time_constants(waves):
+    """Both integrators' time constants against nominal, fitted after the final release."""
+    time = waves["time"]
+    vdd = supply_level(waves)
+    x1 = differential(waves, "v(xdut.x1p)", "v(xdut.x1n)")
+    x2 = differential(waves, "v(xdut.x2p)", "v(xdut.x2n)")
+    figures = {}
+    # Fit after the final release, with the clock stopped
+    releases = measure.crossings(time, waves["v(xdut.rst1)"], vdd / 2, rising=False)
+    if releases.size == 0:
+        raise MeasureError("the first integrator never leaves reset")
+    release = float(releases[-1])
+    clock_edges = measure.crossings(time, waves["v(clk)"], vdd / 2, rising=True)
+    start, stop = release + 0.3e-6, time[-1] - 0.5e-6
+    if numpy.any((clock_edges > start) & (clock_edges < stop)):
+        raise MeasureError("the clock still runs inside the fit window")
+    # Fit the voltage across each capacitor, so the amplifiers' finite gain drops out.
+    # The held DAC's current follows the virtual ground, so it goes into the drive.
+    first_ground = differential(waves, "v(xdut.xint1.sp)", "v(xdut.xint1.sn)")
+    second_ground = differential(waves, "v(xdut.xint2.sp)", "v(xdut.xint2.sn)")
+    first_input = differential(waves, "v(xdut.ip)", "v(xdut.in)")
+    first_dac = differential(waves, "v(xdut.dacp)", "v(xdut.dacn)")
+    second_dac = differential(waves, "v(xdut.dac2n)", "v(xdut.dac2p)")
+    first_drive = measure.resistor_drive(first_input, first_dac, first_ground, FIRST_DAC_RATIO)
+    second_drive = measure.resistor_drive(x1, second_dac, second_ground, SECOND_DAC_RATIO)
+    first_tau = measure.integrator_tau(time, x1 - first_ground, first_drive, first_ground, start, stop)
+    second_tau = measure.integrator_tau(time, x2 - second_ground, second_drive, second_ground, start, stop)
+    figures["tau1_err_pct"] = 100 * (first_tau / (2 * CLOCK_PERIOD) - 1)
+    figures["tau2_err_pct"] = 100 * (second_tau / CLOCK_PERIOD - 1)
+    figures["tau_err_pct"] = measure.worst([figures["tau1_err_pct"], figures["tau2_err_pct"]])
+    figures["word"] = measure.word_at(time, word_waves(waves, "w"), release, vdd)
+    return figures
 
 
 def tune(folder):
@@ -91,26 +175,7 @@ def tune(folder):
         figures[f"x1_bit{bit}_mv"] = 1e3 * float(measure.sample(time, x1, begin + CLOCK_PERIOD / 2)[0])
         figures[f"x2_bit{bit}_mv"] = 1e3 * float(measure.sample(time, x2, begin + CLOCK_PERIOD - 20e-9)[0])
 
-    # Fit both integrators after the final release, with the clock stopped
-    releases = measure.crossings(time, waves["v(xdut.rst1)"], vdd / 2, rising=False)
-    if releases.size == 0:
-        raise MeasureError("the first integrator never leaves reset")
-    release = float(releases[-1])
-    clock_edges = measure.crossings(time, waves["v(clk)"], vdd / 2, rising=True)
-    start, stop = release + 0.3e-6, time[-1] - 0.5e-6
-    if numpy.any((clock_edges > start) & (clock_edges < stop)):
-        raise MeasureError("the clock still runs inside the fit window")
-    # Fit the voltage across each capacitor, so the amplifiers' finite gain drops out
-    first_ground = differential(waves, "v(xdut.xint1.sp)", "v(xdut.xint1.sn)")
-    second_ground = differential(waves, "v(xdut.xint2.sp)", "v(xdut.xint2.sn)")
-    first_driver = differential(waves, "v(xdut.ip)", "v(xdut.in)") - first_ground
-    second_driver = x1 - second_ground
-    first_tau = measure.integrator_tau(time, x1 - first_ground, first_driver, first_ground, start, stop)
-    second_tau = measure.integrator_tau(time, x2 - second_ground, second_driver, second_ground, start, stop)
-    figures["tau1_err_pct"] = 100 * (first_tau / (2 * CLOCK_PERIOD) - 1)
-    figures["tau2_err_pct"] = 100 * (second_tau / CLOCK_PERIOD - 1)
-    figures["tau_err_pct"] = measure.worst([figures["tau1_err_pct"], figures["tau2_err_pct"]])
-    figures["word"] = measure.word_at(time, word_waves(waves, "w"), release, vdd)
+    figures.update(time_constants(waves))
     return figures
 
 
@@ -222,7 +287,7 @@ def wake(folder):
             "cold_word": cold.word, "por_search": int(after_ramp.searched)}
 
 
-BENCHES = {"convert": convert, "tune": tune, "wake": wake}
+BENCHES = {"convert": convert, "tune": tune, "wake": wake, "kick": kick}
 
 
 def main(arguments):

@@ -154,44 +154,61 @@ def test_dc_error_of_a_known_density():
 
 # time constants
 
-def known_integrator(tau, leak=0.0, parasitic=0.3):
-    """An inverting integrator with a held DAC current and charge at its virtual ground."""
+def known_integrator(tau, ratio=0.4, parasitic=0.3):
+    """An inverting integrator with a held DAC resistor and a moving virtual ground."""
     time = numpy.linspace(0, 10e-6, 5001)
-    driver = 0.05 * (1 - numpy.exp(-time / 2e-6)) + 0.02 * time / 1e-6
-    ground = 2e-3 * numpy.sin(time / 1.5e-6)
-    integral = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (driver[1:] + driver[:-1]) / 2)))
-    across = -integral / tau + leak * time + parasitic * ground
-    return time, across, driver, ground
+    source = 0.05 * (1 - numpy.exp(-time / 2e-6)) + 0.02 * time / 1e-6
+    dac = numpy.full(time.size, 0.6)
+    ground = 10e-3 * numpy.sin(time / 1.5e-6)
+    drive = measure.resistor_drive(source, dac, ground, ratio)
+    integral = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (drive[1:] + drive[:-1]) / 2)))
+    across = -integral / tau + parasitic * ground
+    return time, across, drive, ground
+
+
+def test_resistor_drive_refers_the_dac_current_to_the_input_resistor():
+    drive = measure.resistor_drive(numpy.array([0.1]), numpy.array([0.6]), numpy.array([0.01]), 0.4)
+    assert drive[0] == pytest.approx(0.09 + 0.4 * 0.59, abs=1e-12)
 
 
 def test_time_constant_of_a_known_integrator():
     tau = 7.8125e-6
-    time, across, driver, ground = known_integrator(tau, leak=3e4)
-    print(f"tau: fitted {measure.integrator_tau(time, across, driver, ground, 0.5e-6, 9.5e-6):.4e} s")
-    assert measure.integrator_tau(time, across, driver, ground, 0.5e-6, 9.5e-6) == pytest.approx(tau, rel=1e-3)
+    time, across, drive, ground = known_integrator(tau)
+    fitted = measure.integrator_tau(time, across, drive, ground, 0.5e-6, 9.5e-6)
+    print(f"tau: fitted {fitted:.4e} s against {tau:.4e} s")
+    assert fitted == pytest.approx(tau, rel=1e-4)
 
 
 def test_time_constant_tells_the_two_integrators_apart():
-    time, across, driver, ground = known_integrator(3.90625e-6)
-    assert measure.integrator_tau(time, across, driver, ground, 0.5e-6, 9.5e-6) == pytest.approx(3.90625e-6, rel=1e-3)
+    time, across, drive, ground = known_integrator(3.90625e-6, ratio=1946 / 6480)
+    assert measure.integrator_tau(time, across, drive, ground, 0.5e-6, 9.5e-6) == pytest.approx(3.90625e-6, rel=1e-4)
+
+
+def test_time_constant_needs_the_dac_current_that_follows_the_ground():
+    time, across, drive, ground = known_integrator(3.90625e-6)
+    source_only = drive - 0.4 * (0.6 - ground)
+    print("tau: the DAC resistor's current left out of the drive")
+    with pytest.raises((MeasureError, AssertionError)):
+        fitted = measure.integrator_tau(time, across, source_only, ground, 0.5e-6, 9.5e-6)
+        assert fitted == pytest.approx(3.90625e-6, rel=1e-2)
 
 
 def test_time_constant_refuses_the_wrong_sign():
-    time, across, driver, ground = known_integrator(7.8e-6)
+    time, across, drive, ground = known_integrator(7.8e-6)
     with pytest.raises(MeasureError):
-        measure.integrator_tau(time, -across, driver, -ground, 0.5e-6, 9.5e-6)
+        measure.integrator_tau(time, -across, drive, -ground, 0.5e-6, 9.5e-6)
 
 
-def test_time_constant_refuses_a_still_driver():
+def test_time_constant_refuses_a_still_drive():
     time = numpy.linspace(0, 1e-6, 100)
     with pytest.raises(MeasureError):
         measure.integrator_tau(time, time, numpy.full(100, 0.5), time, 0.1e-6, 0.9e-6)
 
 
 def test_time_constant_refuses_a_window_outside_the_record():
-    time, across, driver, ground = known_integrator(7.8e-6)
+    time, across, drive, ground = known_integrator(7.8e-6)
     with pytest.raises(MeasureError):
-        measure.integrator_tau(time, across, driver, ground, 5e-6, 12e-6)
+        measure.integrator_tau(time, across, drive, ground, 5e-6, 12e-6)
 
 
 # worst-of
@@ -281,6 +298,67 @@ def test_common_mode_counts_before_a_strobe_not_after():
     assert wake.valid_from(waves, VDD) > 40e-6
 
 
+# comparator kickback
+
+def kicked_ramp(spikes, edges):
+    """A 20 mV/us ramp with a decaying spike of the given height after each edge."""
+    time = numpy.linspace(0, 40e-6, 40001)
+    signal = 0.02e6 * time
+    for height, edge in zip(spikes, edges):
+        late = time >= edge
+        signal = signal + numpy.where(late, height * numpy.exp(-numpy.clip(time - edge, 0, None) / 50e-9), 0.0)
+    return time, signal
+
+
+@pytest.mark.parametrize("spikes", [(0.7e-3, -1.3e-3), (-1.3e-3, 0.7e-3)])
+def test_kicks_are_measured_against_the_ramp_in_both_orders(spikes):
+    edges = [10e-6, 25e-6]
+    time, signal = kicked_ramp(spikes, edges)
+    kicks = measure.edge_kicks(time, signal, edges)
+    print(f"kicks: {1e3 * kicks} mV for spikes {1e3 * numpy.array(spikes)} mV")
+    assert kicks == pytest.approx(numpy.abs(spikes), rel=0.02)
+    assert max(kicks) == pytest.approx(1.3e-3, rel=0.02)
+
+
+def test_a_steady_ramp_has_no_kick():
+    time, signal = kicked_ramp([], [])
+    assert measure.edge_kicks(time, signal, [10e-6, 20e-6]) == pytest.approx([0, 0], abs=1e-9)
+
+
+def test_kicks_refuse_no_edges_or_an_edge_at_the_end():
+    time, signal = kicked_ramp([], [])
+    with pytest.raises(MeasureError):
+        measure.edge_kicks(time, signal, [])
+    with pytest.raises(MeasureError):
+        measure.edge_kicks(time, signal, [39.5e-6])
+
+
+def kick_record(folder, spike):
+    """A kick bench record: reset released at 5 us, strobes from 8 us, a spike on x2p at each."""
+    time = numpy.linspace(0, 100e-6, 100001)
+    clock = numpy.where(((time - 8e-6) % CLOCK_PERIOD < CLOCK_PERIOD / 2) & (time >= 8e-6), VDD, 0.0)
+    reset = numpy.where(time < 5e-6, VDD, 0.0)
+    positive = numpy.full(time.size, 0.35)
+    for edge in 8e-6 + CLOCK_PERIOD * numpy.arange(24):
+        positive = positive + numpy.where(time >= edge, spike * numpy.exp(-numpy.clip(time - edge, 0, None) / 50e-9), 0.0)
+    negative = numpy.full(time.size, 0.25)
+    still = numpy.zeros(time.size)
+    columns = [time, numpy.full(time.size, VDD), clock, reset, still, still, still, positive, negative]
+    names = ["time", "v(vdd)", "v(clk)", "v(rst)", "v(q)", "v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)"]
+    numpy.savetxt(folder / "kick.dat", numpy.vstack(columns).T, header=" ".join(names), comments="")
+
+
+def test_kick_bench_reads_the_strobe_kick(tmp_path):
+    kick_record(tmp_path, -2e-3)
+    figures = post.kick(tmp_path)
+    print(f"kick: {figures}")
+    assert figures["kick_strobe_mv"] == pytest.approx(2.0, rel=0.02)
+    assert figures["kick_cm_mv"] == pytest.approx(1.0, rel=0.02)
+    assert figures["kick_mv"] == pytest.approx(2.0, rel=0.02)
+    assert figures["x2_low_mv"] == pytest.approx(250, abs=0.5)
+    assert figures["x2_high_mv"] == pytest.approx(350, abs=0.5)
+
+
 # input files
 
 @pytest.mark.parametrize("name", ["garbled.dat", "columns.dat", "backwards.dat", "empty.dat", "missing.dat"])
@@ -293,3 +371,4 @@ def test_post_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["convert"]) == 1
     assert post.main(["wake"]) == 1
+    assert post.main(["kick"]) == 1
