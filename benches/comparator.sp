@@ -6,15 +6,15 @@ rclock clocksource clk 50
 
 * drive x2 differentially about 0.3 V, a level for each strobe, changed a quarter clock ahead
 * strobes 0 to 3 at +100 mV, then -100, +100, -1, +1, -100, +1, -1, +100 mV
-* then -5 mV, a ramp to +5 mV over 80 strobes and back over 80
+* then -5 mV, a ramp to +5 mV over 40 strobes and back over 40
 vinp sourcep 0 pwl(0 0.35 16.648u 0.35 16.658u 0.25 20.555u 0.25 20.565u 0.35 24.461u 0.35 24.471u 0.2995
 + 28.367u 0.2995 28.377u 0.3005 32.273u 0.3005 32.283u 0.25 36.180u 0.25 36.190u 0.3005 40.086u 0.3005
-+ 40.096u 0.2995 43.992u 0.2995 44.002u 0.35 47.898u 0.35 47.908u 0.2975 55.721u 0.2975 368.221u 0.3025
-+ 680.721u 0.2975)
++ 40.096u 0.2995 43.992u 0.2995 44.002u 0.35 47.898u 0.35 47.908u 0.2975 55.721u 0.2975 211.971u 0.3025
++ 368.221u 0.2975)
 vinn sourcen 0 pwl(0 0.25 16.648u 0.25 16.658u 0.35 20.555u 0.35 20.565u 0.25 24.461u 0.25 24.471u 0.3005
 + 28.367u 0.3005 28.377u 0.2995 32.273u 0.2995 32.283u 0.35 36.180u 0.35 36.190u 0.2995 40.086u 0.2995
-+ 40.096u 0.3005 43.992u 0.3005 44.002u 0.25 47.898u 0.25 47.908u 0.3025 55.721u 0.3025 368.221u 0.2975
-+ 680.721u 0.3025)
++ 40.096u 0.3005 43.992u 0.3005 44.002u 0.25 47.898u 0.25 47.908u 0.3025 55.721u 0.3025 211.971u 0.2975
++ 368.221u 0.3025)
 rsourcep sourcep x2p 20k
 rsourcen sourcen x2n 20k
 csourcep x2p 0 1p
@@ -37,7 +37,7 @@ xlogicn qlogic q 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=
 
 .control
 set num_threads=1
-tran 1n 684u 0 200n
+tran 1n 372u 0 200n
 let half = v(vdd)[0] / 2
 let period = 3.90625u
 let samples = length(time)
@@ -104,8 +104,8 @@ end
 
 * offset: where q turns on the rising ramp and off on the falling one
 let ramp_start = 55.721u
-let ramp_turn = 368.221u
-let ramp_stop = 680.721u
+let ramp_turn = 211.971u
+let ramp_stop = 368.221u
 let rise_at = -1
 let fall_at = -1
 meas tran rise_at when v(q)=half rise=1 from=ramp_start to=ramp_turn

@@ -18,18 +18,23 @@ xleak4 leak3 vdd vss vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u
 * bias the preamplifier from a resistor
 * The load resistors match the reference resistor, so the output level follows the
 * supply less one gate drop and not the resistor corner.
-xreference bias bias vdd vdd sg13_lv_pmos w=1.7u l=4u ng=4 as=0.578p ad=0.578p ps=4.08u pd=4.08u ; gm/ID 10, 0.5 uA
-xreference_resistor bias enabled vss rppd w=0.5u l=2700u b=0 ; 1.39 MOhm: 0.5 uA at tt
+xreference bias bias vdd vdd sg13_lv_pmos w=6.8u l=4u ng=16 as=2.312p ad=2.312p ps=14.96u pd=14.96u ; gm/ID 10, 2 uA
+xreference_resistor bias enabled vss rppd w=0.5u l=681u b=0 ; 350 kOhm: 2 uA at tt
 xenable enabled awake vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
 
-* amplify about nine times into resistors
+* amplify about eight times into resistors
 * The preamplifier holds x2 away from the latch: its own pair sees only the attenuated
 * swing of its outputs.
-xpretail pretail bias vdd vdd sg13_lv_pmos w=3.4u l=4u ng=8 as=1.156p ad=1.156p ps=7.48u pd=7.48u ; 1 uA, twice the reference
+xpretail pretail bias vdd vdd sg13_lv_pmos w=13.6u l=4u ng=32 as=4.624p ad=4.624p ps=29.92u pd=29.92u ; 4 uA, twice the reference
 xpreinputp pre_n x2p pretail vdd sg13_lv_pmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; offset, 40 um2
 xpreinputn pre_p x2n pretail vdd sg13_lv_pmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; offset, 40 um2
-xpreloadp pre_p vss vss rppd w=0.5u l=1168u b=0 ; 0.6 MOhm: 0.3 V at tt, gain about 9
-xpreloadn pre_n vss vss rppd w=0.5u l=1168u b=0 ; 0.6 MOhm
+xpreloadp pre_p vss vss rppd w=0.5u l=292u b=0 ; 150 kOhm: 0.3 V at tt
+xpreloadn pre_n vss vss rppd w=0.5u l=292u b=0 ; 150 kOhm
+
+* Hold the outputs against the latch's kick. Without them a fully tipped preamplifier
+* passes about 5 mV of differential kick back to x2.
+xholdp pre_p vss cap_cmim w=12.9u l=12.9u ; 250 fF, 60 ns with the loads
+xholdn pre_n vss cap_cmim w=12.9u l=12.9u ; 250 fF
 
 * Turn the tail on two gate delays after the resets let go, so that the mismatch
 * of the reset switches takes no part in the decision.
@@ -40,13 +45,13 @@ xdelay2n tail_gate clock_delay vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.3
 
 * integrate on the input pair
 xtail tail tail_gate vdd vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; limits the input overdrive
-xinputp drain_p pre_p tail vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; offset divided by the preamplifier gain
-xinputn drain_n pre_n tail vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; offset divided by the preamplifier gain
+xinputp drain_p pre_p tail vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; small kick, offset divided by the preamplifier gain
+xinputn drain_n pre_n tail vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; small kick, offset divided by the preamplifier gain
 
 * Half-size dummies, each gated by the opposite input, cancel the differential kickback
 * of the input pair's gate-drain charge while the latch regenerates.
-xdummyp drain_p pre_n drain_p vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the input
-xdummyn drain_n pre_p drain_n vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half the input
+xdummyp drain_p pre_n drain_p vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the input
+xdummyn drain_n pre_p drain_n vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the input
 
 * regenerate; latch_n rises when x2p > x2n
 xlatchpp latch_p latch_n drain_p vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; offset, 2 um2

@@ -74,3 +74,34 @@ schematic runs at the typical corner unless a corner is given.
    * - ota1 mirrors missed their ratios in the first cut.
      - Narrow fingers shift VT, so devices of different finger widths did not mirror.
      - Every mirror and replica uses one finger width for each device type.
+   * - The comparator kicked x2 by +87 mV common mode at each strobe and -103 mV at each reset
+       at +0.9 FS, 18 mV of it differential, and x2n dipped to 68 mV. The comparator bench
+       reported 0.84 mV because it drove x2 from 1 MOhm and 2 pF, not from int2. On int2
+       (``kick`` bench, tt) the first cut gave 26 mV differential, 105 mV common mode and a
+       low of 32 mV.
+     - The StrongARM's input pair sat on x2. Its tail and drains swing rail to rail at each
+       strobe and reset, and their gate charge went straight into ota2's output.
+     - A resistor-loaded preamplifier (gain about eight) now sits between x2 and the latch, with
+       250 fF on its outputs and a latch pair a sixth of the size. A clock-driven node keeps it
+       biased only while the comparator is clocked, so power-down draws nothing more.
+   * - With the preamplifier's outputs on 0.6 MOhm alone, the kick at x2 was still 5.6 mV
+       differential with x2 at 0.3 V from the threshold (``kick`` bench, tt).
+     - A fully tipped preamplifier leaves one output on its load resistor alone, and the latch
+       kicks that node by about half a volt, which the input pair's gate-drain capacitance
+       passes back to x2.
+     - The loads are 150 kOhm at 4 uA and each output carries a MIM capacitor, which holds the
+       kick at the preamplifier's outputs.
+   * - Every tuned time constant read high (tune bench: +0.93% at tt, +2.66% at slow, +1.93% at
+       fast), about 1.5% beyond the half step at slow.
+     - The tune bench's fit left out the DAC resistors. After the release their current follows
+       the virtual ground, which moves by up to 13 mV differential while ota2 swings 0.4 V.
+       Measured against the resistors and capacitors of each corner (operating point and AC of
+       the kit's devices), the search itself lands within 0.1 LSB of its balance at tt and
+       slow, and the fit read R2 C2 1.4 to 1.9% high and R1 C1 0.2 to 0.6% high.
+     - The fit takes every resistor's current into the virtual ground (``resistor_drive``)
+       and has no free slope term. It now reads within 0.4% of the device values.
+   * - With 600 fF on the preamplifier's outputs the ``kick`` bench stopped at tt with
+       'timestep too small' on the reference node at a strobe (115.3 us).
+     - Not found yet. The same bench runs to its end with 250 fF.
+     - Open: the outputs keep 250 fF, and the kick over the whole range stays at 1.75 mV
+       against 1 mV (``signoff/pending``).

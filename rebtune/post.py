@@ -14,6 +14,8 @@ STROBE_LEAD = 50e-9
 EXPECTED_WAKES = 6
 KICK_SPAN = 1.5e-6
 KICK_LEAD = 0.4e-6
+KICK_STEADY = 2e-6
+DECISION_RANGE = 20e-3
 
 # DAC resistor against input resistor: R1 is two rppd units of Rdac1's five, R2 and Rdac2 are
 # single rppd strips of 1946 um and 6480 um
@@ -97,7 +99,7 @@ def kick(folder):
     # Skip edges near a step of the x1 source, whose change of slope is not a kick
     x1 = differential(waves, "v(x1p)", "v(x1n)")
     steady = [edge for edge in numpy.concatenate((strobes, resets))
-              if numpy.ptp(x1[(time > edge - KICK_LEAD) & (time < edge + KICK_SPAN)]) < 2e-3]
+              if numpy.ptp(x1[(time > edge - KICK_STEADY) & (time < edge + KICK_SPAN)]) < 2e-3]
     strobes = numpy.array([edge for edge in strobes if edge in steady])
     resets = numpy.array([edge for edge in resets if edge in steady])
     if strobes.size < 10 or resets.size < 10:
@@ -106,13 +108,21 @@ def kick(folder):
     positive, negative = waves["v(x2p)"], waves["v(x2n)"]
     x2 = positive - negative
     common = (positive + negative) / 2
+    edges = numpy.concatenate((strobes, resets))
+    kicks = measure.edge_kicks(time, x2, edges, lead=KICK_LEAD, span=KICK_SPAN)
+    shifts = measure.edge_kicks(time, common, edges, lead=KICK_LEAD, span=KICK_SPAN)
+
+    # Judge the kick over the whole range, and print it near the threshold apart
+    deciding = numpy.abs(measure.sample(time, x2, edges)) < DECISION_RANGE
+    if numpy.count_nonzero(deciding[:strobes.size]) < 3 or numpy.count_nonzero(deciding[strobes.size:]) < 3:
+        raise MeasureError("fewer than three strobes or resets with x2 near the threshold")
     figures = {
-        "kick_strobe_mv": 1e3 * float(numpy.max(measure.edge_kicks(time, x2, strobes, span=KICK_SPAN))),
-        "kick_reset_mv": 1e3 * float(numpy.max(measure.edge_kicks(time, x2, resets, span=KICK_SPAN))),
-        "kick_cm_mv": 1e3 * float(numpy.max(measure.edge_kicks(time, common, numpy.concatenate((strobes, resets)),
-                                                                span=KICK_SPAN))),
+        "kick_mv": 1e3 * float(numpy.max(kicks)),
+        "kick_threshold_mv": 1e3 * float(numpy.max(kicks[deciding])),
+        "kick_strobe_mv": 1e3 * float(numpy.max(kicks[:strobes.size])),
+        "kick_reset_mv": 1e3 * float(numpy.max(kicks[strobes.size:])),
+        "kick_cm_mv": 1e3 * float(numpy.max(shifts)),
     }
-    figures["kick_mv"] = max(figures["kick_strobe_mv"], figures["kick_reset_mv"])
     window = time > first
     figures["x2_low_mv"] = 1e3 * float(min(positive[window].min(), negative[window].min()))
     figures["x2_high_mv"] = 1e3 * float(max(positive[window].max(), negative[window].max()))
