@@ -338,10 +338,10 @@ def kick_record(folder, spike):
     time = numpy.linspace(0, 100e-6, 100001)
     clock = numpy.where(((time - 8e-6) % CLOCK_PERIOD < CLOCK_PERIOD / 2) & (time >= 8e-6), VDD, 0.0)
     reset = numpy.where(time < 5e-6, VDD, 0.0)
-    positive = numpy.full(time.size, 0.35)
+    positive = numpy.full(time.size, 0.305)
     for edge in 8e-6 + CLOCK_PERIOD * numpy.arange(24):
         positive = positive + numpy.where(time >= edge, spike * numpy.exp(-numpy.clip(time - edge, 0, None) / 50e-9), 0.0)
-    negative = numpy.full(time.size, 0.25)
+    negative = numpy.full(time.size, 0.3)
     still = numpy.zeros(time.size)
     columns = [time, numpy.full(time.size, VDD), clock, reset, still, still, still, positive, negative]
     names = ["time", "v(vdd)", "v(clk)", "v(rst)", "v(q)", "v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)"]
@@ -355,8 +355,9 @@ def test_kick_bench_reads_the_strobe_kick(tmp_path):
     assert figures["kick_strobe_mv"] == pytest.approx(2.0, rel=0.02)
     assert figures["kick_cm_mv"] == pytest.approx(1.0, rel=0.02)
     assert figures["kick_mv"] == pytest.approx(2.0, rel=0.02)
-    assert figures["x2_low_mv"] == pytest.approx(250, abs=0.5)
-    assert figures["x2_high_mv"] == pytest.approx(350, abs=0.5)
+    assert figures["kick_threshold_mv"] == pytest.approx(2.0, rel=0.02)
+    assert figures["x2_low_mv"] == pytest.approx(300, abs=0.5)
+    assert figures["x2_high_mv"] == pytest.approx(305, abs=0.5)
 
 
 # input files
