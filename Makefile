@@ -9,7 +9,7 @@ CONFIG   := signoff/rebtune.toml
 TOOLS    := ngspice $(IVERILOG) $(VVP) $(SIGNOFF)
 CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
 
-.PHONY: all setup logic logic-test tables unit-test test convert dc-sweep
+.PHONY: all setup logic logic-test tables unit-test test convert dc-sweep layout
 
 all: logic
 
@@ -62,3 +62,19 @@ dc-sweep: setup logic
 	for bench in dc_neg dc_zero dc_pos; do \
 	  for corner in tt slow fast; do $(SIGNOFF) sim sweeps/dc.toml $$bench --corner $$corner || exit 1; done; \
 	done
+
+# Draw int1 and its picture; the schematic that LVS compares is int1 without its estimated wire loads
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/int1.gds build/layout/int1.spice
+
+build/layout/int1.gds: layout/int1.py
+	mkdir -p build/layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/int1.py
+
+build/layout/int1.spice: cells/int1.spice
+	mkdir -p build/layout
+	sed -e '/^\* estimated wire loads/d' -e '/^xw[a-z0-9]* .* cparasitic /d' $< > $@
+
+doc/int1_layout.png: build/layout/int1.gds layout/picture.py
+	$(KLAYOUT_ENV) klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py

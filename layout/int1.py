@@ -1,0 +1,491 @@
+# First integrator layout
+#
+# Run with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:
+#   klayout -zz -r layout/int1.py
+# Every device is a kit PCell (SG13_dev). Device pins rise to Metal4 and run straight to
+# Metal3 rails in the channel beside their row; nets that leave a channel meet on Metal4
+# spines along the left edge, where the ports are labelled.
+
+import os
+import pya
+
+OUTPUT = os.environ.get("INT1_GDS", "build/layout/int1.gds")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("int1")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "metal4.pin": (50, 2),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+VIAS = ["via1", "via2", "via3", "via4"]
+PAD_W, PAD_H = 0.29, 0.52
+RAIL_PITCH = 0.6
+SPINE_PITCH = 0.6
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(
+        pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def pcell(cell, name, x, y, **params):
+    device = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, y)))
+    return device
+
+
+def stack(cell, x, y, low, high=4):
+    """Via stack from metal index low up to high (1 is Metal1), with a pad on each metal."""
+    for level in range(low, high):
+        box(cell, VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for level in range(low, high + 1):
+        box(cell, METALS[level - 1], x - PAD_W / 2, y - PAD_H / 2, x + PAD_W / 2, y + PAD_H / 2)
+
+
+def topvia(cell, x, y):
+    """TopMetal1 down to a Metal5 island and on to Metal4."""
+    box(cell, "topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    box(cell, "topmetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    box(cell, "metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    box(cell, "via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "metal4", x - PAD_W / 2, y - PAD_H / 2, x + PAD_W / 2, y + PAD_H / 2)
+
+
+def junction(x, y):
+    """A Metal4 column landing on a Metal3 rail."""
+    box(top, "via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(top, "metal3", x - PAD_H / 2, y - PAD_W / 2, x + PAD_H / 2, y + PAD_W / 2)
+    box(top, "metal4", x - PAD_W / 2, y - PAD_H / 2, x + PAD_W / 2, y + PAD_H / 2)
+
+
+class Pin:
+    def __init__(self, net, x, y):
+        self.net, self.x, self.y = net, x, y
+
+    def moved(self, dx, dy):
+        return Pin(self.net, self.x + dx, self.y + dy)
+
+
+class Channel:
+    """Metal3 rails above (direction 1) or below (direction -1) a base line."""
+
+    def __init__(self, base, direction):
+        self.base, self.direction, self.pins, self.nets = base, direction, [], []
+
+    def add(self, pins):
+        for pin in pins:
+            self.pins.append(pin)
+            if pin.net not in self.nets:
+                self.nets.append(pin.net)
+
+    def rail_y(self, net):
+        return self.base + self.direction * (0.4 + RAIL_PITCH * self.nets.index(net))
+
+    def far_edge(self):
+        return self.base + self.direction * (0.4 + RAIL_PITCH * len(self.nets))
+
+
+channels = []
+
+
+def new_channel(base, direction, pins=()):
+    channel = Channel(base, direction)
+    channel.add(pins)
+    channels.append(channel)
+    return channel
+
+
+# devices
+
+def mos(cell, kind, x, y, w, l, ng, drain, gate, source):
+    """A MOS PCell with its gate fingers joined in poly, sources on a Metal2 bar below and
+    drains on a Metal2 bar above. Returns the pins and the right edge."""
+    finger = w / ng
+    pitch = l + 0.38
+    pcell(cell, kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    stripes = [x + 0.15 + k * pitch for k in range(ng + 1)]
+    top_edge = y + finger
+
+    # join the gates above the channel
+    box(cell, "poly", x - 0.85, top_edge + 0.1, x + 0.34 + (ng - 1) * pitch + l, top_edge + 0.5)
+    box(cell, "cont", x - 0.68, top_edge + 0.22, x - 0.52, top_edge + 0.38)
+    box(cell, "metal1", x - 0.6 - PAD_W / 2, top_edge + 0.04, x - 0.6 + PAD_W / 2, top_edge + 0.56)
+
+    # sources down, drains up
+    for k, stripe in enumerate(stripes):
+        via_y = y + 0.2 if k % 2 == 0 else top_edge - 0.2
+        via_y = y + finger / 2 if finger < 0.5 else via_y
+        box(cell, "metal1", stripe - PAD_W / 2, via_y - PAD_H / 2, stripe + PAD_W / 2, via_y + PAD_H / 2)
+        box(cell, "via1", stripe - 0.095, via_y - 0.095, stripe + 0.095, via_y + 0.095)
+        end, start = (y - 0.99, via_y + 0.15) if k % 2 == 0 else (top_edge + 1.29, via_y - 0.15)
+        box(cell, "metal2", stripe - PAD_W / 2, start, stripe + PAD_W / 2, end)
+    box(cell, "metal2", stripes[0] - PAD_W / 2, y - 0.99, stripes[-1 - (ng % 2)] + PAD_W / 2, y - 0.7)
+    box(cell, "metal2", stripes[1] - PAD_W / 2, top_edge + 1.0, stripes[-1 - (1 - ng % 2)] + PAD_W / 2, top_edge + 1.29)
+
+    pins = [Pin(gate, x - 0.6, top_edge + 0.3), Pin(source, stripes[0], y - 0.845), Pin(drain, stripes[1], top_edge + 1.145)]
+    stack(cell, pins[0].x, pins[0].y, 1)
+    stack(cell, pins[1].x, pins[1].y, 2)
+    stack(cell, pins[2].x, pins[2].y, 2)
+    return pins, stripes[-1] + 0.3
+
+
+def row(y, devices, kind, x=0.0):
+    """One row of devices, each (drain, gate, source, bulk, w, l, ng), tied below to its
+    substrate or well. Wells of different bulk nets are kept apart."""
+    pins = []
+    heights = [w / ng for (_, _, _, _, w, _, ng) in devices]
+    top_edge = y + max(heights)
+    groups = []
+    for device in devices:
+        if not groups or groups[-1][0] != device[3]:
+            groups.append((device[3], []))
+        groups[-1][1].append(device)
+
+    for bulk, members in groups:
+        start = x
+        x += 1.5
+        for drain, gate, source, _, w, l, ng in members:
+            device_pins, right = mos(top, kind, x + 1.0, y, w, l, ng, drain, gate, source)
+            pins += device_pins
+            x = right + 1.6
+
+        # tie the well or the substrate along the group
+        tap = "ntap1" if kind == "pmos" else "ptap1"
+        pcell(top, tap, start, y - 2.6, w=f"{x - start:.2f}u", l="1u")
+        pins.append(Pin(bulk, start + 0.5, y - 2.1))
+        stack(top, start + 0.5, y - 2.1, 1)
+        if kind == "pmos":
+            box(top, "nwell", start - 0.4, y - 2.9, x + 0.4, top_edge + 0.45)
+            x += 3.0
+    return pins, top_edge + 1.8, x
+
+
+# arrays
+
+def unit_order(size, groups, dummy):
+    """Common-centroid placement on a size x size grid: every cell pairs with its mirror
+    image through the centre, and each pair goes to the group furthest behind its share,
+    so that every group spreads over the array. Odd groups take the centre, then a mirror
+    pair between two of them. Dummies take what is left, at the corners."""
+    centre = (size - 1) / 2
+    cells = sorted(((c, r) for c in range(size) for r in range(size)),
+                   key=lambda cell: ((cell[0] - centre) ** 2 + (cell[1] - centre) ** 2, cell))
+    total = dict(groups)
+    remaining = dict(groups)
+    singles = [name for name, count in groups if count % 2]
+    grid = {}
+    for cell in cells:
+        if cell in grid:
+            continue
+        mirror = (size - 1 - cell[0], size - 1 - cell[1])
+        if mirror == cell:
+            chosen = [singles.pop(0)]
+        elif singles:
+            chosen = [singles.pop(0), singles.pop(0)]
+        else:
+            candidates = [name for name in total if remaining[name] >= 2 and name != dummy] or [dummy]
+            name = max(candidates, key=lambda name: remaining[name] / total[name])
+            chosen = [name, name]
+        for spot, name in zip((cell, mirror), chosen):
+            grid[spot] = name
+            remaining[name] -= 1
+    assert all(count == 0 for count in remaining.values()), remaining
+    return grid
+
+
+def c1_array(out, virtual_ground, switched):
+    """A C1 bank: 9 x 9 units, 67 used, inside a ring of dummies tied to the output.
+    Bottom plates reach Metal4 tracks beside each column; top plates share TopMetal1 rows."""
+    cell = layout.create_cell(f"c1_{out}")
+    pitch_x, pitch_y = 17.8, 13.4
+    nets = [virtual_ground] + switched + [out]
+    groups = [(switched[0], 1), (switched[1], 2), (switched[2], 4), (switched[3], 8), (switched[4], 16), (virtual_ground, 36), (out, 14)]
+    inner = unit_order(9, groups, out)
+    pins = []
+    for column in range(11):
+        for row_index in range(11):
+            x, y = column * pitch_x, row_index * pitch_y
+            net = inner.get((column - 1, row_index - 1), out)
+            pcell(cell, "cmim", x, y, w="11.175u", l="11.175u")
+
+            # bottom plate to its track
+            track = x + 12.675 + RAIL_PITCH * nets.index(net)
+            box(cell, "metal5", x + 11.0, y + 5.3, track + 0.25, y + 5.8)
+            box(cell, "via4", track - 0.095, y + 5.455, track + 0.095, y + 5.645)
+            box(cell, "metal4", track - PAD_W / 2, y + 5.29, track + PAD_W / 2, y + 5.81)
+            pins.append(Pin(net, track, y + 5.55))
+
+    # top plates, joined along each row and up the left side
+    for row_index in range(11):
+        y = row_index * pitch_y
+        box(cell, "topmetal1", -4.0, y + 3.5, 10 * pitch_x + 10.0, y + 7.5)
+    box(cell, "topmetal1", -4.0, 1.2, -2.0, 10 * pitch_y + 7.5)
+    topvia(cell, -3.0, 2.0)
+    pins.append(Pin(out, -3.0, 2.0))
+    return cell, pins
+
+
+def csc_array(far, near, switched):
+    """A Csc half bank: 9 x 9 units, 35 fixed, a half unit and 31 switched, inside a ring of
+    dummies tied to the far plate. Far plates share Metal5 columns; near plates leave on
+    TopMetal1 for Metal4 tracks beside each column. The units are 3.5u and 2.46u, the
+    schematic's 3.498u and 2.458u on the kit's 5 nm grid."""
+    cell = layout.create_cell(f"csc_{far}")
+    pitch_x, pitch_y = 10.5, 5.3
+    nets = [near] + switched + [far]
+    half = near + "_half"
+    groups = [(switched[0], 1), (switched[1], 2), (switched[2], 4), (switched[3], 8), (switched[4], 16), (near, 35), (half, 1), (far, 14)]
+    inner = unit_order(9, groups, far)
+    pins = []
+    for column in range(11):
+        x = column * pitch_x
+        box(cell, "metal5", x - 0.6, -0.6, x + 4.1, 10 * pitch_y + 4.1)
+        stack(cell, x + 1.75, -0.3, 4, 5)
+        pins.append(Pin(far, x + 1.75, -0.3))
+        for row_index in range(11):
+            y = row_index * pitch_y
+            net = inner.get((column - 1, row_index - 1), far)
+            if net == half:
+                pcell(cell, "cmim", x, y, w="2.46u", l="2.46u")
+                net = near
+            else:
+                pcell(cell, "cmim", x, y, w="3.5u", l="3.5u")
+
+            # near plate to its track
+            track = x + 4.75 + RAIL_PITCH * nets.index(net)
+            box(cell, "topmetal1", x + 1.2, y + 0.93, track + 0.82, y + 2.57)
+            topvia(cell, track, y + 1.75)
+            pins.append(Pin(net, track, y + 1.75))
+    return cell, pins
+
+
+def mim(cell, x, y, size, top_net, bottom_net):
+    """One MIM capacitor with its top plate led off to the right."""
+    pcell(cell, "cmim", x, y, w=f"{size}u", l=f"{size}u")
+    box(cell, "topmetal1", x + size / 2, y + size / 2 - 0.82, x + size + 2.4, y + size / 2 + 0.82)
+    topvia(cell, x + size + 1.8, y + size / 2)
+    stack(cell, x + 1.0, y - 0.3, 4, 5)
+    return [Pin(top_net, x + size + 1.8, y + size / 2), Pin(bottom_net, x + 1.0, y - 0.3)]
+
+
+def resistor_array():
+    """R1 and Rdac1 units interdigitated with a dummy at each end, then the OTA's sensing and
+    nulling resistors. Every unit has both ends at its foot."""
+    cell = layout.create_cell("resistors")
+    pins = []
+
+    # a 0.4 MOhm unit folded three times: 194u a leg
+    def unit(x, first, second, **params):
+        device = pcell(cell, "rppd", x, 0, **params)
+        ends = []
+        shapes = device.begin_shapes_rec(layout.layer(*LAYERS["metal1"]))
+        while not shapes.at_end():
+            ends.append(shapes.shape().dbbox().transformed(shapes.dtrans()).center())
+            shapes.next()
+        ends.sort(key=lambda point: point.x)
+        for net, point in zip((first, second), ends):
+            stack(cell, x + point.x, point.y, 1)
+            pins.append(Pin(net, x + point.x, point.y))
+
+    # chains: R1 of two units, Rdac1 of five, each side interleaved
+    chains = {"r1p": ["inp", "r1pm", "r1p"], "r1n": ["inn", "r1nm", "r1n"],
+              "rdp": ["dacp", "rdp1", "rdp2", "rdp3", "rdp4", "sp"], "rdn": ["dacn", "rdn1", "rdn2", "rdn3", "rdn4", "sn"]}
+    order = ["rdp", "rdn", "r1p", "r1n", "rdp", "rdn", "rdp", "rdn", "rdp", "rdn", "r1p", "r1n", "rdp", "rdn"]
+    used = {name: 0 for name in chains}
+    unit_params = {"w": "0.5u", "l": "194u", "b": 3}
+    x = 0.0
+    unit(x, "vss", "vss", **unit_params)
+    for name in order:
+        x += 3.6
+        k = used[name]
+        used[name] += 1
+        unit(x, chains[name][k], chains[name][k + 1], **unit_params)
+    x += 3.6
+    unit(x, "vss", "vss", **unit_params)
+
+    # CMFB sensing, 2 MOhm each, and the Miller nulling resistors
+    x += 6.0
+    unit(x, "x1p", "ota_sense", w="0.5u", l="193.9u", b=19)
+    x += 17.0
+    unit(x, "x1n", "ota_sense", w="0.5u", l="193.9u", b=19)
+    x += 17.0
+    unit(x, "ota_zerop", "ota_firstp", w="1u", l="99.3u", b=1)
+    x += 6.0
+    unit(x, "ota_zeron", "ota_firstn", w="1u", l="99.3u", b=1)
+    return cell, pins
+
+
+def place(cell, pins, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return [pin.moved(x, y) for pin in pins]
+
+
+def array_band(floor, blocks):
+    """Arrays whose pins fall to a channel below them: blocks are (cell, pins, x, y above
+    the band's floor). Returns the placed pins' channel and the band's top."""
+    nets = {pin.net for _, pins, _, _ in blocks for pin in pins}
+    lift = floor + 0.4 + RAIL_PITCH * len(nets) + 3.0
+    channel = new_channel(lift - 1.5, -1)
+    for cell, pins, x, y in blocks:
+        if cell is None:
+            channel.add([pin.moved(0, lift) for pin in pins])
+        else:
+            channel.add(place(cell, pins, x, lift + y))
+    return channel, lift
+
+
+# floor plan, bottom up
+BLOCK_X = 60.0
+
+# tuning bank halves
+csc_a, csc_a_pins = csc_array("csc_fa", "csc_na", [f"csc_na{k}" for k in range(5)])
+csc_b, csc_b_pins = csc_array("csc_fb", "csc_nb", [f"csc_nb{k}" for k in range(5)])
+_, csc_y = array_band(0.0, [(csc_a, csc_a_pins, BLOCK_X, 0.0), (csc_b, csc_b_pins, BLOCK_X + 125.0, 0.0)])
+
+# integrating banks and the OTA's capacitors
+c1_p, c1_p_pins = c1_array("x1p", "sp", [f"bp_g{k}" for k in range(5)])
+c1_n, c1_n_pins = c1_array("x1n", "sn", [f"bn_g{k}" for k in range(5)])
+cap_x = BLOCK_X + 430.0
+ota_caps = layout.create_cell("ota_caps")
+cap_pins = (mim(ota_caps, 0.0, 0.0, 51.6, "ota_zerop", "x1p") + mim(ota_caps, 60.0, 0.0, 51.6, "ota_zeron", "x1n") +
+            mim(ota_caps, 0.0, 60.0, 18.2, "ota_sense", "x1p") + mim(ota_caps, 60.0, 60.0, 18.2, "ota_sense", "x1n"))
+_, c1_y = array_band(csc_y + 11 * 5.3 + 3.0, [(c1_p, c1_p_pins, BLOCK_X + 4.0, 0.0), (c1_n, c1_n_pins, BLOCK_X + 214.0, 0.0),
+                                              (ota_caps, cap_pins, cap_x, 0.0)])
+
+# switches of the banks, the input and the reset
+y = c1_y + 11 * 13.4 + 6.0
+switches = []
+for side, vg, out in (("bp", "sp", "x1p"), ("bn", "sn", "x1n")):
+    for k in range(5):
+        width = 1.0 if k < 3 else 2.0
+        switches.append((f"{side}_g{k}", f"w{k}", vg, "vss", width, 0.13, 1))
+        switches.append((f"{side}_g{k}", f"wb{k}", out, "vss", width, 0.13, 1))
+for half, far, near, phase_a, phase_b, first, second in (("a", "csc_fa", "csc_na", "ph1", "ph2", "sn", "sp"),
+                                                          ("b", "csc_fb", "csc_nb", "ph2", "ph1", "sn", "sp")):
+    if half == "a":
+        switches += [(far, "ph2", "vss", "vss", 1.0, 0.13, 1), (near, "ph1", "sn", "vss", 1.0, 0.13, 1), (near, "ph2", "sp", "vss", 1.0, 0.13, 1)]
+    else:
+        switches += [(far, "ph1", "vss", "vss", 1.0, 0.13, 1), (near, "ph1", "sp", "vss", 1.0, 0.13, 1), (near, "ph2", "sn", "vss", 1.0, 0.13, 1)]
+    for k in range(5):
+        switches.append((f"{near}{k}", f"w{k}", near, "vss", 1.0, 0.13, 1))
+        switches.append((f"{near}{k}", f"wb{k}", far, "vss", 0.5, 0.13, 1))
+switches += [("r1p", "tuneb", "sp", "vss", 2.0, 0.13, 1), ("r1n", "tuneb", "sn", "vss", 2.0, 0.13, 1),
+             ("tuneb", "tune", "vss", "vss", 0.4, 0.13, 1),
+             ("x1p", "rst", "sp", "vss", 1.0, 0.13, 1), ("x1n", "rst", "sn", "vss", 1.0, 0.13, 1)]
+pins, channel_base, _ = row(y, switches, "nmos", BLOCK_X)
+channel = new_channel(channel_base, 1, pins)
+
+y = channel.far_edge() + 4.5
+pins, channel_base, _ = row(y, [("tuneb", "tune", "vdd", "vdd", 0.6, 0.13, 1),
+                                ("csc_fa", "ph2", "vref", "vref", 2.0, 0.13, 1),
+                                ("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos", BLOCK_X)
+channel = new_channel(channel_base, 1, pins)
+
+# OTA: CMFB, replica and drivers
+y = channel.far_edge() + 4.5
+pins, channel_base, _ = row(y, [
+    ("ota_load_gate", "ota_load_gate", "ota_replica1", "vss", 6.0, 4, 3),
+    ("ota_replica1", "ota_load_gate", "ota_replica2", "vss", 2.0, 8, 1),
+    ("ota_replica2", "ota_load_gate", "ota_replica3", "vss", 2.0, 8, 1),
+    ("ota_replica3", "ota_load_gate", "ota_replica4", "vss", 2.0, 8, 1),
+    ("ota_replica4", "ota_load_gate", "vss", "vss", 2.0, 8, 1),
+    ("x1p", "ota_firstp", "vss", "vss", 2.7, 4, 1),
+    ("x1n", "ota_firstn", "vss", "vss", 2.7, 4, 1),
+    ("ota_cmfb_dump", "ota_cmfb_dump", "ota_dump_source", "vss", 4.0, 2, 1),
+    ("ota_dump_source", "ota_cmfb_dump", "vss", "vss", 1.0, 8, 1),
+    ("ota_cmfb_mirror", "ota_cmfb_mirror", "ota_diode_source", "vss", 4.0, 2, 1),
+    ("ota_diode_source", "ota_cmfb_mirror", "vss", "vss", 1.0, 8, 1),
+    ("ota_tail_gate", "ota_cmfb_mirror", "ota_mirror_source", "vss", 4.0, 2, 1),
+    ("ota_mirror_source", "ota_cmfb_mirror", "vss", "vss", 1.0, 8, 1),
+], "nmos", BLOCK_X)
+channel = new_channel(channel_base, 1, pins)
+
+# OTA: matched load stacks, the two sides side by side at every level
+y = channel.far_edge() + 4.5
+loads = []
+for level in range(5):
+    for side in ("p", "n"):
+        above = f"ota_first{side}" if level == 0 else f"ota_load{side}{level}"
+        below = f"ota_load{side}{level + 1}" if level < 4 else "vss"
+        loads.append((above, "ota_load_gate", below, "vss", 24.0, 4, 12) if level == 0 else
+                     (above, "ota_load_gate", below, "vss", 8.0, 8, 4))
+pins, channel_base, _ = row(y, loads, "nmos", BLOCK_X)
+channel = new_channel(channel_base, 1, pins)
+
+# OTA: input pair, common centroid over two rows of ten segments
+for pattern in ("pnpnpnpnpn", "npnpnpnpnp"):
+    y = channel.far_edge() + 5.0
+    segments = [("ota_firstp", "sn", "ota_tail", "vdd", 25.0, 4, 5) if side == "p" else
+                ("ota_firstn", "sp", "ota_tail", "vdd", 25.0, 4, 5) for side in pattern]
+    pins, channel_base, _ = row(y, segments, "pmos", BLOCK_X)
+    channel = new_channel(channel_base, 1, pins)
+
+# OTA: current sources, tail and CMFB pair
+y = channel.far_edge() + 5.0
+pins, channel_base, _ = row(y, [
+    ("x1p", "ib", "vdd", "vdd", 11.9, 4, 7),
+    ("ib", "ib", "vdd", "vdd", 3.4, 4, 2),
+    ("x1n", "ib", "vdd", "vdd", 11.9, 4, 7),
+    ("ota_load_gate", "ib", "vdd", "vdd", 1.7, 4, 1),
+    ("ota_cmfb_tail", "ib", "vdd", "vdd", 3.4, 4, 2),
+    ("ota_tail", "ota_tail_gate", "vdd", "vdd", 6.0, 2, 8),
+    ("ota_tail_gate", "ota_tail_gate", "vdd", "vdd", 0.75, 2, 1),
+    ("ota_cmfb_dump", "ota_sense", "ota_cmfb_tail", "ota_cmfb_tail", 8.0, 4, 1),
+    ("ota_cmfb_mirror", "vcm", "ota_cmfb_tail", "ota_cmfb_tail", 8.0, 4, 1),
+], "pmos", BLOCK_X)
+channel = new_channel(channel_base, 1, pins)
+
+# resistors, their ends down to a channel below
+resistors, resistor_pins = resistor_array()
+array_band(channel.far_edge() + 3.0, [(resistors, resistor_pins, BLOCK_X, 0.0)])
+
+
+# routing: pins to rails, rails to spines
+PORTS = ["inp", "inn", "x1p", "x1n", "tune", "rst", "ph1", "ph2", "w0", "w1", "w2", "w3", "w4",
+         "wb0", "wb1", "wb2", "wb3", "wb4", "vref", "vcm", "ib", "dacp", "dacn", "vdd", "vss"]
+uses = {}
+for channel in channels:
+    for net in channel.nets:
+        uses[net] = uses.get(net, 0) + 1
+spines = [net for net in PORTS] + sorted(net for net, count in uses.items() if count > 1 and net not in PORTS)
+spine_x = {net: 2.0 + SPINE_PITCH * k for k, net in enumerate(spines)}
+assert spine_x[spines[-1]] < BLOCK_X - 2.0, "spines run into the blocks"
+
+spine_span = {}
+for channel in channels:
+    for net in channel.nets:
+        rail = channel.rail_y(net)
+        xs = [pin.x for pin in channel.pins if pin.net == net]
+        left = spine_x[net] if net in spine_x else min(xs)
+        box(top, "metal3", left - PAD_W / 2, rail - PAD_W / 2, max(xs) + PAD_W / 2, rail + PAD_W / 2)
+        if net in spine_x:
+            junction(spine_x[net], rail)
+            low, high = spine_span.get(net, (rail, rail))
+            spine_span[net] = (min(low, rail), max(high, rail))
+    for pin in channel.pins:
+        rail = channel.rail_y(pin.net)
+        box(top, "metal4", pin.x - PAD_W / 2, min(pin.y, rail), pin.x + PAD_W / 2, max(pin.y, rail))
+        junction(pin.x, rail)
+
+    # pins of different nets must not share a Metal4 column
+    by_x = sorted(channel.pins, key=lambda pin: pin.x)
+    for first, second in zip(by_x, by_x[1:]):
+        assert first.net == second.net or second.x - first.x > 0.5, (first.net, second.net, first.x)
+
+for net in spines:
+    low, high = spine_span.get(net, (0.0, 0.0))
+    x = spine_x[net]
+    box(top, "metal4", x - PAD_W / 2, low - PAD_H / 2, x + PAD_W / 2, high + PAD_H / 2)
+    if net in PORTS:
+        box(top, "metal4.pin", x - PAD_W / 2, low - PAD_H / 2, x + PAD_W / 2, low + PAD_H / 2)
+        top.shapes(layout.layer(*LAYERS["metal4.pin"])).insert(pya.DText(net, pya.DTrans(x, low)))
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
+print(f"int1: wrote {OUTPUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
