@@ -25,8 +25,11 @@ LAYERS = {
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS = ["via1", "via2", "via3", "via4"]
 PAD_W, PAD_H = 0.29, 0.52
-RAIL_PITCH = 0.6
-SPINE_PITCH = 0.6
+RAIL_PITCH = 1.0
+SPINE_PITCH = 1.2
+TRACK_PITCH = 0.6
+C1_PITCH = 21.4
+CSC_PITCH = 14.0
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -203,7 +206,7 @@ def c1_array(out, virtual_ground, switched):
     """A C1 bank: 9 x 9 units, 67 used, inside a ring of dummies tied to the output.
     Bottom plates reach Metal4 tracks beside each column; top plates share TopMetal1 rows."""
     cell = layout.create_cell(f"c1_{out}")
-    pitch_x, pitch_y = 17.8, 13.4
+    pitch_x, pitch_y = C1_PITCH, 13.4
     nets = [virtual_ground] + switched + [out]
     groups = [(switched[0], 1), (switched[1], 2), (switched[2], 4), (switched[3], 8), (switched[4], 16), (virtual_ground, 36), (out, 14)]
     inner = unit_order(9, groups, out)
@@ -215,11 +218,18 @@ def c1_array(out, virtual_ground, switched):
             pcell(cell, "cmim", x, y, w="11.175u", l="11.175u")
 
             # bottom plate to its track
-            track = x + 12.675 + RAIL_PITCH * nets.index(net)
+            track = x + 12.675 + 2 * TRACK_PITCH * nets.index(net)
             box(cell, "metal5", x + 11.0, y + 5.3, track + 0.25, y + 5.8)
             box(cell, "via4", track - 0.095, y + 5.455, track + 0.095, y + 5.645)
             box(cell, "metal4", track - PAD_W / 2, y + 5.29, track + PAD_W / 2, y + 5.81)
             pins.append(Pin(net, track, y + 5.55))
+
+        # Grounded tracks between the signal tracks, because a coupling between the virtual
+        # ground's side and the output's side adds to C1 and not to Csc.
+        for k in range(len(nets) - 1):
+            shield = x + 12.675 + TRACK_PITCH * (2 * k + 1)
+            stack(cell, shield, 10 * pitch_y + 11.0, 4, 4)
+            pins.append(Pin("vss", shield, 10 * pitch_y + 11.0))
 
     # top plates, joined along each row and up the left side
     for row_index in range(11):
@@ -237,7 +247,7 @@ def csc_array(far, near, switched):
     TopMetal1 for Metal4 tracks beside each column. The units are 3.5u and 2.46u, the
     schematic's 3.498u and 2.458u on the kit's 5 nm grid."""
     cell = layout.create_cell(f"csc_{far}")
-    pitch_x, pitch_y = 10.5, 5.3
+    pitch_x, pitch_y = CSC_PITCH, 5.3
     nets = [near] + switched + [far]
     half = near + "_half"
     groups = [(switched[0], 1), (switched[1], 2), (switched[2], 4), (switched[3], 8), (switched[4], 16), (near, 35), (half, 1), (far, 14)]
@@ -246,8 +256,14 @@ def csc_array(far, near, switched):
     for column in range(11):
         x = column * pitch_x
         box(cell, "metal5", x - 0.6, -0.6, x + 4.1, 10 * pitch_y + 4.1)
-        stack(cell, x + 1.75, -0.3, 4, 5)
-        pins.append(Pin(far, x + 1.75, -0.3))
+        stack(cell, x + 1.75, 10 * pitch_y + 3.8, 4, 5)
+        pins.append(Pin(far, x + 1.75, 10 * pitch_y + 3.8))
+
+        # grounded tracks between the signal tracks, so that a near plate couples to no far plate
+        for k in range(len(nets) - 1):
+            shield = x + 4.75 + TRACK_PITCH * (2 * k + 1)
+            stack(cell, shield, -0.3, 4, 4)
+            pins.append(Pin("vss", shield, -0.3))
         for row_index in range(11):
             y = row_index * pitch_y
             net = inner.get((column - 1, row_index - 1), far)
@@ -258,7 +274,7 @@ def csc_array(far, near, switched):
                 pcell(cell, "cmim", x, y, w="3.5u", l="3.5u")
 
             # near plate to its track
-            track = x + 4.75 + RAIL_PITCH * nets.index(net)
+            track = x + 4.75 + 2 * TRACK_PITCH * nets.index(net)
             box(cell, "topmetal1", x + 1.2, y + 0.93, track + 0.82, y + 2.57)
             topvia(cell, track, y + 1.75)
             pins.append(Pin(net, track, y + 1.75))
@@ -326,52 +342,39 @@ def place(cell, pins, x, y):
     return [pin.moved(x, y) for pin in pins]
 
 
-def array_band(floor, blocks):
-    """Arrays whose pins fall to a channel below them: blocks are (cell, pins, x, y above
-    the band's floor). Returns the placed pins' channel and the band's top."""
+def array_band(floor, blocks, height=None):
+    """Arrays whose pins run to a channel below them, or above them where the band's height
+    is given: blocks are (cell, pins, x, y). Returns the channel and the arrays' floor."""
     nets = {pin.net for _, pins, _, _ in blocks for pin in pins}
-    lift = floor + 0.4 + RAIL_PITCH * len(nets) + 3.0
-    channel = new_channel(lift - 1.5, -1)
+    if height is None:
+        lift = floor + 0.4 + RAIL_PITCH * len(nets) + 3.0
+        channel = new_channel(lift - 1.5, -1)
+    else:
+        lift = floor + 3.0
+        channel = new_channel(lift + height + 1.5, 1)
     for cell, pins, x, y in blocks:
-        if cell is None:
-            channel.add([pin.moved(0, lift) for pin in pins])
-        else:
-            channel.add(place(cell, pins, x, lift + y))
+        channel.add(place(cell, pins, x, lift + y))
     return channel, lift
 
 
 # floor plan, bottom up
-BLOCK_X = 60.0
+BLOCK_X = 110.0
 
-# tuning bank halves
+# tuning bank halves, their tracks rising to the switches above
 csc_a, csc_a_pins = csc_array("csc_fa", "csc_na", [f"csc_na{k}" for k in range(5)])
 csc_b, csc_b_pins = csc_array("csc_fb", "csc_nb", [f"csc_nb{k}" for k in range(5)])
-_, csc_y = array_band(0.0, [(csc_a, csc_a_pins, BLOCK_X, 0.0), (csc_b, csc_b_pins, BLOCK_X + 125.0, 0.0)])
-
-# integrating banks and the OTA's capacitors
-c1_p, c1_p_pins = c1_array("x1p", "sp", [f"bp_g{k}" for k in range(5)])
-c1_n, c1_n_pins = c1_array("x1n", "sn", [f"bn_g{k}" for k in range(5)])
-cap_x = BLOCK_X + 430.0
-ota_caps = layout.create_cell("ota_caps")
-cap_pins = (mim(ota_caps, 0.0, 0.0, 51.6, "ota_zerop", "x1p") + mim(ota_caps, 60.0, 0.0, 51.6, "ota_zeron", "x1n") +
-            mim(ota_caps, 0.0, 60.0, 18.2, "ota_sense", "x1p") + mim(ota_caps, 60.0, 60.0, 18.2, "ota_sense", "x1n"))
-_, c1_y = array_band(csc_y + 11 * 5.3 + 3.0, [(c1_p, c1_p_pins, BLOCK_X + 4.0, 0.0), (c1_n, c1_n_pins, BLOCK_X + 214.0, 0.0),
-                                              (ota_caps, cap_pins, cap_x, 0.0)])
+channel, _ = array_band(0.0, [(csc_a, csc_a_pins, BLOCK_X, 0.0), (csc_b, csc_b_pins, BLOCK_X + 11 * CSC_PITCH + 10.0, 0.0)], 10 * 5.3 + 4.1)
 
 # switches of the banks, the input and the reset
-y = c1_y + 11 * 13.4 + 6.0
+y = channel.far_edge() + 4.5
 switches = []
 for side, vg, out in (("bp", "sp", "x1p"), ("bn", "sn", "x1n")):
     for k in range(5):
         width = 1.0 if k < 3 else 2.0
         switches.append((f"{side}_g{k}", f"w{k}", vg, "vss", width, 0.13, 1))
         switches.append((f"{side}_g{k}", f"wb{k}", out, "vss", width, 0.13, 1))
-for half, far, near, phase_a, phase_b, first, second in (("a", "csc_fa", "csc_na", "ph1", "ph2", "sn", "sp"),
-                                                          ("b", "csc_fb", "csc_nb", "ph2", "ph1", "sn", "sp")):
-    if half == "a":
-        switches += [(far, "ph2", "vss", "vss", 1.0, 0.13, 1), (near, "ph1", "sn", "vss", 1.0, 0.13, 1), (near, "ph2", "sp", "vss", 1.0, 0.13, 1)]
-    else:
-        switches += [(far, "ph1", "vss", "vss", 1.0, 0.13, 1), (near, "ph1", "sp", "vss", 1.0, 0.13, 1), (near, "ph2", "sn", "vss", 1.0, 0.13, 1)]
+for far, near, far_phase, to_sn, to_sp in (("csc_fa", "csc_na", "ph2", "ph1", "ph2"), ("csc_fb", "csc_nb", "ph1", "ph2", "ph1")):
+    switches += [(far, far_phase, "vss", "vss", 1.0, 0.13, 1), (near, to_sn, "sn", "vss", 1.0, 0.13, 1), (near, to_sp, "sp", "vss", 1.0, 0.13, 1)]
     for k in range(5):
         switches.append((f"{near}{k}", f"w{k}", near, "vss", 1.0, 0.13, 1))
         switches.append((f"{near}{k}", f"wb{k}", far, "vss", 0.5, 0.13, 1))
@@ -387,8 +390,18 @@ pins, channel_base, _ = row(y, [("tuneb", "tune", "vdd", "vdd", 0.6, 0.13, 1),
                                 ("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos", BLOCK_X)
 channel = new_channel(channel_base, 1, pins)
 
+# integrating banks and the OTA's capacitors
+c1_p, c1_p_pins = c1_array("x1p", "sp", [f"bp_g{k}" for k in range(5)])
+c1_n, c1_n_pins = c1_array("x1n", "sn", [f"bn_g{k}" for k in range(5)])
+cap_x = BLOCK_X + 22 * C1_PITCH + 30.0
+ota_caps = layout.create_cell("ota_caps")
+cap_pins = (mim(ota_caps, 0.0, 0.0, 51.6, "ota_zerop", "x1p") + mim(ota_caps, 60.0, 0.0, 51.6, "ota_zeron", "x1n") +
+            mim(ota_caps, 0.0, 60.0, 18.2, "ota_sense", "x1p") + mim(ota_caps, 60.0, 60.0, 18.2, "ota_sense", "x1n"))
+_, c1_y = array_band(channel.far_edge() + 3.0, [(c1_p, c1_p_pins, BLOCK_X + 4.0, 0.0), (c1_n, c1_n_pins, BLOCK_X + 11 * C1_PITCH + 14.0, 0.0),
+                                                (ota_caps, cap_pins, cap_x, 0.0)])
+
 # OTA: CMFB, replica and drivers
-y = channel.far_edge() + 4.5
+y = c1_y + 11 * 13.4 + 4.5
 pins, channel_base, _ = row(y, [
     ("ota_load_gate", "ota_load_gate", "ota_replica1", "vss", 6.0, 4, 3),
     ("ota_replica1", "ota_load_gate", "ota_replica2", "vss", 2.0, 8, 1),
@@ -455,7 +468,7 @@ for channel in channels:
         uses[net] = uses.get(net, 0) + 1
 spines = [net for net in PORTS] + sorted(net for net, count in uses.items() if count > 1 and net not in PORTS)
 spine_x = {net: 2.0 + SPINE_PITCH * k for k, net in enumerate(spines)}
-assert spine_x[spines[-1]] < BLOCK_X - 2.0, "spines run into the blocks"
+assert spine_x[spines[-1]] < BLOCK_X - 2.0, f"{len(spines)} spines run into the blocks"
 
 spine_span = {}
 for channel in channels:
