@@ -74,3 +74,27 @@ schematic runs at the typical corner unless a corner is given.
    * - ota1 mirrors missed their ratios in the first cut.
      - Narrow fingers shift VT, so devices of different finger widths did not mirror.
      - Every mirror and replica uses one finger width for each device type.
+   * - LVS of the first ``int1`` layout stopped before comparing: the schematic holds ideal elements, which can't be drawn (``xwsp``, ``xwsn``, ``xwxp``, ``xwxn``).
+     - ``cells/int1.spice`` carries estimated wire loads as ``cparasitic`` lines, which stand in for the wiring that the extraction now gives.
+     - ``make layout`` writes ``build/layout/int1.spice``, the cell without its estimated wire loads, and ``signoff/int1.toml`` compares against it. The loads leave ``cells/int1.spice`` when the whole circuit switches to the extracted ``int1``.
+   * - A folded R1 unit (``rppd`` with 19 bends of 38.925 um) failed LVS at L = 800.92 um against 778.5 um.
+     - The sign-off counts 2 w + ps of length at every bend, 2.9% over 19 bends, beyond its 1% tolerance.
+     - Every 0.4 MOhm unit is folded three times with legs of 194 um (0.13% long in LVS, 0.04% short in the model), and the CMFB resistors 19 times with legs of 193.9 um.
+   * - The kit's DRC found 361 Metal2 endcap enclosures of Via1 (M2.c1) in the first layout.
+     - The Metal2 lead on each source and drain stripe started at the centre of its via.
+     - The lead starts 0.15 um past the via.
+   * - The kit's DRC found 42 TopMetal1 notches (TM1.b) in the C1 arrays.
+     - The TopMetal1 strap that joins the rows of top plates ran 1.545 um from the units' own top plates, under the 1.64 um rule.
+     - The strap is 1 um further out.
+   * - The kit's DRC found the Csc units' MIM and Metal5 off the 5 nm grid (726 and 66 markers).
+     - The schematic's 3.498 um unit and 2.458 um half unit are not multiples of 5 nm.
+     - The layout draws 3.5 um and 2.46 um, which LVS accepts within 1% (0.11% more area, as Magic extracts them). The schematic keeps its sizes.
+   * - In the first extraction, C1 gained 0.2 to 0.6 pF between its virtual-ground side and its output side, and Csc 40 to 210 fF between its near and far plates, depending on the word (2 to 6% of C1 and up to 17% of Csc).
+     - The Metal4 tracks of the bank nets ran side by side at 0.6 um pitch down each column, and the tuning bank's nets ran on long, adjacent spines to switches placed above C1.
+     - Grounded tracks lie between the signal tracks of every column, the tuning bank sits just below its switches, and rails and spines are spread to 1.0 and 1.2 um. What remains is listed under open items in the report of that run.
+   * - The noise row failed on the block noise bench: ``bias``, ``vcm``, ``input_rc`` and ``ota1`` have no layout.
+     - ``benches/noise.sp`` also measures ota1 alone and takes its bias, reference and input filter from schematic cells.
+     - ``benches/noise_int1.sp`` runs the extracted ``int1`` alone, biased from the bench (1 uA, vref/2) and fed through the input filter's 0.2 MOhm ``rppd`` a side.
+   * - The first step bench read 31% overshoot on the schematic, where ota1's phase margin is 76 degrees.
+     - It measured the virtual-ground error, whose response to a current step carries the output pole as a zero.
+     - The step bench measures the output's slope, which follows the closed loop (10.7% on the schematic, 17.7% extracted, at tt).
