@@ -91,10 +91,10 @@ schematic runs at the typical corner unless a corner is given.
      - The layout draws 3.5 um and 2.46 um, which LVS accepts within 1% (0.11% more area, as Magic extracts them). The schematic keeps its sizes.
    * - In the first extraction, C1 gained 0.2 to 0.6 pF between its virtual-ground side and its output side, and Csc 40 to 210 fF between its near and far plates, depending on the word (2 to 6% of C1 and up to 17% of Csc).
      - The Metal4 tracks of the bank nets ran side by side at 0.6 um pitch down each column, and the tuning bank's nets ran on long, adjacent spines to switches placed above C1.
-     - Grounded tracks lie between the signal tracks of every column, the tuning bank sits just below its switches, and rails and spines are spread to 1.0 and 1.2 um. What remains is listed under open items in the report of that run.
+     - Grounded tracks lie between the signal tracks of every column, the tuning bank sits just below its switches, and rails and spines are spread to 1.0 and 1.2 um. The extraction then gives 139 to 245 fF on C1 (1.4 to 2.5%) and 36 to 139 fF on Csc (5 to 11%) over words 0, 16 and 31, still unmatched between the banks.
    * - The noise row failed on the block noise bench: ``bias``, ``vcm``, ``input_rc`` and ``ota1`` have no layout.
      - ``benches/noise.sp`` also measures ota1 alone and takes its bias, reference and input filter from schematic cells.
      - ``benches/noise_int1.sp`` runs the extracted ``int1`` alone, biased from the bench (1 uA, vref/2) and fed through the input filter's 0.2 MOhm ``rppd`` a side.
    * - The first step bench read 31% overshoot on the schematic, where ota1's phase margin is 76 degrees.
      - It measured the virtual-ground error, whose response to a current step carries the output pole as a zero.
-     - The step bench measures the output's slope, which follows the closed loop (10.7% on the schematic, 17.7% extracted, at tt).
+     - The step bench measures the output's slope, which follows the closed loop: 10.7, 9.4 and 13.5% at tt, slow and fast on the schematic, 17.3, 15.4 and 20.5% on the extraction.
