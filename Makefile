@@ -47,34 +47,30 @@ unit-test: setup
 	$(PYTHON) -m pytest -v tests
 
 # Run every test and the whole sign-off
-test: setup logic tables unit-test logic-test
+test: setup logic layout tables unit-test logic-test
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # Run the typical conversion and plot its sinc2 output
-convert: setup logic
+convert: setup logic layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 	$(PYTHON) -m rebtune.plot $(CONVERT)/convert.dat build/convert.png
 
 # Run the DC benches in full at every corner, mismatch at tt; about 10 hours of CPU
-dc-sweep: setup logic
+dc-sweep: setup logic layout
 	for bench in dc_neg dc_zero dc_pos; do \
 	  for corner in tt slow fast; do $(SIGNOFF) sim sweeps/dc.toml $$bench --corner $$corner || exit 1; done; \
 	done
 
-# Draw int1 and its picture; the schematic that LVS compares is int1 without its estimated wire loads
+# Draw int1 and its picture
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: build/layout/int1.gds build/layout/int1.spice
+layout: build/layout/int1.gds
 
 build/layout/int1.gds: layout/int1.py
 	mkdir -p build/layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/int1.py
-
-build/layout/int1.spice: cells/int1.spice
-	mkdir -p build/layout
-	sed -e '/^\* estimated wire loads/d' -e '/^xw[a-z0-9]* .* cparasitic /d' $< > $@
 
 doc/int1_layout.png: build/layout/int1.gds layout/picture.py
 	$(KLAYOUT_ENV) klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py

@@ -39,9 +39,4 @@ xcsc sp sn w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 ph1 ph2 vref vdd vss cscbank
 xrstp x1p rst sp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts C1 in 20 ns
 xrstn x1n rst sn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire loads: virtual grounds across the banks, outputs to the second integrator
-xwsp sp vss cparasitic c=40f
-xwsn sn vss cparasitic c=40f
-xwxp x1p vss cparasitic c=60f
-xwxn x1n vss cparasitic c=60f
 .ends int1
