@@ -15,8 +15,9 @@ rtissuen an inn 51k
 ctissuep ap inp 47n
 ctissuen an inn 47n
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 chgtol=1e-13
 .control
+set xtrtol=7
 save v(clk) v(bs) v(inp) v(inn) v(ready) v(vdd) v(vref) i(vsupply) i(vreference)
 tran 100n 1.31m
 set wr_singlescale

@@ -11,8 +11,9 @@ vsignaln sn 0 {0.3 - level/2}
 rsourcep sp inp 1k
 rsourcen sn inn 1k
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 chgtol=1e-13
 .control
+set xtrtol=7
 save v(clk) v(bs) v(ready) v(vdd)
 tran 100n 1.31m
 set wr_singlescale

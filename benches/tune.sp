@@ -13,9 +13,10 @@ vsignaln sn 0 pwl(0 0.4 {release_at - 10u} 0.4 {release_at + 10u} 0.2)
 rsourcep sp inp 1k
 rsourcen sn inn 1k
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 chgtol=1e-13
 .tran 100n {release_at + 6u}
 .control
+set xtrtol=7
 save v(clk) v(ready) v(vdd) v(xdut.frzbuf) v(xdut.rst1) v(xdut.rst2) v(xdut.ip) v(xdut.in)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sp) v(xdut.xint1.sn)
 + v(xdut.xint2.sp) v(xdut.xint2.sn) v(w0) v(w1) v(w2) v(w3) v(w4)

@@ -41,8 +41,9 @@ vinput common 0 0.3
 rinputp common inp 1k
 rinputn common inn 1k
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 chgtol=1e-13
 .control
+set xtrtol=7
 save v(clk) v(pd) v(ready) v(vdd) v(vref) v(w0) v(w1) v(w2) v(w3) v(w4) v(fw0) v(fw1) v(fw2) v(fw3) v(fw4)
 + v(force_en) v(xdut.ib1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.rst1) v(xdut.rst2)
 + v(xdut.tunebuf) i(vsupply) i(vreference)
