@@ -75,20 +75,31 @@ class Pin:
         return Pin(self.net, self.x + dx, self.y + dy)
 
 
-class Channel:
-    """Metal3 rails above (direction 1) or below (direction -1) a base line."""
+def base_net(net):
+    """A shield rail is named vss:k; it is vss."""
+    return net.split(":")[0]
 
-    def __init__(self, base, direction):
-        self.base, self.direction, self.pins, self.nets = base, direction, [], []
+
+class Channel:
+    """Metal3 rails above (direction 1) or below (direction -1) a base line. Nets in shared
+    take the rail of another net, which must lie clear of it along x."""
+
+    def __init__(self, base, direction, order=(), shared=None):
+        self.base, self.direction, self.pins = base, direction, []
+        self.nets, self.shared = list(order), dict(shared or {})
 
     def add(self, pins):
         for pin in pins:
             self.pins.append(pin)
-            if pin.net not in self.nets:
+            if pin.net not in self.nets and pin.net not in self.shared:
                 self.nets.append(pin.net)
 
+    def members(self):
+        return self.nets + list(self.shared)
+
     def rail_y(self, net):
-        return self.base + self.direction * (0.4 + RAIL_PITCH * self.nets.index(net))
+        slot = self.nets.index(self.shared.get(net, net))
+        return self.base + self.direction * (0.4 + RAIL_PITCH * slot)
 
     def far_edge(self):
         return self.base + self.direction * (0.4 + RAIL_PITCH * len(self.nets))
@@ -97,8 +108,30 @@ class Channel:
 channels = []
 
 
-def new_channel(base, direction, pins=()):
-    channel = Channel(base, direction)
+def risers(channel, pins):
+    """Metal4 spans from each pin to its rail: (x, low, high, net)."""
+    spans = []
+    for pin in pins:
+        rail = channel.rail_y(pin.net)
+        spans.append((pin.x, min(pin.y, rail) - PAD_H / 2, max(pin.y, rail) + PAD_H / 2, pin.net))
+    return sorted(spans)
+
+
+def clashes(spans, others=None):
+    """Pairs of risers closer than the Metal4 pitch where they overlap, unless they are one
+    net on one line."""
+    found = []
+    for index, first in enumerate(spans):
+        for second in (spans[index + 1:] if others is None else others):
+            gap = abs(second[0] - first[0])
+            apart = first[2] + 0.21 < second[1] or second[2] + 0.21 < first[1]
+            if gap <= 0.5 and not apart and (first[3] != second[3] or gap > 0.001):
+                found.append((first, second))
+    return found
+
+
+def new_channel(base, direction, pins=(), order=(), shared=None):
+    channel = Channel(base, direction, order, shared)
     channel.add(pins)
     channels.append(channel)
     return channel
@@ -138,9 +171,10 @@ def mos(cell, kind, x, y, w, l, ng, drain, gate, source):
     return pins, stripes[-1] + 0.3
 
 
-def row(y, devices, kind, x=0.0):
+def row(y, devices, kind, x=0.0, cell=None):
     """One row of devices, each (drain, gate, source, bulk, w, l, ng), tied below to its
     substrate or well. Wells of different bulk nets are kept apart."""
+    cell = cell or top
     pins = []
     heights = [w / ng for (_, _, _, _, w, _, ng) in devices]
     top_edge = y + max(heights)
@@ -154,17 +188,17 @@ def row(y, devices, kind, x=0.0):
         start = x
         x += 1.5
         for drain, gate, source, _, w, l, ng in members:
-            device_pins, right = mos(top, kind, x + 1.0, y, w, l, ng, drain, gate, source)
+            device_pins, right = mos(cell, kind, x + 1.0, y, w, l, ng, drain, gate, source)
             pins += device_pins
             x = right + 1.6
 
         # tie the well or the substrate along the group
         tap = "ntap1" if kind == "pmos" else "ptap1"
-        pcell(top, tap, start, y - 2.6, w=f"{x - start:.2f}u", l="1u")
+        pcell(cell, tap, start, y - 2.6, w=f"{x - start:.2f}u", l="1u")
         pins.append(Pin(bulk, start + 0.5, y - 2.1))
-        stack(top, start + 0.5, y - 2.1, 1)
+        stack(cell, start + 0.5, y - 2.1, 1)
         if kind == "pmos":
-            box(top, "nwell", start - 0.4, y - 2.9, x + 0.4, top_edge + 0.45)
+            box(cell, "nwell", start - 0.4, y - 2.9, x + 0.4, top_edge + 0.45)
             x += 3.0
     return pins, top_edge + 1.8, x
 
@@ -243,27 +277,47 @@ def c1_array(out, virtual_ground, switched):
 
 def csc_array(far, near, switched):
     """A Csc half bank: 9 x 9 units, 35 fixed, a half unit and 31 switched, inside a ring of
-    dummies tied to the far plate. Far plates share Metal5 columns; near plates leave on
-    TopMetal1 for Metal4 tracks beside each column. The units are 3.5u and 2.46u, the
-    schematic's 3.498u and 2.458u on the kit's 5 nm grid."""
+    dummies tied to the far plate. Far plates share Metal5 columns, joined by a bar below the
+    array and led off at its left end. Near plates leave on TopMetal1 for Metal4 tracks beside
+    each column. The units are 3.5u and 2.46u, the schematic's 3.498u and 2.458u on the kit's
+    5 nm grid."""
     cell = layout.create_cell(f"csc_{far}")
     pitch_x, pitch_y = CSC_PITCH, 5.3
-    nets = [near] + switched + [far]
+    nets = [near] + switched[::-1]
     half = near + "_half"
     groups = [(switched[0], 1), (switched[1], 2), (switched[2], 4), (switched[3], 8), (switched[4], 16), (near, 35), (half, 1), (far, 14)]
     inner = unit_order(9, groups, far)
     pins = []
+
+    # far plates
+    box(cell, "metal5", -1.8, -1.6, 10 * pitch_x + 4.1, -0.6)
+    stack(cell, -1.5, -1.1, 4, 5)
+    pins.append(Pin(far, -1.5, -1.1))
+
     for column in range(11):
         x = column * pitch_x
         box(cell, "metal5", x - 0.6, -0.6, x + 4.1, 10 * pitch_y + 4.1)
-        stack(cell, x + 1.75, 10 * pitch_y + 3.8, 4, 5)
-        pins.append(Pin(far, x + 1.75, 10 * pitch_y + 3.8))
 
-        # grounded tracks between the signal tracks, so that a near plate couples to no far plate
-        for k in range(len(nets) - 1):
-            shield = x + 4.75 + TRACK_PITCH * (2 * k + 1)
+        # Grounded tracks on both sides of every near-plate track, the first one against the
+        # far plate, because any near-to-far coupling adds to Csc and not to C1.
+        for k in range(len(nets) + 1):
+            shield = x + 4.85 + 2 * TRACK_PITCH * k
             stack(cell, shield, -0.3, 4, 4)
             pins.append(Pin("vss", shield, -0.3))
+
+        # A grounded Metal5 plane over the tracks, open only round each via, keeps the
+        # TopMetal1 leads and pads off the tracks of the other near plates.
+        plane = pya.Region(pya.DBox(x + 4.31, -0.39, x + 13.19, 10 * pitch_y + 4.1).to_itype(layout.dbu))
+        for row_index in range(11):
+            y = row_index * pitch_y
+            net = inner.get((column - 1, row_index - 1), far)
+            hole = (x + 4.91 if net == far else x + 5.45 + 2 * TRACK_PITCH * nets.index(near if net == half else net), y + 1.75)
+            plane -= pya.Region(pya.DBox(hole[0] - 0.52 if net != far else x + 4.0, hole[1] - 0.56,
+                                         hole[0] + 0.52 if net != far else hole[0], hole[1] + 0.56).to_itype(layout.dbu))
+            for k in range(len(nets) + 1 if row_index < 10 else 0):
+                box(cell, "via4", x + 4.755 + 2 * TRACK_PITCH * k, y + 4.305, x + 4.945 + 2 * TRACK_PITCH * k, y + 4.495)
+        cell.shapes(layout.layer(*LAYERS["metal5"])).insert(plane)
+
         for row_index in range(11):
             y = row_index * pitch_y
             net = inner.get((column - 1, row_index - 1), far)
@@ -273,11 +327,19 @@ def csc_array(far, near, switched):
             else:
                 pcell(cell, "cmim", x, y, w="3.5u", l="3.5u")
 
-            # near plate to its track
-            track = x + 4.75 + 2 * TRACK_PITCH * nets.index(net)
+            # a dummy's top plate drops to its own column, so no far track runs beside the near tracks
+            if net == far:
+                box(cell, "topmetal1", x + 1.2, y + 0.93, x + 5.17, y + 2.57)
+                box(cell, "topvia1", x + 4.14, y + 1.54, x + 4.56, y + 1.96)
+                box(cell, "metal5", x + 4.1, y + 1.4, x + 4.7, y + 2.1)
+                continue
+
+            # near plate to its track, the track with most units first
+            track = x + 5.45 + 2 * TRACK_PITCH * nets.index(net)
             box(cell, "topmetal1", x + 1.2, y + 0.93, track + 0.82, y + 2.57)
             topvia(cell, track, y + 1.75)
             pins.append(Pin(net, track, y + 1.75))
+
     return cell, pins
 
 
@@ -342,16 +404,16 @@ def place(cell, pins, x, y):
     return [pin.moved(x, y) for pin in pins]
 
 
-def array_band(floor, blocks, height=None):
+def array_band(floor, blocks, height=None, order=(), shared=None):
     """Arrays whose pins run to a channel below them, or above them where the band's height
     is given: blocks are (cell, pins, x, y). Returns the channel and the arrays' floor."""
     nets = {pin.net for _, pins, _, _ in blocks for pin in pins}
     if height is None:
         lift = floor + 0.4 + RAIL_PITCH * len(nets) + 3.0
-        channel = new_channel(lift - 1.5, -1)
+        channel = new_channel(lift - 1.5, -1, order=order, shared=shared)
     else:
         lift = floor + 3.0
-        channel = new_channel(lift + height + 1.5, 1)
+        channel = new_channel(lift + height + 1.5, 1, order=order, shared=shared)
     for cell, pins, x, y in blocks:
         channel.add(place(cell, pins, x, lift + y))
     return channel, lift
@@ -359,35 +421,82 @@ def array_band(floor, blocks, height=None):
 
 # floor plan, bottom up
 BLOCK_X = 110.0
+CSC_GAP = 64.0
+CSC_A_X = BLOCK_X + CSC_GAP
+CSC_B_X = CSC_A_X + 11 * CSC_PITCH + CSC_GAP
 
-# tuning bank halves, their tracks rising to the switches above
+# Tuning bank halves. Their rails stay in the channel between the arrays and their own
+# switches, nearest the arrays the near plate, then the switched units, far plate last, with
+# a grounded rail between every two. The halves share the rails, half a on the left. Each
+# half's switches sit left of it, over no array track.
+csc_order = ["vss", "csc_na"]
+for k in (4, 3, 2, 1, 0):
+    csc_order += [f"vss:{k}", f"csc_na{k}"]
+csc_order += ["vss:far", "csc_fa"]
+csc_shared = {net.replace("csc_na", "csc_nb").replace("csc_fa", "csc_fb"): net for net in csc_order if net.startswith("csc_")}
 csc_a, csc_a_pins = csc_array("csc_fa", "csc_na", [f"csc_na{k}" for k in range(5)])
 csc_b, csc_b_pins = csc_array("csc_fb", "csc_nb", [f"csc_nb{k}" for k in range(5)])
-channel, _ = array_band(0.0, [(csc_a, csc_a_pins, BLOCK_X, 0.0), (csc_b, csc_b_pins, BLOCK_X + 11 * CSC_PITCH + 10.0, 0.0)], 10 * 5.3 + 4.1)
+csc_channel, _ = array_band(0.0, [(csc_a, csc_a_pins, CSC_A_X, 0.0), (csc_b, csc_b_pins, CSC_B_X, 0.0)], 10 * 5.3 + 4.1,
+                            csc_order, csc_shared)
+assert len(csc_channel.nets) == len(csc_order), "the tuning bank's channel gained a rail"
 
-# switches of the banks, the input and the reset
-y = channel.far_edge() + 4.5
-switches = []
+
+def csc_switches(far, near, far_phase, to_sn, to_sp):
+    """A half bank's switches: far-plate pull-down, unit shorts, unit switches, near-plate
+    switches, left to right, so that the far rail ends before any near-plate pin."""
+    devices = [(far, far_phase, "vss", "vss", 1.0, 0.13, 1)]
+    devices += [(f"{near}{k}", f"wb{k}", far, "vss", 0.5, 0.13, 1) for k in range(5)]
+    devices += [(f"{near}{k}", f"w{k}", near, "vss", 1.0, 0.13, 1) for k in range(5)]
+    devices += [(near, to_sn, "sn", "vss", 1.0, 0.13, 1), (near, to_sp, "sp", "vss", 1.0, 0.13, 1)]
+    return devices
+
+
+# Switches of the banks, the input and the reset, in one row of pieces. The tuning bank's
+# switches sit above their own half with the far-plate pull-up beside them, and their bank
+# pins drop to the tuning bank's channel, every other pin rises.
+y = csc_channel.far_edge() + 4.5
+c1_switches = []
 for side, vg, out in (("bp", "sp", "x1p"), ("bn", "sn", "x1n")):
     for k in range(5):
         width = 1.0 if k < 3 else 2.0
-        switches.append((f"{side}_g{k}", f"w{k}", vg, "vss", width, 0.13, 1))
-        switches.append((f"{side}_g{k}", f"wb{k}", out, "vss", width, 0.13, 1))
-for far, near, far_phase, to_sn, to_sp in (("csc_fa", "csc_na", "ph2", "ph1", "ph2"), ("csc_fb", "csc_nb", "ph1", "ph2", "ph1")):
-    switches += [(far, far_phase, "vss", "vss", 1.0, 0.13, 1), (near, to_sn, "sn", "vss", 1.0, 0.13, 1), (near, to_sp, "sp", "vss", 1.0, 0.13, 1)]
-    for k in range(5):
-        switches.append((f"{near}{k}", f"w{k}", near, "vss", 1.0, 0.13, 1))
-        switches.append((f"{near}{k}", f"wb{k}", far, "vss", 0.5, 0.13, 1))
-switches += [("r1p", "tuneb", "sp", "vss", 2.0, 0.13, 1), ("r1n", "tuneb", "sn", "vss", 2.0, 0.13, 1),
-             ("tuneb", "tune", "vss", "vss", 0.4, 0.13, 1),
-             ("x1p", "rst", "sp", "vss", 1.0, 0.13, 1), ("x1n", "rst", "sn", "vss", 1.0, 0.13, 1)]
-pins, channel_base, _ = row(y, switches, "nmos", BLOCK_X)
-channel = new_channel(channel_base, 1, pins)
+        c1_switches.append((f"{side}_g{k}", f"w{k}", vg, "vss", width, 0.13, 1))
+        c1_switches.append((f"{side}_g{k}", f"wb{k}", out, "vss", width, 0.13, 1))
+c1_switches += [("r1p", "tuneb", "sp", "vss", 2.0, 0.13, 1), ("r1n", "tuneb", "sn", "vss", 2.0, 0.13, 1),
+                ("tuneb", "tune", "vss", "vss", 0.4, 0.13, 1),
+                ("x1p", "rst", "sp", "vss", 1.0, 0.13, 1), ("x1n", "rst", "sn", "vss", 1.0, 0.13, 1)]
+pieces = [(BLOCK_X, [("csc_fa", "ph2", "vref", "vref", 2.0, 0.13, 1)], "pmos"),
+          (None, csc_switches("csc_fa", "csc_na", "ph2", "ph1", "ph2"), "nmos"),
+          (None, c1_switches, "nmos"),
+          (CSC_B_X - CSC_GAP + 2.0, [("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos"),
+          (None, csc_switches("csc_fb", "csc_nb", "ph1", "ph2", "ph1"), "nmos")]
+rising, bases, x = [], [], BLOCK_X
+array_risers = risers(csc_channel, csc_channel.pins)
+for start, devices, kind in pieces:
+    start = x + 2.0 if start is None else start
+    assert start >= x, f"switch piece at {start:.1f} overlaps the one before, which ends at {x:.1f}"
+
+    # slide the piece in 0.1 um steps until none of its dropping pins meets an array track
+    for step in range(40):
+        trial = layout.create_cell("trial")
+        pins, _, _ = row(y, devices, kind, start + 0.1 * step, trial)
+        layout.delete_cell(trial.cell_index())
+        dropping = [pin for pin in pins if pin.net.startswith("csc_")]
+        if not clashes(risers(csc_channel, dropping), array_risers):
+            break
+    else:
+        raise AssertionError(f"no place for the switch piece at {start:.1f}")
+    pins, channel_base, x = row(y, devices, kind, start + 0.1 * step)
+    if devices[-1][0] == "csc_na":
+        assert x < CSC_A_X - 3.0, f"the switches of half a run to {x:.1f}, into its array"
+    csc_channel.add(pin for pin in pins if pin.net.startswith("csc_"))
+    rising += [pin for pin in pins if not pin.net.startswith("csc_")]
+    bases.append(channel_base)
+assert len(csc_channel.nets) == len(csc_order), "the tuning bank's channel gained a rail"
+assert x < CSC_B_X - 3.0, f"the switches of half b run to {x:.1f}, into its array"
+channel = new_channel(max(bases), 1, rising)
 
 y = channel.far_edge() + 4.5
-pins, channel_base, _ = row(y, [("tuneb", "tune", "vdd", "vdd", 0.6, 0.13, 1),
-                                ("csc_fa", "ph2", "vref", "vref", 2.0, 0.13, 1),
-                                ("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos", BLOCK_X)
+pins, channel_base, _ = row(y, [("tuneb", "tune", "vdd", "vdd", 0.6, 0.13, 1)], "pmos", BLOCK_X)
 channel = new_channel(channel_base, 1, pins)
 
 # integrating banks and the OTA's capacitors
@@ -464,7 +573,7 @@ PORTS = ["inp", "inn", "x1p", "x1n", "tune", "rst", "ph1", "ph2", "w0", "w1", "w
          "wb0", "wb1", "wb2", "wb3", "wb4", "vref", "vcm", "ib", "dacp", "dacn", "vdd", "vss"]
 uses = {}
 for channel in channels:
-    for net in channel.nets:
+    for net in {base_net(net) for net in channel.members()}:
         uses[net] = uses.get(net, 0) + 1
 spines = [net for net in PORTS] + sorted(net for net, count in uses.items() if count > 1 and net not in PORTS)
 spine_x = {net: 2.0 + SPINE_PITCH * k for k, net in enumerate(spines)}
@@ -472,24 +581,29 @@ assert spine_x[spines[-1]] < BLOCK_X - 2.0, f"{len(spines)} spines run into the 
 
 spine_span = {}
 for channel in channels:
-    for net in channel.nets:
+    right = max(pin.x for pin in channel.pins)
+    for net in channel.members():
+        name = base_net(net)
         rail = channel.rail_y(net)
-        xs = [pin.x for pin in channel.pins if pin.net == net]
-        left = spine_x[net] if net in spine_x else min(xs)
+        xs = [pin.x for pin in channel.pins if pin.net == net] or [right]
+        left = spine_x[name] if name in spine_x else min(xs)
         box(top, "metal3", left - PAD_W / 2, rail - PAD_W / 2, max(xs) + PAD_W / 2, rail + PAD_W / 2)
-        if net in spine_x:
-            junction(spine_x[net], rail)
-            low, high = spine_span.get(net, (rail, rail))
-            spine_span[net] = (min(low, rail), max(high, rail))
+        if name in spine_x:
+            junction(spine_x[name], rail)
+            low, high = spine_span.get(name, (rail, rail))
+            spine_span[name] = (min(low, rail), max(high, rail))
     for pin in channel.pins:
         rail = channel.rail_y(pin.net)
         box(top, "metal4", pin.x - PAD_W / 2, min(pin.y, rail), pin.x + PAD_W / 2, max(pin.y, rail))
         junction(pin.x, rail)
 
-    # pins of different nets must not share a Metal4 column
-    by_x = sorted(channel.pins, key=lambda pin: pin.x)
-    for first, second in zip(by_x, by_x[1:]):
-        assert first.net == second.net or second.x - first.x > 0.5, (first.net, second.net, first.x)
+    # rails sharing a slot must not meet
+    for net, owner in channel.shared.items():
+        spans = [[pin.x for pin in channel.pins if pin.net == name] for name in (net, owner)]
+        assert max(spans[1]) + 1.0 < min(spans[0]) or max(spans[0]) + 1.0 < min(spans[1]), (net, owner)
+
+    # risers of different nets must not share a Metal4 column where they overlap
+    assert not clashes(risers(channel, channel.pins)), clashes(risers(channel, channel.pins))[0]
 
 for net in spines:
     low, high = spine_span.get(net, (0.0, 0.0))
