@@ -139,9 +139,10 @@ def new_channel(base, direction, pins=(), order=(), shared=None):
 
 # devices
 
-def mos(cell, kind, x, y, w, l, ng, drain, gate, source):
+def mos(cell, kind, x, y, w, l, ng, drain, gate, source, spread=0.0):
     """A MOS PCell with its gate fingers joined in poly, sources on a Metal2 bar below and
-    drains on a Metal2 bar above. Returns the pins and the right edge."""
+    drains on a Metal2 bar above, whose pin sits spread further right. Returns the pins and
+    the right edge."""
     finger = w / ng
     pitch = l + 0.38
     pcell(cell, kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
@@ -162,16 +163,17 @@ def mos(cell, kind, x, y, w, l, ng, drain, gate, source):
         end, start = (y - 0.99, via_y + 0.15) if k % 2 == 0 else (top_edge + 1.29, via_y - 0.15)
         box(cell, "metal2", stripe - PAD_W / 2, start, stripe + PAD_W / 2, end)
     box(cell, "metal2", stripes[0] - PAD_W / 2, y - 0.99, stripes[-1 - (ng % 2)] + PAD_W / 2, y - 0.7)
-    box(cell, "metal2", stripes[1] - PAD_W / 2, top_edge + 1.0, stripes[-1 - (1 - ng % 2)] + PAD_W / 2, top_edge + 1.29)
+    drain_x = stripes[1] + spread
+    box(cell, "metal2", stripes[1] - PAD_W / 2, top_edge + 1.0, max(stripes[-1 - (1 - ng % 2)], drain_x) + PAD_W / 2, top_edge + 1.29)
 
-    pins = [Pin(gate, x - 0.6, top_edge + 0.3), Pin(source, stripes[0], y - 0.845), Pin(drain, stripes[1], top_edge + 1.145)]
+    pins = [Pin(gate, x - 0.6, top_edge + 0.3), Pin(source, stripes[0], y - 0.845), Pin(drain, drain_x, top_edge + 1.145)]
     stack(cell, pins[0].x, pins[0].y, 1)
     stack(cell, pins[1].x, pins[1].y, 2)
     stack(cell, pins[2].x, pins[2].y, 2)
-    return pins, stripes[-1] + 0.3
+    return pins, max(stripes[-1], drain_x) + 0.3
 
 
-def row(y, devices, kind, x=0.0, cell=None):
+def row(y, devices, kind, x=0.0, cell=None, spread=0.0):
     """One row of devices, each (drain, gate, source, bulk, w, l, ng), tied below to its
     substrate or well. Wells of different bulk nets are kept apart."""
     cell = cell or top
@@ -188,9 +190,9 @@ def row(y, devices, kind, x=0.0, cell=None):
         start = x
         x += 1.5
         for drain, gate, source, _, w, l, ng in members:
-            device_pins, right = mos(cell, kind, x + 1.0, y, w, l, ng, drain, gate, source)
+            device_pins, right = mos(cell, kind, x + 1.0, y, w, l, ng, drain, gate, source, spread)
             pins += device_pins
-            x = right + 1.6
+            x = right + 1.6 + spread
 
         # tie the well or the substrate along the group
         tap = "ntap1" if kind == "pmos" else "ptap1"
@@ -421,7 +423,7 @@ def array_band(floor, blocks, height=None, order=(), shared=None):
 
 # floor plan, bottom up
 BLOCK_X = 110.0
-CSC_GAP = 64.0
+CSC_GAP = 98.0
 CSC_A_X = BLOCK_X + CSC_GAP
 CSC_B_X = CSC_A_X + 11 * CSC_PITCH + CSC_GAP
 
@@ -442,17 +444,23 @@ assert len(csc_channel.nets) == len(csc_order), "the tuning bank's channel gaine
 
 
 def csc_switches(far, near, far_phase, to_sn, to_sp):
-    """A half bank's switches: far-plate pull-down, unit shorts, unit switches, near-plate
-    switches, left to right, so that the far rail ends before any near-plate pin."""
-    devices = [(far, far_phase, "vss", "vss", 1.0, 0.13, 1)]
-    devices += [(f"{near}{k}", f"wb{k}", far, "vss", 0.5, 0.13, 1) for k in range(5)]
+    """A half bank's switches, left to right: near-plate switches, unit switches, unit shorts
+    and the far-plate pull-down. The near plate's pins then lie left of every unit's rail and
+    the far rail starts right of every near-plate pin."""
+    devices = [(near, to_sn, "sn", "vss", 1.0, 0.13, 1), (near, to_sp, "sp", "vss", 1.0, 0.13, 1)]
     devices += [(f"{near}{k}", f"w{k}", near, "vss", 1.0, 0.13, 1) for k in range(5)]
-    devices += [(near, to_sn, "sn", "vss", 1.0, 0.13, 1), (near, to_sp, "sp", "vss", 1.0, 0.13, 1)]
+    devices += [(f"{near}{k}", f"wb{k}", far, "vss", 0.5, 0.13, 1) for k in range(5)]
+    devices += [(far, far_phase, "vss", "vss", 1.0, 0.13, 1)]
     return devices
 
 
+# A switch's source and drain pins often run to their rails side by side. The drain pin moves
+# 1.2 um right, because at the 0.51 um finger pitch each micron of that run adds about 0.2 fF
+# between a bank's two plates.
+SWITCH_SPREAD = 1.2
+
 # Switches of the banks, the input and the reset, in one row of pieces. The tuning bank's
-# switches sit above their own half with the far-plate pull-up beside them, and their bank
+# switches sit left of their own half with the far-plate pull-up beside them, and their bank
 # pins drop to the tuning bank's channel, every other pin rises.
 y = csc_channel.far_edge() + 4.5
 c1_switches = []
@@ -464,35 +472,33 @@ for side, vg, out in (("bp", "sp", "x1p"), ("bn", "sn", "x1n")):
 c1_switches += [("r1p", "tuneb", "sp", "vss", 2.0, 0.13, 1), ("r1n", "tuneb", "sn", "vss", 2.0, 0.13, 1),
                 ("tuneb", "tune", "vss", "vss", 0.4, 0.13, 1),
                 ("x1p", "rst", "sp", "vss", 1.0, 0.13, 1), ("x1n", "rst", "sn", "vss", 1.0, 0.13, 1)]
-pieces = [(BLOCK_X, [("csc_fa", "ph2", "vref", "vref", 2.0, 0.13, 1)], "pmos"),
-          (None, csc_switches("csc_fa", "csc_na", "ph2", "ph1", "ph2"), "nmos"),
-          (None, c1_switches, "nmos"),
-          (CSC_B_X - CSC_GAP + 2.0, [("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos"),
-          (None, csc_switches("csc_fb", "csc_nb", "ph1", "ph2", "ph1"), "nmos")]
+pieces = [(BLOCK_X, csc_switches("csc_fa", "csc_na", "ph2", "ph1", "ph2"), "nmos", None),
+          (None, [("csc_fa", "ph2", "vref", "vref", 2.0, 0.13, 1)], "pmos", CSC_A_X - 3.0),
+          (CSC_B_X - CSC_GAP + 2.0, csc_switches("csc_fb", "csc_nb", "ph1", "ph2", "ph1"), "nmos", None),
+          (None, [("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos", CSC_B_X - 3.0),
+          (None, c1_switches, "nmos", None)]
 rising, bases, x = [], [], BLOCK_X
 array_risers = risers(csc_channel, csc_channel.pins)
-for start, devices, kind in pieces:
+for start, devices, kind, limit in pieces:
     start = x + 2.0 if start is None else start
     assert start >= x, f"switch piece at {start:.1f} overlaps the one before, which ends at {x:.1f}"
 
     # slide the piece in 0.1 um steps until none of its dropping pins meets an array track
     for step in range(40):
         trial = layout.create_cell("trial")
-        pins, _, _ = row(y, devices, kind, start + 0.1 * step, trial)
+        pins, _, _ = row(y, devices, kind, start + 0.1 * step, trial, SWITCH_SPREAD)
         layout.delete_cell(trial.cell_index())
         dropping = [pin for pin in pins if pin.net.startswith("csc_")]
         if not clashes(risers(csc_channel, dropping), array_risers):
             break
     else:
         raise AssertionError(f"no place for the switch piece at {start:.1f}")
-    pins, channel_base, x = row(y, devices, kind, start + 0.1 * step)
-    if devices[-1][0] == "csc_na":
-        assert x < CSC_A_X - 3.0, f"the switches of half a run to {x:.1f}, into its array"
+    pins, channel_base, x = row(y, devices, kind, start + 0.1 * step, spread=SWITCH_SPREAD)
+    assert limit is None or x < limit, f"the tuning bank's switches run to {x:.1f}, into its array"
     csc_channel.add(pin for pin in pins if pin.net.startswith("csc_"))
     rising += [pin for pin in pins if not pin.net.startswith("csc_")]
     bases.append(channel_base)
 assert len(csc_channel.nets) == len(csc_order), "the tuning bank's channel gained a rail"
-assert x < CSC_B_X - 3.0, f"the switches of half b run to {x:.1f}, into its array"
 channel = new_channel(max(bases), 1, rising)
 
 y = channel.far_edge() + 4.5
@@ -579,6 +585,27 @@ spines = [net for net in PORTS] + sorted(net for net, count in uses.items() if c
 spine_x = {net: 2.0 + SPINE_PITCH * k for k, net in enumerate(spines)}
 assert spine_x[spines[-1]] < BLOCK_X - 2.0, f"{len(spines)} spines run into the blocks"
 
+# The near plates' rails run on Metal2 under a grounded Metal3 cover, because every unit's
+# track crosses them on its way up; the cover is open round the near plates' own vias and
+# tied to the grounded rail below.
+BURIED = {"csc_na", "csc_nb"}
+
+
+def buried_rail(channel, net, left, right):
+    rail = channel.rail_y(net)
+    ground = rail - channel.direction * RAIL_PITCH
+    assert channel.nets[channel.nets.index(channel.shared.get(net, net)) - 1] == "vss", net
+    box(top, "metal2", left - 0.3, rail - PAD_W / 2, right + 0.3, rail + PAD_W / 2)
+    edges = [left - 0.3] + [x for pin in sorted({pin.x for pin in channel.pins if pin.net == net})
+                            for x in (pin - 0.55, pin + 0.55)] + [right + 0.3]
+    for start, end in zip(edges[0::2], edges[1::2]):
+        if end - start < 1.0:
+            continue
+        box(top, "metal3", start, rail - 0.3, end, rail + 0.3)
+        middle = (start + end) / 2
+        box(top, "metal3", middle - PAD_W / 2, min(rail, ground), middle + PAD_W / 2, max(rail, ground))
+
+
 spine_span = {}
 for channel in channels:
     right = max(pin.x for pin in channel.pins)
@@ -587,6 +614,9 @@ for channel in channels:
         rail = channel.rail_y(net)
         xs = [pin.x for pin in channel.pins if pin.net == net] or [right]
         left = spine_x[name] if name in spine_x else min(xs)
+        if name in BURIED:
+            buried_rail(channel, net, min(xs), max(xs))
+            continue
         box(top, "metal3", left - PAD_W / 2, rail - PAD_W / 2, max(xs) + PAD_W / 2, rail + PAD_W / 2)
         if name in spine_x:
             junction(spine_x[name], rail)
@@ -596,6 +626,9 @@ for channel in channels:
         rail = channel.rail_y(pin.net)
         box(top, "metal4", pin.x - PAD_W / 2, min(pin.y, rail), pin.x + PAD_W / 2, max(pin.y, rail))
         junction(pin.x, rail)
+        if pin.net in BURIED:
+            box(top, "via2", pin.x - 0.095, rail - 0.095, pin.x + 0.095, rail + 0.095)
+            box(top, "metal2", pin.x - PAD_H / 2, rail - PAD_W / 2, pin.x + PAD_H / 2, rail + PAD_W / 2)
 
     # rails sharing a slot must not meet
     for net, owner in channel.shared.items():
