@@ -12,6 +12,10 @@ VREF = 0.6
 GATE_OFF = 0.8
 CJ, CJSW = 1.5e-15, 40e-18
 
+# Magic's plate-to-plate coupling on one bare kit cap_cmim, by side in um (the build/mimtest
+# extraction), which repeats the model's own edge term (CJSW)
+BARE_UNIT = {3.5: 0.149e-15, 2.46: 0.204e-15, 11.175: 0.571e-15}
+
 
 def value(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -26,7 +30,7 @@ def model(width, length):
 # read the MIM units and the wiring capacitors
 wiring = defaultdict(float)
 mims = defaultdict(float)
-units = defaultdict(int)
+bare = defaultdict(float)
 with open(NETLIST) as netlist:
     for line in netlist:
         fields = line.split()
@@ -39,7 +43,8 @@ with open(NETLIST) as netlist:
             params = dict(field.split("=") for field in fields if "=" in field)
             pair = tuple(sorted(fields[1:3]))
             mims[pair] += model(value(params["w"]), value(params["l"]))
-            units[pair] += 1
+            # the OTA's capacitors, of other sizes, sit in no bank
+            bare[pair] += BARE_UNIT.get(round(value(params["w"]) * 1e6, 3), 0.0)
 if not wiring or not mims:
     sys.exit(f"balance: no capacitors in {NETLIST}")
 
@@ -71,10 +76,11 @@ def c1_groups(word, side):
 
 
 print(f"balance: {NETLIST}")
-rows = []
+print("Couplings in fF; a far group holds the far plate and every unit that is off. "
+      "The bare-unit term is Magic's own plate-to-plate part and is left out of the real ratio.")
 for word in WORDS:
     groups = halves(word)
-    packets = []
+    packets, artefacts = [], []
     for half, other in (("a", "b"), ("b", "a")):
         near, far = groups[half]
         other_far = groups[other][1]
@@ -83,6 +89,7 @@ for word in WORDS:
         arrive, leave = ("ph2", "ph1") if half == "a" else ("ph1", "ph2")
         csc = between(mims, near, far)
         own = between(wiring, near, far)
+        artefact = between(bare, near, far)
         cross = between(wiring, near, other_far)
         phase_leave = between(wiring, near, {leave})
         phase_arrive = between(wiring, near, {arrive})
@@ -90,20 +97,25 @@ for word in WORDS:
         outputs = between(wiring, near, {"x1p", "x1n"})
         effective = csc + own - cross + phase
         packets.append(effective)
-        rows.append((word, half, csc, own, cross, phase_arrive, phase_leave, outputs, effective))
-        print(f"word {word:2d} half {half}: Csc model {csc * 1e15:7.1f} fF, near-far {own * 1e15:6.1f}, "
-              f"near-other far {cross * 1e15:6.1f}, near-{arrive} {phase_arrive * 1e15:5.1f}, "
-              f"near-{leave} {phase_leave * 1e15:5.1f}, near-x1 {outputs * 1e15:5.1f}, "
-              f"effective {effective * 1e15:7.1f} fF ({(effective / csc - 1) * 100:+.1f}%)")
+        artefacts.append(artefact)
+        print(f"word {word:2d} half {half}: Csc model {csc * 1e15:7.1f}, near-far {own * 1e15:5.1f} "
+              f"(bare units {artefact * 1e15:4.1f}), near-other far {cross * 1e15:4.1f}, "
+              f"near-{arrive} {phase_arrive * 1e15:4.1f}, near-{leave} {phase_leave * 1e15:4.1f}, "
+              f"near-x1 {outputs * 1e15:4.1f}, effective {effective * 1e15:7.1f} ({(effective / csc - 1) * 100:+.1f}%)")
 
     # C1 with the wiring across it
+    c1_total, c1_artefact = 0.0, 0.0
     for side in ("p", "n"):
         vg, out = c1_groups(word, side)
         c1 = between(mims, vg, out)
         across = between(wiring, vg, out)
-        print(f"word {word:2d} C1{side}: model {c1 * 1e12:6.3f} pF, wiring across {across * 1e15:6.1f} fF "
-              f"({across / c1 * 100:+.2f}%)")
-    csc_mean = sum(packets) / 2
-    c1_mean = sum(between(mims, *c1_groups(word, side)) + between(wiring, *c1_groups(word, side))
-                  for side in ("p", "n")) / 2
-    print(f"word {word:2d}: effective Csc/C1 = {csc_mean / c1_mean:.4f}")
+        artefact = between(bare, vg, out)
+        c1_total += (c1 + across) / 2
+        c1_artefact += artefact / 2
+        print(f"word {word:2d} C1{side}: model {c1 * 1e12:6.3f} pF, across {across * 1e15:5.1f} "
+              f"(bare units {artefact * 1e15:4.1f}), {across / c1 * 100:+.2f}%")
+    csc_total = sum(packets) / 2
+    csc_real = csc_total - sum(artefacts) / 2
+    c1_real = c1_total - c1_artefact
+    print(f"word {word:2d}: Csc/C1 = {csc_total / c1_total:.4f} as extracted, {csc_real / c1_real:.4f} "
+          f"without the bare-unit term, Csc {(csc_real - c1_real / 10) * 1e15:+.1f} fF from C1/10")

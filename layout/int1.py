@@ -240,38 +240,48 @@ def unit_order(size, groups, dummy):
 
 def c1_array(out, virtual_ground, switched):
     """A C1 bank: 9 x 9 units, 67 used, inside a ring of dummies tied to the output.
-    Bottom plates reach Metal4 tracks beside each column; top plates share TopMetal1 rows."""
+    Bottom plates reach Metal4 tracks beside each column; top plates share a TopMetal1 strap
+    down each column, joined by a bar above the array and led down its left side."""
     cell = layout.create_cell(f"c1_{out}")
     pitch_x, pitch_y = C1_PITCH, 13.4
-    nets = [virtual_ground] + switched + [out]
+    nets = [virtual_ground] + switched[::-1]
     groups = [(switched[0], 1), (switched[1], 2), (switched[2], 4), (switched[3], 8), (switched[4], 16), (virtual_ground, 36), (out, 14)]
     inner = unit_order(9, groups, out)
     pins = []
+    top_bar = 10 * pitch_y + 9.0
     for column in range(11):
+        x = column * pitch_x
         for row_index in range(11):
-            x, y = column * pitch_x, row_index * pitch_y
+            y = row_index * pitch_y
             net = inner.get((column - 1, row_index - 1), out)
             pcell(cell, "cmim", x, y, w="11.175u", l="11.175u")
 
-            # bottom plate to its track
-            track = x + 12.675 + 2 * TRACK_PITCH * nets.index(net)
+            # a dummy's bottom plate rises to its own top plate, so no output track runs beside the others
+            if net == out:
+                box(cell, "topmetal1", x + 10.0, y + 0.545, x + 12.905, y + 2.185)
+                box(cell, "topvia1", x + 11.875, y + 1.155, x + 12.295, y + 1.575)
+                box(cell, "metal5", x + 11.7, y + 1.0, x + 12.4, y + 1.73)
+                continue
+
+            # bottom plate to its track, the track with most units first
+            track = x + 13.6 + 2 * TRACK_PITCH * nets.index(net)
             box(cell, "metal5", x + 11.0, y + 5.3, track + 0.25, y + 5.8)
             box(cell, "via4", track - 0.095, y + 5.455, track + 0.095, y + 5.645)
             box(cell, "metal4", track - PAD_W / 2, y + 5.29, track + PAD_W / 2, y + 5.81)
             pins.append(Pin(net, track, y + 5.55))
 
-        # Grounded tracks between the signal tracks, because a coupling between the virtual
-        # ground's side and the output's side adds to C1 and not to Csc.
-        for k in range(len(nets) - 1):
-            shield = x + 12.675 + TRACK_PITCH * (2 * k + 1)
+        # Grounded tracks on both sides of every signal track, because a coupling between the
+        # virtual ground's side and the output's side adds to C1 and not to Csc.
+        for k in range(len(nets) + 1):
+            shield = x + 13.0 + 2 * TRACK_PITCH * k
             stack(cell, shield, 10 * pitch_y + 11.0, 4, 4)
             pins.append(Pin("vss", shield, 10 * pitch_y + 11.0))
 
-    # top plates, joined along each row and up the left side
-    for row_index in range(11):
-        y = row_index * pitch_y
-        box(cell, "topmetal1", -4.0, y + 3.5, 10 * pitch_x + 10.0, y + 7.5)
-    box(cell, "topmetal1", -4.0, 1.2, -2.0, 10 * pitch_y + 7.5)
+        # top plates joined down the column, over the units rather than across the tracks
+        box(cell, "topmetal1", x + 4.77, 0.545, x + 6.41, top_bar + 2.0)
+
+    box(cell, "topmetal1", -4.0, top_bar, 10 * pitch_x + 10.625, top_bar + 2.0)
+    box(cell, "topmetal1", -4.0, 1.2, -2.0, top_bar + 2.0)
     topvia(cell, -3.0, 2.0)
     pins.append(Pin(out, -3.0, 2.0))
     return cell, pins
@@ -409,7 +419,7 @@ def place(cell, pins, x, y):
 def array_band(floor, blocks, height=None, order=(), shared=None):
     """Arrays whose pins run to a channel below them, or above them where the band's height
     is given: blocks are (cell, pins, x, y). Returns the channel and the arrays' floor."""
-    nets = {pin.net for _, pins, _, _ in blocks for pin in pins}
+    nets = {pin.net for _, pins, _, _ in blocks for pin in pins} | set(order)
     if height is None:
         lift = floor + 0.4 + RAIL_PITCH * len(nets) + 3.0
         channel = new_channel(lift - 1.5, -1, order=order, shared=shared)
@@ -461,7 +471,8 @@ SWITCH_SPREAD = 1.2
 
 # Switches of the banks, the input and the reset, in one row of pieces. The tuning bank's
 # switches sit left of their own half with the far-plate pull-up beside them, and their bank
-# pins drop to the tuning bank's channel, every other pin rises.
+# pins drop to the tuning bank's channel, every other pin rises. The integrating banks'
+# switches sit over half a.
 y = csc_channel.far_edge() + 4.5
 c1_switches = []
 for side, vg, out in (("bp", "sp", "x1p"), ("bn", "sn", "x1n")):
@@ -475,8 +486,8 @@ c1_switches += [("r1p", "tuneb", "sp", "vss", 2.0, 0.13, 1), ("r1n", "tuneb", "s
 pieces = [(BLOCK_X, csc_switches("csc_fa", "csc_na", "ph2", "ph1", "ph2"), "nmos", None),
           (None, [("csc_fa", "ph2", "vref", "vref", 2.0, 0.13, 1)], "pmos", CSC_A_X - 3.0),
           (CSC_B_X - CSC_GAP + 2.0, csc_switches("csc_fb", "csc_nb", "ph1", "ph2", "ph1"), "nmos", None),
-          (None, [("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos", CSC_B_X - 3.0),
-          (None, c1_switches, "nmos", None)]
+          (None, [("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos", CSC_B_X - 3.0)]
+pieces.insert(2, (None, c1_switches, "nmos", CSC_B_X - CSC_GAP))
 rising, bases, x = [], [], BLOCK_X
 array_risers = risers(csc_channel, csc_channel.pins)
 for start, devices, kind, limit in pieces:
@@ -499,7 +510,10 @@ for start, devices, kind, limit in pieces:
     rising += [pin for pin in pins if not pin.net.startswith("csc_")]
     bases.append(channel_base)
 assert len(csc_channel.nets) == len(csc_order), "the tuning bank's channel gained a rail"
-channel = new_channel(max(bases), 1, rising)
+
+# the integrating banks' nets rise to rails between grounded rails
+bank_nets = ["sp", "sn", "x1p", "x1n"] + [f"b{side}_g{k}" for side in "pn" for k in range(5)]
+channel = new_channel(max(bases), 1, rising, order=["vss"] + [name for net in bank_nets for name in (net, f"vss:{net}")])
 
 y = channel.far_edge() + 4.5
 pins, channel_base, _ = row(y, [("tuneb", "tune", "vdd", "vdd", 0.6, 0.13, 1)], "pmos", BLOCK_X)
@@ -512,8 +526,14 @@ cap_x = BLOCK_X + 22 * C1_PITCH + 30.0
 ota_caps = layout.create_cell("ota_caps")
 cap_pins = (mim(ota_caps, 0.0, 0.0, 51.6, "ota_zerop", "x1p") + mim(ota_caps, 60.0, 0.0, 51.6, "ota_zeron", "x1n") +
             mim(ota_caps, 0.0, 60.0, 18.2, "ota_sense", "x1p") + mim(ota_caps, 60.0, 60.0, 18.2, "ota_sense", "x1n"))
+# the integrating banks' rails, each between grounded rails
+c1_order = []
+for side, vg, out in (("p", "sp", "x1p"), ("n", "sn", "x1n")):
+    for net in [vg] + [f"b{side}_g{k}" for k in (4, 3, 2, 1, 0)] + [out]:
+        c1_order += [f"vss:{net}", net]
+c1_order = ["vss"] + c1_order[1:] + ["vss:end"]
 _, c1_y = array_band(channel.far_edge() + 3.0, [(c1_p, c1_p_pins, BLOCK_X + 4.0, 0.0), (c1_n, c1_n_pins, BLOCK_X + 11 * C1_PITCH + 14.0, 0.0),
-                                                (ota_caps, cap_pins, cap_x, 0.0)])
+                                                (ota_caps, cap_pins, cap_x, 0.0)], order=c1_order)
 
 # OTA: CMFB, replica and drivers
 y = c1_y + 11 * 13.4 + 4.5
