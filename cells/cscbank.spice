@@ -7,7 +7,9 @@
 * Balance with the first integrator's tune-mode DAC current, Csc(w) vref = (vref/2) T / Rdac1,
 * gives Csc(w) = T / (2 Rdac1), so Rdac1 C1(w) = 5 T and Rin C1(w) = 2.5 T with Csc(w) = C1(w) / 10.
 * The fixed part is 35.5 units, half a unit short of C1's 36 / 10, so the search, which
-* ends on the largest word below balance, rounds to the nearest word.
+* ends on the largest word below balance, rounds to the nearest word. Of those 35.5 units,
+* 25 fF are the near plates' own wiring in the drawn int1 (layout/balance.py on its
+* extraction), so the schematic draws 34 units and a 3.36 fF trim unit.
 * An unused unit is shorted, so it carries no charge whatever its plates do.
 
 * half bank a: far plates at vref unless ph2 is high
@@ -15,8 +17,8 @@ xupa fa ph2 vref vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xdowna fa ph2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xneara1 na ph1 vgn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ near switches alike: injection is common mode
 xneara2 na ph2 vgp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfixeda na fa cap_cmim w=3.498u l=3.498u m=35 $ 18.9 fF unit with edge: C1 unit / 10
-xhalfa na fa cap_cmim w=2.458u l=2.458u $ half unit with edge, 9.45 fF
+xfixeda na fa cap_cmim w=3.498u l=3.498u m=34 $ 18.9 fF unit with edge: C1 unit / 10
+xtrima na fa cap_cmim w=1.445u l=1.445u $ 3.36 fF: 35.5 units less 25 fF of near-plate wiring
 xca0 na0 fa cap_cmim w=3.498u l=3.498u m=1
 xona0 na0 w0 na vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Ron 1 kOhm at 0.3 V
 xshorta0 na0 wb0 fa vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps an unused unit at zero charge
@@ -38,8 +40,8 @@ xupb fb ph1 vref vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xdownb fb ph1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnearb1 nb ph1 vgp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ near switches alike: injection is common mode
 xnearb2 nb ph2 vgn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfixedb nb fb cap_cmim w=3.498u l=3.498u m=35 $ 18.9 fF unit with edge: C1 unit / 10
-xhalfb nb fb cap_cmim w=2.458u l=2.458u $ half unit with edge, 9.45 fF
+xfixedb nb fb cap_cmim w=3.498u l=3.498u m=34 $ 18.9 fF unit with edge: C1 unit / 10
+xtrimb nb fb cap_cmim w=1.445u l=1.445u $ 3.36 fF: 35.5 units less 25 fF of near-plate wiring
 xcb0 nb0 fb cap_cmim w=3.498u l=3.498u m=1
 xonb0 nb0 w0 nb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Ron 1 kOhm at 0.3 V
 xshortb0 nb0 wb0 fb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps an unused unit at zero charge

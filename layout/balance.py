@@ -14,7 +14,7 @@ CJ, CJSW = 1.5e-15, 40e-18
 
 # Magic's plate-to-plate coupling on one bare kit cap_cmim, by side in um (the build/mimtest
 # extraction), which repeats the model's own edge term (CJSW)
-BARE_UNIT = {3.5: 0.149e-15, 2.46: 0.204e-15, 11.175: 0.571e-15}
+BARE_UNIT = {3.5: 0.149e-15, 2.46: 0.204e-15, 1.445: 0.096e-15, 11.175: 0.571e-15}
 
 
 def value(text):
@@ -89,6 +89,7 @@ for word in WORDS:
         arrive, leave = ("ph2", "ph1") if half == "a" else ("ph1", "ph2")
         csc = between(mims, near, far)
         own = between(wiring, near, far)
+        plate = between(wiring, near, {f"xcsc_f{half}"})
         artefact = between(bare, near, far)
         cross = between(wiring, near, other_far)
         phase_leave = between(wiring, near, {leave})
@@ -99,7 +100,8 @@ for word in WORDS:
         packets.append(effective)
         artefacts.append(artefact)
         print(f"word {word:2d} half {half}: Csc model {csc * 1e15:7.1f}, near-far {own * 1e15:5.1f} "
-              f"(bare units {artefact * 1e15:4.1f}), near-other far {cross * 1e15:4.1f}, "
+              f"(far plate {plate * 1e15:4.1f}, units off {(own - plate) * 1e15:4.1f}, bare units {artefact * 1e15:4.1f}), "
+              f"near-other far {cross * 1e15:4.1f}, "
               f"near-{arrive} {phase_arrive * 1e15:4.1f}, near-{leave} {phase_leave * 1e15:4.1f}, "
               f"near-x1 {outputs * 1e15:4.1f}, effective {effective * 1e15:7.1f} ({(effective / csc - 1) * 100:+.1f}%)")
 

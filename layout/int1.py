@@ -288,16 +288,16 @@ def c1_array(out, virtual_ground, switched):
 
 
 def csc_array(far, near, switched):
-    """A Csc half bank: 9 x 9 units, 35 fixed, a half unit and 31 switched, inside a ring of
+    """A Csc half bank: 9 x 9 units, 34 fixed, a trim unit and 31 switched, inside a ring of
     dummies tied to the far plate. Far plates share Metal5 columns, joined by a bar below the
     array and led off at its left end. Near plates leave on TopMetal1 for Metal4 tracks beside
-    each column. The units are 3.5u and 2.46u, the schematic's 3.498u and 2.458u on the kit's
-    5 nm grid."""
+    each column. The units are 3.5u, the schematic's 3.498u on the kit's 5 nm grid, and the
+    trim unit 1.445u, whose own TopMetal1 is widened to the 1.64u minimum."""
     cell = layout.create_cell(f"csc_{far}")
     pitch_x, pitch_y = CSC_PITCH, 5.3
     nets = [near] + switched[::-1]
-    half = near + "_half"
-    groups = [(switched[0], 1), (switched[1], 2), (switched[2], 4), (switched[3], 8), (switched[4], 16), (near, 35), (half, 1), (far, 14)]
+    trim = near + "_trim"
+    groups = [(switched[0], 1), (switched[1], 2), (switched[2], 4), (switched[3], 8), (switched[4], 16), (near, 34), (trim, 1), (far, 15)]
     inner = unit_order(9, groups, far)
     pins = []
 
@@ -323,7 +323,7 @@ def csc_array(far, near, switched):
         for row_index in range(11):
             y = row_index * pitch_y
             net = inner.get((column - 1, row_index - 1), far)
-            hole = (x + 4.91 if net == far else x + 5.45 + 2 * TRACK_PITCH * nets.index(near if net == half else net), y + 1.75)
+            hole = (x + 4.91 if net == far else x + 5.45 + 2 * TRACK_PITCH * nets.index(near if net == trim else net), y + 1.75)
             plane -= pya.Region(pya.DBox(hole[0] - 0.52 if net != far else x + 4.0, hole[1] - 0.56,
                                          hole[0] + 0.52 if net != far else hole[0], hole[1] + 0.56).to_itype(layout.dbu))
             for k in range(len(nets) + 1 if row_index < 10 else 0):
@@ -333,8 +333,9 @@ def csc_array(far, near, switched):
         for row_index in range(11):
             y = row_index * pitch_y
             net = inner.get((column - 1, row_index - 1), far)
-            if net == half:
-                pcell(cell, "cmim", x, y, w="2.46u", l="2.46u")
+            if net == trim:
+                pcell(cell, "cmim", x, y, w="1.445u", l="1.445u")
+                box(cell, "topmetal1", x - 0.1, y - 0.1, x + 1.545, y + 2.57)
                 net = near
             else:
                 pcell(cell, "cmim", x, y, w="3.5u", l="3.5u")
