@@ -97,4 +97,19 @@ schematic runs at the typical corner unless a corner is given.
      - ``benches/noise_int1.sp`` runs the extracted ``int1`` alone, biased from the bench (1 uA, vref/2) and fed through the input filter's 0.2 MOhm ``rppd`` a side.
    * - The first step bench read 31% overshoot on the schematic, where ota1's phase margin is 76 degrees.
      - It measured the virtual-ground error, whose response to a current step carries the output pole as a zero.
-     - The step bench measures the output's slope, which follows the closed loop: 10.7, 9.4 and 13.5% at tt, slow and fast on the schematic, 17.3, 15.4 and 20.5% on the extraction.
+     - The step bench measures the output's slope, which follows the closed loop: 10.7, 9.4 and 13.5% at tt, slow and fast on the schematic, 16.8, 15.0 and 19.9% on the extraction of the rerouted tuning bank (``signoff sim signoff/int1.toml step``).
+   * - With the extracted ``int1`` in the whole circuit, the search ended on word 7 at tt and the tuned time constant read -15.9% (``signoff sim signoff/rebtune.toml tune --corner tt --samples 0``).
+     - Every net of the tuning bank ran up to the left spines and back along the switch channel, beside the other units' rails, ph1 and the far plates. Each near plate thus saw its far plate and every unused unit, which follows the far plate, through 117 to 191 fF, and half a saw 11 fF more from ph1 (``python3 layout/balance.py`` on the extraction, words 0, 16 and 31). That is 12 to 23% of Csc, against 2 to 3% that C1 gained across it.
+     - The tuning bank's rails stay in their own channel between the arrays and their switches, near plate nearest the arrays, far plate last and a grounded rail between every two. Each half's switches sit left of it, so that their pins drop past no array track. Dummy top plates drop to their own column, and a grounded Metal5 plane covers the near-plate tracks. The couplings fell to 35 to 44 fF, ph1 to 0.1 fF, and the search ended on word 14 (tau -2.7%).
+   * - Each switch of the tuning bank still put up to 3 fF between a near plate and a unit.
+     - A switch's source and drain pins, 0.51 um apart, dropped to their rails side by side, and Magic gives about 0.2 fF a micron at that spacing.
+     - The drain pin of every bank switch is moved 1.2 um right along its Metal2 bar, with the same gap added to the next device. The near plate's rails run on Metal2 under a grounded Metal3 cover, and the near-plate switches come first in each row piece, so that no near-plate pin crosses a unit's rail. Near plate to far plates and unused units then gave 29 to 34 fF.
+   * - C1 gained 139 to 245 fF across it, 55 fF more on one side than on the other at word 16.
+     - The TopMetal1 straps that joined each row of top plates crossed every bottom-plate track, the dummies' leads crossed all tracks to reach the output track, and the banks' rails ran side by side in both channels, over long runs to the spines.
+     - The top plates are joined down each column and by a bar above the array, dummies tie their plates locally, and every bank rail lies between grounded rails. C1 then gained 66 to 87 fF, within 9 fF between the sides.
+   * - After the routing fixes, Csc still held 29 to 34 fF of wiring between its near and far plates (3.5% at word 16), and the search ended on word 14.
+     - The near plates' TopMetal1 leads must cross the 0.6 um of Metal5 that the kit's cap_cmim draws round every unit, and the units' tracks still meet in the channel. Of those 29 to 34 fF, 5 to 10 fF is Magic's own coupling between the plates of a bare unit (0.149 fF for a 3.5 um unit, 0.571 fF for an 11.175 um one, in an extraction of one unit alone), which repeats the model's edge term and is left as it is.
+     - ``cells/cscbank.spice`` trims the fixed part by the remaining 25 fF of real wiring: 34 units and a 1.445 um trim unit in place of 35 units and a half unit. On the extraction, Csc(w) less Magic's bare-unit term is then within 0.3% of the untrimmed schematic's at words 0, 16 and 31, and the tune bench ends on word 16 at tt (tau +1.0%), 7 at slow (+0.5%) and 27 at fast (+0.5%) (``signoff sim signoff/rebtune.toml tune --corner CORNER --samples 0``, extracted ``int1``).
+   * - The kit's DRC found four kinds of error while the tuning bank was rerouted: TopMetal1 space (TM1.b), Metal4 notch and Via3 space (M4.b, V3.b), Metal5 enclosure of Via4 (M5.c1) and TopMetal1 width (TM1.a).
+     - The pad of the outermost near-plate track came within 1.55 um of the half unit in the next column, whose PCell TopMetal1 runs 0.03 um past its MIM. Two risers of one net landed 0.43 um apart on one rail. The vias that tie the grounded Metal5 plane were also placed above its top row. The 1.445 um trim unit's PCell draws its TopMetal1 only 1.26 um wide.
+     - The tracks start 0.15 um further left, the riser check refuses any two risers within 0.5 um unless they share one line, the top row has no tie vias, and the trim unit gets a TopMetal1 patch 1.645 um wide.
