@@ -1,6 +1,4 @@
 # Tuning balance on the extracted int1
-#
-# Usage: python3 layout/balance.py [build/extracted/int1.spice]
 
 import re
 import sys

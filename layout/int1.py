@@ -486,9 +486,9 @@ c1_switches += [("r1p", "tuneb", "sp", "vss", 2.0, 0.13, 1), ("r1n", "tuneb", "s
                 ("x1p", "rst", "sp", "vss", 1.0, 0.13, 1), ("x1n", "rst", "sn", "vss", 1.0, 0.13, 1)]
 pieces = [(BLOCK_X, csc_switches("csc_fa", "csc_na", "ph2", "ph1", "ph2"), "nmos", None),
           (None, [("csc_fa", "ph2", "vref", "vref", 2.0, 0.13, 1)], "pmos", CSC_A_X - 3.0),
+          (None, c1_switches, "nmos", None),
           (CSC_B_X - CSC_GAP + 2.0, csc_switches("csc_fb", "csc_nb", "ph1", "ph2", "ph1"), "nmos", None),
           (None, [("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos", CSC_B_X - 3.0)]
-pieces.insert(2, (None, c1_switches, "nmos", CSC_B_X - CSC_GAP))
 rising, bases, x = [], [], BLOCK_X
 array_risers = risers(csc_channel, csc_channel.pins)
 for start, devices, kind, limit in pieces:
@@ -528,11 +528,10 @@ ota_caps = layout.create_cell("ota_caps")
 cap_pins = (mim(ota_caps, 0.0, 0.0, 51.6, "ota_zerop", "x1p") + mim(ota_caps, 60.0, 0.0, 51.6, "ota_zeron", "x1n") +
             mim(ota_caps, 0.0, 60.0, 18.2, "ota_sense", "x1p") + mim(ota_caps, 60.0, 60.0, 18.2, "ota_sense", "x1n"))
 # the integrating banks' rails, each between grounded rails
-c1_order = []
+c1_order = ["vss"]
 for side, vg, out in (("p", "sp", "x1p"), ("n", "sn", "x1n")):
     for net in [vg] + [f"b{side}_g{k}" for k in (4, 3, 2, 1, 0)] + [out]:
-        c1_order += [f"vss:{net}", net]
-c1_order = ["vss"] + c1_order[1:] + ["vss:end"]
+        c1_order += [net, f"vss:{net}"]
 _, c1_y = array_band(channel.far_edge() + 3.0, [(c1_p, c1_p_pins, BLOCK_X + 4.0, 0.0), (c1_n, c1_n_pins, BLOCK_X + 11 * C1_PITCH + 14.0, 0.0),
                                                 (ota_caps, cap_pins, cap_x, 0.0)], order=c1_order)
 
@@ -617,8 +616,8 @@ def buried_rail(channel, net, left, right):
     ground = rail - channel.direction * RAIL_PITCH
     assert channel.nets[channel.nets.index(channel.shared.get(net, net)) - 1] == "vss", net
     box(top, "metal2", left - 0.3, rail - PAD_W / 2, right + 0.3, rail + PAD_W / 2)
-    edges = [left - 0.3] + [x for pin in sorted({pin.x for pin in channel.pins if pin.net == net})
-                            for x in (pin - 0.55, pin + 0.55)] + [right + 0.3]
+    vias = sorted({pin.x for pin in channel.pins if pin.net == net})
+    edges = [left - 0.3] + [edge for via in vias for edge in (via - 0.55, via + 0.55)] + [right + 0.3]
     for start, end in zip(edges[0::2], edges[1::2]):
         if end - start < 1.0:
             continue
@@ -656,7 +655,7 @@ for channel in channels:
         spans = [[pin.x for pin in channel.pins if pin.net == name] for name in (net, owner)]
         assert max(spans[1]) + 1.0 < min(spans[0]) or max(spans[0]) + 1.0 < min(spans[1]), (net, owner)
 
-    # risers of different nets must not share a Metal4 column where they overlap
+    # risers must not meet, unless they are one net on one line
     assert not clashes(risers(channel, channel.pins)), clashes(risers(channel, channel.pins))[0]
 
 for net in spines:
