@@ -11,7 +11,7 @@ CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
 CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator noise dac
 JOBS     ?= 2
 
-.PHONY: all setup logic logic-test tables unit-test test convert dc-sweep crossings
+.PHONY: all setup logic logic-test tables unit-test test convert dc-sweep crossings layout
 
 all: logic
 
@@ -49,18 +49,18 @@ unit-test: setup
 	$(PYTHON) -m pytest -v tests
 
 # Run every test and the whole sign-off
-test: setup logic tables unit-test logic-test
+test: setup logic layout tables unit-test logic-test
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # Run the typical conversion and plot its sinc2 output
-convert: setup logic
+convert: setup logic layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 	$(PYTHON) -m rebtune.plot $(CONVERT)/convert.dat build/convert.png
 
 # Run the DC benches in full at every corner, mismatch at tt; about 10 hours of CPU
-dc-sweep: setup logic
+dc-sweep: setup logic layout
 	for bench in dc_neg dc_zero dc_pos; do \
 	  for corner in tt slow fast; do $(SIGNOFF) sim sweeps/dc.toml $$bench --corner $$corner || exit 1; done; \
 	done
@@ -71,3 +71,15 @@ crossings: setup
 	@echo "crossings: $(CROSSING_BENCHES) at the corners of crossings/crossings.toml"
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings
 	@echo "crossings: table in build/crossings/spec/table.md"
+
+# Draw int1 and its picture
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.py
+	mkdir -p build/layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/int1.py
+
+doc/int1_layout.png: build/layout/int1.gds layout/picture.py
+	$(KLAYOUT_ENV) klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
