@@ -11,7 +11,7 @@ CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
 CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator noise dac
 JOBS     ?= 2
 
-.PHONY: all setup logic logic-test tables unit-test test convert dc-sweep crossings layout
+.PHONY: all setup logic logic-test tables unit-test test convert crossings layout extract
 
 all: logic
 
@@ -48,22 +48,19 @@ tables: setup
 unit-test: setup
 	$(PYTHON) -m pytest -v tests
 
-# Run every test and the whole sign-off
-test: setup logic layout tables unit-test logic-test
-	$(SIGNOFF) run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# Run every test and the whole sign-off of each configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: setup logic extract tables unit-test logic-test
+	@status=0; for config in $(CONFIGS); do \
+	  echo "test: signoff run $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Run the typical conversion and plot its sinc2 output
-convert: setup logic layout
+convert: setup logic extract
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 	$(PYTHON) -m rebtune.plot $(CONVERT)/convert.dat build/convert.png
-
-# Run the DC benches in full at every corner, mismatch at tt; about 10 hours of CPU
-dc-sweep: setup logic layout
-	for bench in dc_neg dc_zero dc_pos; do \
-	  for corner in tt slow fast; do $(SIGNOFF) sim sweeps/dc.toml $$bench --corner $$corner || exit 1; done; \
-	done
 
 # Run each block bench once at the crossed corners, outside CI; about 10 minutes on two cores
 crossings: setup
@@ -83,3 +80,10 @@ build/layout/int1.gds: layout/int1.py
 
 doc/int1_layout.png: build/layout/int1.gds layout/picture.py
 	$(KLAYOUT_ENV) klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
+
+# Extract int1 and fold its parallel fingers, which the whole-circuit benches simulate
+extract: build/extracted/int1_merged.spice
+
+build/extracted/int1_merged.spice: build/layout/int1.gds layout/merge.py
+	$(SIGNOFF) extract signoff/int1.toml int1
+	$(PYTHON) layout/merge.py build/extracted/int1.spice $@

@@ -10,7 +10,9 @@ rreference reference vref 10
 creference vref 0 100n
 
 * clock, stopped during the power-down at 370 us
-vclockraw clockraw 0 pulse(0 {vdd} 1u 2n 2n {period/2-2n} {period})
+* each edge in two halves, as in clock.spice
+vclocklow clockraw clockhalf pulse(0 {vdd/2} 1u 1n 1n {period/2-1n} {period})
+vclockhigh clockhalf 0 pulse(0 {vdd/2} {1u + 1n} 1n 1n {period/2-1n} {period})
 vclockgate clockgate 0 pwl(0 1 371u 1 371.002u 0 411u 0 411.002u 1)
 bclock clocksource 0 v = v(clockraw) * v(clockgate)
 rclock clocksource clk 50

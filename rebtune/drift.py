@@ -1,5 +1,6 @@
 """Tuning drift over temperature"""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,20 +16,29 @@ OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 SIMULATION_SECONDS = 3600
 
 
-def flattened(text):
+def flattened(text, supplied=()):
     """Deck text with the project's own includes written out and $ROOT resolved.
 
     ngspice would read $ROOT in an include as an environment variable, and never resolves it
-    inside the d_cosim model's arguments.
+    inside the d_cosim model's arguments. A cell that the netlist supplies (the extracted int1)
+    is not included again from cells/.
     """
     lines = []
     for line in text.replace("$ROOT", str(ROOT)).splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
-            lines.append(flattened(Path(words[1]).read_text()))
+            if Path(words[1]).stem in supplied and Path(words[1]).parent.name == "cells":
+                continue
+            lines.append(flattened(Path(words[1]).read_text(), supplied))
         else:
             lines.append(line)
     return "\n".join(lines)
+
+
+def supplied_cells(netlist):
+    """Names of the subcircuits that a netlist defines."""
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace"), flags=re.I | re.M)
+    return {name.lower() for name in names}
 
 
 def compose(deck, header, netlist, temperature, parameters=None):
@@ -36,7 +46,7 @@ def compose(deck, header, netlist, temperature, parameters=None):
     try:
         lines = Path(deck).read_text().splitlines()
         title = lines[0]
-        body = flattened("\n".join(lines[1:]))
+        body = flattened("\n".join(lines[1:]), supplied_cells(netlist))
         models = Path(header).read_text()
     except (OSError, IndexError) as error:
         raise MeasureError(f"cannot compose a run of {deck}: {error}") from error

@@ -31,7 +31,9 @@ def test_worse_direction_in_both_orders(first, second, expected):
 def test_compose_sets_the_temperature_after_the_corner(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib models.lib mos_ss\n.temp 0\n.param vdd=1.08\n")
-    text = drift.compose(CASES / "drift_deck.sp", header, tmp_path / "cells.spice", 70, {"fw4": 1})
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt int1 a b\n.ends int1\n")
+    text = drift.compose(CASES / "drift_deck.sp", header, cells, 70, {"fw4": 1})
     lines = text.splitlines()
     print(f"drift: composed deck of {len(lines)} lines")
     assert lines[0] == "Drift case deck at 70 C"
@@ -39,7 +41,7 @@ def test_compose_sets_the_temperature_after_the_corner(tmp_path):
     assert ".param fw4=1" in lines
     assert f".include {tmp_path / 'cells.spice'}" in lines
     assert "$ROOT" not in text
-    assert "vclock clocksource 0 pulse(0 {vdd} {clock_delay} 2n 2n {period/2-2n} {period} {clock_cycles})" in lines
+    assert "rclock clocksource clk 50" in lines
 
 
 def test_compose_refuses_a_missing_deck(tmp_path):
@@ -68,3 +70,23 @@ def test_a_search_without_data_fails(tmp_path):
         drift.searched_word(tmp_path)
     with pytest.raises(MeasureError):
         drift.forced_error(tmp_path)
+
+
+def test_compose_leaves_out_a_cell_that_the_netlist_supplies(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt int1 a b\n.ends int1\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Supplied cell deck\n.include $ROOT/cells/int1.spice\n.include $ROOT/cells/int2.spice\n.end\n")
+    text = drift.compose(deck, header, cells, 27)
+    print(f"drift: composed deck of {len(text.splitlines())} lines")
+    assert ".subckt int2" in text
+    assert ".subckt int1 inp" not in text
+
+
+def test_compose_refuses_a_missing_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    with pytest.raises(MeasureError):
+        drift.compose(CASES / "drift_deck.sp", header, tmp_path / "none.spice", 27)
