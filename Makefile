@@ -8,7 +8,7 @@ IVFLAGS  := -g2012 -Wall
 CONFIG   := signoff/rebtune.toml
 TOOLS    := ngspice $(IVERILOG) $(VVP) $(SIGNOFF)
 CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
-CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator noise dac
+CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator kick noise dac
 JOBS     ?= 2
 
 .PHONY: all setup logic logic-test tables unit-test test convert crossings layout extract

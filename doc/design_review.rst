@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading alone. The first round gave
-findings R1 to R12, the second the cases S1 to S4. Each row gives the failing case, its
+findings R1 to R12, the second the cases S1 to S4. The first cut was then read and run, which
+gave C1 to C7 and the crossed corners. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it, with its state in this release. A
 state of *open* means the covering run exists but does not pass yet; *later* means the part
 that covers it is not built yet and the row is listed in ``signoff/pending``.
@@ -25,7 +26,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        capacitance, far plates switched between VREF and VSS on two phases, and the balance
        equation in the cell's comment.
      - tune bench (tau row)
-     - closed: tau 0.93% at tt (word 16), 2.66% at slow (word 8), 1.93% at fast (word 28)
+     - closed at tt and slow: tau -2.30% (word 15) and -0.92% (word 7) on the extracted int1; the fast run stops (``signoff/pending``)
    * - R2
      - critical
      - Reading x2 while x1 carries the switched-capacitor sawtooth makes the decision depend on
@@ -96,14 +97,14 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - ota1's offset times its noise gain alone used the whole DC offset budget.
      - ota1 offset sigma within 0.4 mV, NMOS loads of at least 50 um2 with gm_n/gm_p within 0.35.
      - dc mismatch rows
-     - open: the DC benches do not fit CI's time yet and are run by ``make dc-sweep``; listed in ``signoff/pending``
+     - open: the DC benches run in full in CI; the runs that complete are within -0.55 to +0.35% FS, and those that stop with 'timestep too small' are listed in ``signoff/pending``
    * - R12
      - medium
      - About 11,000 whole-circuit clocks over all runs at an unknown cost a clock.
      - One deck per DC level; CPU seconds a clock measured on the convert bench and reported;
        benches kept short.
      - CI wall time printed by ``.ci/run``
-     - open: 3.3 s of CPU a clock alone and 4.9 to 5.6 s under CI load, against 1.2 s planned; CI takes 28 minutes with the DC benches stopped early (listed as ci_time)
+     - open: see C1 and C4
    * - S1
      - high
      - The search keeps a bit when the reference wins, so it ends on the largest word below
@@ -113,7 +114,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        the search rounds to the nearest word. The cross-temperature case (word found at 70 C,
        tau measured at 0 C) is not run yet.
      - tune bench; cross-temperature tune run
-     - open: half-unit shift built; the cross-temperature run is listed as tune_drift
+     - open: the ``drift`` bench gives -3.17% at slow (word 7 found cold, 6 found hot); its fast search stops with 'timestep too small'
    * - S2
      - high
      - The datasheet asks only that pd stay high until VDD reaches 1.08 V. If por is still
@@ -121,7 +122,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - por has a maximum release time at every corner; pd must stay high for that time after
        VDD reaches 1.08 V. The wake bench ramps the supply in 5 us and releases pd at that limit.
      - wake bench, first wake
-     - closed: por releases within 62 us at every corner; the wake bench releases pd 80 us after 1.08 V and wakes at all three corners
+     - closed: por releases within 3.4 us at every corner and sample (C6); the wake bench releases pd 80 us after 1.08 V and wakes at all three corners
    * - S3
      - high
      - pd near the edge that writes the word and the flag can store a cleared word as valid.
@@ -137,3 +138,71 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        then a full cold wake that must search.
      - wake bench, force_err and ready_margin_us
      - closed: force_err 0 and the aborted search stores nothing, at all three corners
+   * - C1
+     - critical
+     - A whole-circuit clock cost 5.6 to 5.7 s of CPU alone: ngspice had lowered trtol to 1 for
+       the whole circuit, and the 100 ns print step capped the quiet half clocks.
+     - ``xtrtol=7`` and ``chgtol=1e-13`` in every whole-circuit deck, a 1 us step limit for
+       convert, DC and wake. The tune figures move by less than 0.1 mV at x1 and 0.1% in tau.
+     - convert's cpu_s_per_clock
+     - open: 3.5 s a clock with the first cut's settings and 1.4 s with the new ones on the
+       same 0.45 ms (``doc/failures.rst``); 1.87 s a clock with eight runs on the machine in the
+       full run, against 1.0 s alone
+   * - C2
+     - high
+     - The conversion stopped with 'timestep too small' at a falling clock edge at fast.
+     - The stop needs the analog bridges driven by the co-simulated logic, which ngspice cannot
+       take back in time (``doc/failures.rst``). The bench clock's edges now have a corner at
+       half the supply, which removed the stops at falling edges in the decks tried.
+     - every whole-circuit bench at every corner
+     - open: stops during the comparator's regeneration and the start-up remain, in the runs
+       listed in ``signoff/pending``
+   * - C3
+     - high
+     - The comparator kicked x2 by 26 mV differential and 105 mV common mode on int2, and x2n
+       fell to 32 mV.
+     - A resistor-loaded preamplifier (gain about eight) between x2 and the latch, biased only
+       while the comparator is clocked, with 250 fF holding its outputs.
+     - ``kick`` bench on int2, comparator rows
+     - open: 1.75 mV at tt, 0.14 mV at slow and 3.0 mV at fast over x2 = +-0.3 V, against the
+       plan's 1 mV; x2 stays above 107 mV; the +-1.0 FS and overload record is not built
+   * - C4
+     - high
+     - About 14,000 whole-circuit clocks at 2 s would not fit CI.
+     - Clocks and cost counted at the slowest corner under load (``doc/failures.rst``); no bench
+       is stopped early, every ceiling is at least twice its run.
+     - CI wall time printed by ``.ci/run``
+     - open with C1
+   * - C5
+     - high
+     - Every tuned result read high, by about 1.5% beyond the half step at slow.
+     - The fit left out the DAC resistors' current; it now includes every resistor into the
+       virtual ground. The search itself lands within 0.1 LSB of its balance
+       (``doc/tuning.md``), whose budget carries the resistor's drift. The ``drift`` bench finds
+       the word at one end of the temperature range and uses it at the other.
+     - tune, tau_mismatch, tune_drift
+     - see the tau and tune_drift rows of the README
+   * - C6
+     - high
+     - por released 62 us after 1.08 V at slow and tripped at up to 1.06 V (fs, 70 C).
+     - Sensor on a resistor current, timer emptied when the supply collapses; rows por_release,
+       por_trip (six samples at tt and slow), por_hold and por_static.
+     - por bench, ``make crossings``
+     - closed: release within 3.4 us, trip at most 0.878 V over the samples and 0.902 V at the
+       worst crossing (schematic)
+   * - C7
+     - medium
+     - The loop benches biased the amplifiers with an ideal 1 uA and a fixed capacitor.
+     - The benches take their bias from the bias cell and judge the worse of bank words 0 and 31.
+       The step response of the extracted int1 is printed.
+     - loop1, loop2; ``step`` bench of ``signoff/int1.toml``
+     - closed for the schematic: worst margin 66 degrees at fast; step overshoot 16.8, 15.0 and
+       19.9% at tt, slow and fast on the extraction
+   * - X1
+     - medium
+     - Crossed corners: the first-cut comparator's kickback on its own bench was 1.009 mV at sf,
+       1.08 V, 0 C.
+     - The preamplifier of C3.
+     - ``make crossings``
+     - see ``doc/crossings.md``
+

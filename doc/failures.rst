@@ -183,3 +183,106 @@ schematic runs at the typical corner unless a corner is given.
    * - The kit's DRC found four kinds of error while the tuning bank was rerouted: TopMetal1 space (TM1.b), Metal4 notch and Via3 space (M4.b, V3.b), Metal5 enclosure of Via4 (M5.c1) and TopMetal1 width (TM1.a).
      - The pad of the outermost near-plate track came within 1.55 um of the half unit in the next column, whose PCell TopMetal1 runs 0.03 um past its MIM. Two risers of one net landed 0.43 um apart on one rail. The vias that tie the grounded Metal5 plane were also placed above its top row. The 1.445 um trim unit's PCell draws its TopMetal1 only 1.26 um wide.
      - The tracks start 0.15 um further left, the riser check refuses any two risers within 0.5 um unless they share one line, the top row has no tie vias, and the trim unit gets a TopMetal1 patch 1.645 um wide.
+   * - A whole-circuit clock cost 3.5 s of CPU at tt with two runs on the machine (convert bench, first 0.45 ms: 226 accepted and 65 rejected points a clock, 4.4 Newton iterations a point, 89% of the time in device evaluation over about 350 PSP transistors).
+     - Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, and chgtol's default of 1e-14 C keeps the step short wherever a small gate switches. The 100 ns print step also capped the step in the quiet half clocks.
+     - Every whole-circuit deck sets ``xtrtol=7`` before its analysis and ``chgtol=1e-13`` (``benches/harness.spice``), and convert, the DC benches and wake give ``tran`` a 1 us limit. The same 0.45 ms then took 66 accepted points a clock and 1.44 s of CPU a clock with eight runs on the machine (2.2 s with xtrtol alone). The tune bench keeps the 100 ns limit because its fit reads the dense waveform: with a 1 us limit its first time constant moved from -0.09 to -0.79%. The settings table below shows that the tune figures do not move.
+   * - ``chgtol=1e-12`` took the search from word 16 to word 15 at tt (x1 at the last bit -16.8 mV instead of +1.7 mV).
+     - Above about 1 pC, the charge of a whole switched-capacitor packet, the truncation error of the tuning bank's transfer is no longer checked.
+     - Not used. 1e-13 C leaves every figure in place.
+   * - Trapezoidal integration rang point to point by 30 to 60 mV on the comparator's latch outputs and the OR gates' outputs, and runs stopped at fast after 167 us.
+     - Trapezoidal integration does not damp the stiff switching nodes of the kit cells and the latch.
+     - Not used; the benches stay on Gear.
+   * - Whole-circuit runs stop with 'timestep too small' (always 'timestep = 1.25e-18, cause unrecorded', after about 1,000 iterations and 14 step backups at the last point) at points that move with any change of the deck, about once in 300 to 1,000 clocks at every corner. Three places recur: the falling clock edge 0.6 ns in, on the step that carries the clock through the logic's input threshold; 2 to 4 ns after a rising edge, while the comparator regenerates; and the supply ramp or the bias start-up.
+     - Not removed. Each stop repeats exactly when its deck is rerun, which allowed these tests. The stop needs the analog output bridges to be driven by the co-simulated logic, which ngspice cannot take back in time: the same deck with the bridges replaced by sources of the same levels runs past the stop on the same time points, and so does the deck with the bridges fed by constant digital sources while the logic still runs, or with the logic declared reversible (where it then never leaves idle). These did not remove it: itl4 up to 100, maxevtiter 1000, delmin, gmin 1e-10, abstol 1e-10, vntol 1e-4, KLU, first-order Gear, reltol 1e-4, trtol 1, input bridge delays from 0.1 to 10 ns, logic output delays from 0 to 10 ns, a digital buffer between the logic and its bridges, one bridge an output, real_to_v bridges, bridge edges from 10 fs to 1.3 ns, and the comparator's output gated by the clock.
+     - The bench clock's edges are built from two 1 ns halves (``benches/clock.spice``), so that each edge has a corner at half the supply. ngspice then restarts its step small where the clock crosses the logic's threshold, and four decks that had stopped at a falling edge ran past it. The other two places remain, and the runs that still stop are listed in ``signoff/pending``.
+
+Simulation settings
+-------------------
+
+Each setting was added to the tune bench at tt alone and compared with the first cut's settings
+(Gear, reltol 1e-3, trtol lowered to 1 by ngspice, 100 ns step limit). The runs were made with
+the first-cut comparator and the schematic int1, six to nine runs on the machine, and read by
+the first cut's fit. The convert figures are from the full sign-off runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - tune word
+     - x1 at the last bit (mV)
+     - tau (%)
+     - CPU of the tune run (s)
+   * - first cut
+     - 16
+     - 1.75
+     - 0.93
+     - 201
+   * - xtrtol 7
+     - 16
+     - 1.68
+     - 0.96
+     - 131
+   * - xtrtol 7, chgtol 1e-13
+     - 16
+     - 1.63
+     - 1.03
+     - 73
+   * - xtrtol 7, chgtol 1e-12 (not used)
+     - 15
+     - -16.8
+     - -1.84
+     - 78
+
+The typical conversion gave -0.08% FS in the first cut's CI run and -0.077% FS with the new
+settings, the preamplifier and the extracted int1 (``signoff run signoff/rebtune.toml``).
+
+Simulation cost
+---------------
+
+Whole-circuit runs in one ``signoff run signoff/rebtune.toml``, with eight runs on the eight
+cores, at the slow corner where it completed (extracted int1, preamplifier comparator). About 70
+points a clock are accepted; the rest of the cost is device evaluation over about 350 PSP
+transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - clocks a run
+     - CPU a clock (s)
+     - CPU in all (s)
+   * - convert
+     - 3
+     - 335
+     - 1.9
+     - 1,900
+   * - dc_neg, dc_zero, dc_pos, with six samples each at tt
+     - 27
+     - 335
+     - 1.9 to 2.3
+     - 19,000
+   * - tune, with six samples at tt
+     - 9
+     - 56
+     - 2.1
+     - 1,100
+   * - wake
+     - 3
+     - 407
+     - 1.15
+     - 1,400
+   * - drift (two searches and two forced wakes at slow and at fast)
+     - 8
+     - 56
+     - about 2
+     - 900
+   * - model_dc, next (one DC level at each corner)
+     - 3
+     - about 335
+     - about 2
+     - 2,000
+
+Without the model this is about 24,000 s of CPU, 50 minutes on eight cores; the model's runs
+add about 4 minutes. Nothing in these runs produces no figure: each DC run spends 20 clocks
+before the wake, 36 in the search, 16 settling and 258 in the sinc2 window.

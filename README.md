@@ -5,12 +5,13 @@ level on the open IHP SG13G2 kit. A second-order continuous-time delta-sigma mod
 400 mVpp differential electrode signal into a 1-bit stream at 256 kHz, an oversampling ratio of
 512 over a 250 Hz band. At a cold wake an RC tuner balances the first integrator's reference
 current against a switched-capacitor current and a 5-bit search sets every integrating
-capacitor bank. Warm wakes reuse the stored word, so the patch can sleep between bursts.
+capacitor bank. Warm wakes reuse the stored word, so the patch can sleep between bursts. The
+first integrator is drawn and extracted; the whole-circuit benches simulate its extraction.
 
 ```
  inp ─[Rp]─┬─[R1]─[S_in]─┐         ┌─[R2]─┐                  clk
  inn ─[Rp]─┼─[R1]─[S_in]─┤  int1   │      │  int2            │
-        Cd (input_rc)    ├─ ota1 ──┤ x1   ├─ ota2 ──┬─ x2 ─> comparator (StrongARM + SR) ─> q
+        Cd (input_rc)    ├─ ota1 ──┤ x1   ├─ ota2 ──┬─ x2 ─> comparator (preamplifier, StrongARM, SR) ─> q
                          │ C1(w)   │      │ C2(w)   │               │
            Rdac1 ────────┘ Csc(w)  │ Rdac2┘         │               ├─> dac (drivers on VREF) ─> Rdac1, Rdac2
                                                                     └─> tuner logic: bs, search, sequencer
@@ -19,75 +20,87 @@ capacitor bank. Warm wakes reuse the stored word, so the patch can sleep between
 
 ## Results
 
-The figures come from transistor-level schematic simulation (no layout yet), in the run of
-`signoff run signoff/rebtune.toml` named below the table. Each run writes its full table to
-`build/signoff/rebtune/spec/table.md`, and `python3 -m rebtune.results` turns a run folder into
-a per-corner table. Open rows and their reasons are in `signoff/pending`.
+The figures come from `signoff run signoff/rebtune.toml` and `signoff run signoff/int1.toml`
+of 2026-12-20, the runs that `make test` makes (each figure repeats exactly from run to run). The whole-circuit rows simulate the extracted int1 with every other block
+as a schematic (*extracted int1*); the block rows are schematic; the int1 rows are on its own
+extraction. Each run writes its full table to `build/signoff/NAME/spec/table.md`, and
+`python3 -m rebtune.results` turns a run folder into a per-corner table. Open rows and their
+reasons are in `signoff/pending`; a dash is a run that stopped with 'timestep too small'
+(see [Open items](#open-items)).
 
-| row | limit | tt | slow | fast | state |
-|---|---|---|---|---|---|
-| function_typical: +0.9 FS, sinc2 of bs against the pin voltage | ±1.5% FS | -0.08 | | | met |
-| function: the same at every corner | ±1.5% FS | -0.08 | stops | stops | open: convergence |
-| tau: tuned RC against nominal (word) | ±6% | 0.93 (16) | 2.66 (8) | 1.93 (28) | met |
-| tau_mismatch: six samples at tt | ±6% | worst 2.74 | | | met |
-| cold_wake | ≤ 200 µs | 138 | 138 | 138 | met |
-| warm_wake | ≤ 30 µs | 16.4 | 16.4 | 16.4 | met |
-| noise, 0.5-250 Hz, worst of 0 and 70 C (.noise estimate) | ≤ 10 µVrms | 5.97 | 6.23 | 5.81 | met |
-| dc_neg, dc_zero, dc_pos and their mismatch rows | ±1.5% FS | not in CI | | | open: CI time |
-| power at 1.2 V, 27 C | ≤ 100 µW | 26.1 | | | met |
-| ready_after_valid: ready margin, worst wake | ≥ 0 µs | 3.9 | 3.9 | 3.9 | met |
-| pd_keeps_word: bits lost | 0 | 0 | 0 | 0 | met |
-| force_bypass | 0 | 0 | 0 | 0 | met |
-| ota1_pm / ota1_cm_pm | ≥ 50° | 76 / 75 | 82 / 83 | 65 / 65 | met |
-| ota2_pm / ota2_cm_pm | ≥ 50° | 73 / 70 | 82 / 77 | 64 / 61 | met |
-| bias_start | ≤ 10 µs | 0.44 | 0.45 | 0.44 | met |
-| pd_current (stretch) | ≤ 100 nA | 17.6 | 9.6 | 189 | missed at fast |
-| sndr, model_dc, sndr_stretch | | | | | open: model not built |
-| logic_bench, logic_reset, logic_slack, logic_route | | | | | open: command bench and flow not built |
+| row | limit | tt | slow | fast | netlist | state |
+|---|---|---|---|---|---|---|
+| function_typical: +0.9 FS, sinc2 of bs against the pin voltage | ±1.5% FS | -0.077 | | | extracted int1 | met |
+| function: the same at every corner | ±1.5% FS | -0.077 | – | – | extracted int1 | open: stops |
+| dc_neg / dc_zero / dc_pos, -0.7 / 0 / +0.7 FS from 1 kΩ | ±1.5% FS | +0.09 / -0.02 / – | – / – / – | -0.42 / -0.55 / – | extracted int1 | open: stops |
+| the same, six mismatch samples at tt | ±1.5% FS | -0.06 to +0.35 / -0.15 to +0.11 / -0.36 to +0.02, 11 of 18 ran | | | extracted int1 | open: stops |
+| tau: tuned RC against nominal (word) | ±6% | -2.30 (15) | -0.92 (7) | – | extracted int1 | open: stop at fast |
+| tau_mismatch: six samples at tt | ±6% | -2.31 to +0.53 | | | extracted int1 | met |
+| tune_drift: word found at one end of 0 to 70 C, used at the other | ±6% | | -3.17 | – | extracted int1 | open: stop at fast |
+| cold_wake | ≤ 200 µs | 138 | 138 | 138 | extracted int1 | met |
+| warm_wake | ≤ 30 µs | 16.4 | 16.4 | 16.4 | extracted int1 | met |
+| ready_after_valid: ready margin, worst wake | ≥ 0 µs | 3.9 | 3.9 | 3.9 | extracted int1 | met |
+| pd_keeps_word / force_bypass | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted int1 | met |
+| power at 1.2 V, 27 C | ≤ 100 µW | 33.7 | | | extracted int1 | met |
+| noise, 0.5-250 Hz, worst of 0 and 70 C (.noise estimate) | ≤ 10 µVrms | 5.99 | 6.23 | 5.86 | extracted (int1 alone) | met |
+| noise of int1 with the schematic bias and input filter | ≤ 10 µVrms | 5.97 | 6.23 | 5.81 | schematic | met |
+| ota1_pm / ota1_cm_pm, worse of words 0 and 31, bias cell | ≥ 50° | 72 / 72 | 77 / 76 | 66 / 66 | schematic | met |
+| ota2_pm / ota2_cm_pm, the same | ≥ 50° | 73 / 72 | 77 / 75 | 67 / 67 | schematic | met |
+| int1 step overshoot (printed) | | 16.8% | 15.0% | 19.9% | extracted | shown |
+| bias_start | ≤ 10 µs | 0.44 | 0.45 | 0.44 | schematic | met |
+| por_release / por_trip, and six samples at tt and slow | ≤ 80 µs / ≤ 0.93 V | 2.1 / 0.74 | 3.3 / 0.87 (3.4 / 0.88) | 1.3 / 0.57 | schematic | met |
+| ota1_gain / ota1_noise / ota1_offset (sigma of six) | ≥ 70 dB / ≤ 4 µVrms / ≤ 0.4 mV | 74.7 / 2.80 / 0.23 | 75.5 / 2.77 | 71.5 / 2.88 | schematic | met |
+| comparator decision at 1 mV / spread | ≤ 10 ns / ≤ 5 ns | 2.58 / 0.73 | 3.54 / 0.97 | 2.31 / 0.70 | schematic | met |
+| comparator kick at x2, on int2 | ≤ 1 mV | 1.75 | 0.14 | 3.00 | schematic | open |
+| comparator offset (sigma of twelve) | ≤ 1.5 mV | | | | schematic | open: bench |
+| dac Ron P / N, edge match | ≤ 1 kΩ, ≤ 2 ns | 312 / 450, 0.42 | 618 / 557, 0.87 | 193 / 437, 0.32 | schematic | met |
+| pd_current (stretch) | ≤ 100 nA | 44 | 18 | 493 | extracted int1 | missed at fast |
+| int1: DRC, LVS, noise row | 0, match | 0 errors, match | | | extracted | met |
+| sndr, model_dc, sndr_stretch | | | | | | open: model not built |
+| logic_bench, logic_reset, logic_slack, logic_route | | | | | | open: command bench and flow not built |
 
-All figures are schematic. They come from the CI run of 2026-12-19 (`make test`, 28 minutes on 8
-cores), except pd_current at tt and slow, which the wake bench prints at every corner but the
-row judges at fast alone. `doc/results.md` has the full table, generated by
-`python3 -m rebtune.results` from that run. Outside the rows, a full `signoff sim` of dc_pos at
-tt gave -0.13% FS, and the convert bench reports 4.9 s of CPU a modulator clock under CI load
-(about 3.3 s alone).
+A dash is a run that stopped with 'timestep too small'. The whole-circuit figures take the
+extracted int1 with every other block as a schematic; the tt conversion cost 1.87 s of CPU a
+clock with eight runs on the machine. pd_current at tt and slow is printed by the wake bench,
+and the row judges fast alone.
 
 ![Sinc2 of the bitstream against the pin voltage](doc/convert.png)
 
-The plot is the end of the typical conversion (`signoff sim signoff/rebtune.toml convert --corner tt`,
-schematic), drawn by `python3 -m rebtune.plot`: each point is a 256-clock sinc2 window, and
-the pin voltage still falls as the electrodes recharge.
+The plot is the end of the typical conversion (`make convert`, schematic of the first cut),
+drawn by `python3 -m rebtune.plot`: each point is a 256-clock sinc2 window, and the pin voltage
+still falls as the electrodes recharge.
 
-The DC rows are not measured in CI: a whole-circuit DC run needs about 30 minutes of a core
-under CI load, so CI stops the DC benches early (2 minutes, tripled by signoff's default
-patience) and `make dc-sweep` runs them in full.
-At slow and fast most whole-circuit conversions still stop with 'timestep too small' at a clock
-edge (see `doc/failures.rst`).
+![int1 as drawn](doc/int1_layout.png)
+
+int1 as drawn by `layout/int1.py` (`make doc/int1_layout.png`): ota1 with its common-centroid
+input pair, the interdigitated R1 and Rdac1 array, the two C1 arrays and the two Csc half
+banks, each ringed by dummy units, and the switch rows. It measures 723 x 665 um
+(481,000 um2 with its empty corners) and carries 10.6 pF of extracted wiring capacitance.
 
 ## Quick start
 
 You need the tools listed under [Tools](#tools) on your PATH. Two commands do all the set-up
-on a fresh machine (they install the Python packages and build the logic first):
+on a fresh machine (they install the Python packages, build the logic, draw and extract int1):
 
 ```
 make convert    # the typical conversion: figures, and the plot build/convert.png
-make test       # every test and the whole sign-off
+make test       # every test and the whole sign-off of each configuration
 ```
 
-`make dc-sweep` runs the three DC benches in full at every corner, with six mismatch samples at
-typical (about 10 hours of CPU). `make convert` runs the whole modulator at the typical corner through a cold wake and a
-conversion at +0.9 FS, prints its figures and plots the sinc2 output of the bitstream against
-the same window of the pin voltage. `make test` runs the measurement tests, the logic
-testbench and `signoff run signoff/rebtune.toml`, then prints the open items. CI runs
-`.ci/run`, which calls `make test` and prints the wall time.
+`make test` runs the measurement tests, the logic testbench and `signoff run` on each
+configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
+`make test` and prints the wall time. `make crossings` runs the block benches once at nine
+crossed corners (`doc/crossings.md`), and `make layout` draws int1 into `build/layout/int1.gds`.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| signoff | the project's sign-off: `signoff run signoff/rebtune.toml` runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. |
+| signoff | the project's sign-off: `signoff run` on a configuration runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. While designing, give `signoff sim` `--samples 0`, because it otherwise starts every mismatch sample at once. |
 | ngspice 45 | every circuit simulation, with the kit's PSP and r3_cmc models through OSDI |
 | Icarus Verilog 13 | the tuner logic, co-simulated in ngspice through d_cosim, and its testbench. The `.vvp` file must come from the Icarus release that ngspice's libvvp was built from. |
+| KLayout 0.30 with the kit's PCells | the int1 layout script |
+| Magic and Netgen | extraction and LVS, run by signoff |
 | Python 3 with numpy, matplotlib, pytest | measurements on the waveforms, plots and tests (`requirements.txt`) |
 | the IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd, cap_cmim and the sg13g2_stdcell cells at transistor level |
 
@@ -109,7 +122,9 @@ testbench and `signoff run signoff/rebtune.toml`, then prints the open items. CI
 
 A wake starts on a falling edge of pd, after the power-on reset has released and pd has been
 high. Hold pd high after power-up until VDD has reached 1.08 V and for 80 us after that: the
-power-on reset releases within 62 us of that point at every corner (`por` bench, slow). A falling pd while the power-on reset is still active is ignored.
+power-on reset releases within 3.4 us of that point at every corner and mismatch sample, and
+it trips at 0.93 V or below at every crossing (`por` bench, schematic). A falling pd while the
+power-on reset is still active is ignored.
 
 | wake | when | ready after pd falls |
 |---|---|---|
@@ -135,31 +150,31 @@ balance Csc(w) = T / (2 Rdac1) with Csc(w) = C1(w)/10 sets Rdac1 C1(w) = 5 T, so
 Rin C1(w) = 2.5 T. Each bit takes six clocks: a reset clock, a window of exactly four clocks
 with the switched-capacitor packets at the falling edges, and a freeze clock in which the second
 integrator integrates the held x1. The comparator strobes at the next rising edge and the bit is
-kept when the reference wins. Csc's fixed part is half a unit short, so the search rounds to the
-nearest word.
+kept when the reference wins. Counted with the drawn wiring of its near plates, Csc's fixed part
+is half a unit short, so the search rounds to the nearest word.
 
 ## Blocks
 
 Each block is one subcircuit in `cells/`, hand-written SPICE. Devices are sized from the gm/ID
 tables in `sizing/tables`, which `sizing/gmid.py` generates in ngspice; the reason for each size
-is the label beside the device.
+is the label beside the device. The figures are schematic unless marked.
 
-| cell | what it is | measured at tt, schematic (slow / fast where run) | run |
+| cell | what it is | measured at tt (slow / fast where run) | run |
 |---|---|---|---|
 | `input_rc` | Rp = 0.2 MΩ a side (rppd), Cd = 10 pF differential | input pole near 40 kHz | by design |
-| `int1` | ota1, R1 = 0.8 MΩ, S_in, Rdac1 = 2 MΩ, two `c1bank`, `cscbank`, reset switches | R1 C1 within 1% of 2 T after the search (tau row) | `tune` |
-| `ota1` | two-stage Miller, PMOS pair 250/4 (1000 µm² each), cascoded NMOS loads, continuous CMFB, 14 µA | A0 74.7 dB, loop crossover 1.38 MHz, PM 76° (82 / 65), CM PM 75°, block noise 2.8 µVrms, offset sigma 0.13 mV | `loop1`, `noise`, `ota_char` |
+| `int1` | ota1, R1 = 0.8 MΩ, S_in, Rdac1 = 2 MΩ, two `c1bank`, `cscbank`, reset switches; drawn | 723 x 665 um, DRC clean, LVS match, 10.6 pF of wiring; noise 6.23 µVrms worst, step overshoot 16.8% (15.0 / 19.9), extracted | `signoff/int1.toml` |
+| `ota1` | two-stage Miller, PMOS pair 250/4 (1000 µm² each), cascoded NMOS loads, continuous CMFB, 14 µA | A0 74.7 dB (75.5 / 71.5), PM 72° (77 / 66) and CM PM 72° (75 / 66) over bank words 0 and 31 on the bias cell, block noise 2.8 µVrms, offset sigma 0.23 mV | `loop1`, `ota_char` |
 | `c1bank` | C1(w) = 9.77 pF (0.7 + 0.6 w/31), 189 fF units, unused units shorted | 6.81 / 9.64 / 12.67 pF at w = 0 / 15 / 31 | bank transient |
-| `cscbank` | two half banks of C1(w)/10 with a fixed part of 35.5 units, far plates on VREF and VSS | Csc/C1 = 0.0986 / 0.0990 / 0.0993 at w = 0 / 15 / 31 | bank transient |
-| `int2` | ota2, R2 = 1 MΩ, Rdac2 = 3.33 MΩ (crossed), two `c2bank`, reset switches | R2 C2 within 1% of T after the search | `tune` |
-| `ota2` | the same topology at 6 µA, PMOS pair 50/4 | A0 67.9 dB, PM 73° (82 / 64), CM PM 70°, offset sigma 0.26 mV | `loop2`, `ota_char` |
+| `cscbank` | two half banks of C1(w)/10; fixed part of 34 units and a 3.36 fF trim unit, which with the near plates' 25 fF of drawn wiring make 35.5 units | Csc/C1 on the extraction 0.0979 / 0.0987 / 0.0987 at w = 0 / 16 / 31 | `layout/balance.py` |
+| `int2` | ota2, R2 = 1 MΩ, Rdac2 = 3.33 MΩ (crossed), two `c2bank`, reset switches | R2 C2 follows the word of the search | `tune` |
+| `ota2` | the same topology at 6 µA, PMOS pair 50/4 | PM 73° (77 / 68), CM PM 72° (76 / 67) over words 0 and 31 | `loop2` |
 | `c2bank` | C2(w) = 3.91 pF (0.7 + 0.6 w/31), 75.7 fF units | | |
-| `comparator` | PMOS-input StrongARM, input pair 24/0.5, NAND SR latch | 3.39 ns at 1 mV (4.98 at slow), t(1 mV) - t(100 mV) 0.80 ns, differential kickback 0.84 mV, offset sigma 1.47 mV | `comparator` |
-| `dac` | static CMOS gating from VDD, output inverters on VREF | Ron 306 / 452 Ω (P / N), 632 / 560 Ω at slow; P and N edges within 0.6 ns | helper bench, not in signoff |
-| `bias` | constant-gm beta multiplier, Rb 153 kΩ rppd, start-up, power-down | 1.00 µA a sink (0.80 / 1.33), 3.3 µA in all, start 0.44 µs | `bias` |
-| `vcm` | 2 x 1.5 MΩ rppd from VREF, 2 pF, PMOS switch | 0.2998 V, 0.20 µA from VREF, 8 µs to 1% after pd | helper bench, not in signoff |
-| `por` | supply sensor, latch, 2 MΩ x 2 pF timer | release 3.8 µs after a 5 µs ramp (62 at slow), at least 118 µs after 0.8 V on a 1 ms ramp, 0.10 nA | `por` |
-| `rebtune` | the top: every block, the logic through d_cosim and kit cells | see Results | `convert`, `wake` |
+| `comparator` | resistor-loaded preamplifier (gain about 8, 4 µA, on only while clocked), PMOS-input StrongARM, NAND SR latch | decision 2.58 ns at 1 mV (3.54 / 2.31), spread 0.73 ns; kick at x2 on int2 1.75 mV (0.14 / 3.00) | `comparator`, `kick` |
+| `dac` | static CMOS gating from VDD, output inverters on VREF | Ron 312 / 450 Ω (P / N), 618 / 557 Ω at slow; outputs' edges within 0.87 ns | `dac` |
+| `bias` | constant-gm beta multiplier, Rb 153 kΩ rppd, start-up, power-down | 1.00 µA a sink (0.80 / 1.33), start 0.44 µs | `bias` |
+| `vcm` | 2 x 1.5 MΩ rppd from VREF, 2 pF, PMOS switch | 0.2998 V, 0.20 µA from VREF | helper bench, not in signoff |
+| `por` | sensor on a 2 MΩ rppd current, latch, 2 MΩ x 2 pF timer emptied when the supply collapses | release 2.1 µs after a 5 µs ramp (3.3 / 1.3), trip 0.74 V on a 1 ms ramp (0.87 / 0.57), hold at least 3.0 µs, 0.19 nA (0.02 / 3.3) | `por` |
+| `rebtune` | the top: every block, the logic through d_cosim and kit cells | see Results | `convert`, `wake`, DC benches |
 
 A few ports differ from the block table of the plan. `int1` has no frz port, because DAC1
 alone makes the freeze. `c1bank` and `c2bank` have no vcm port: an unused unit is shorted rather
@@ -173,38 +188,70 @@ The tuner logic is `rtl/tuner.sv`; `rtl/README.md` gives its timing and ports. I
 runs through d_cosim with Icarus, and each of its outputs reaches the analog blocks through a
 kit standard cell at transistor level.
 
+## Layout
+
+`layout/int1.py` draws int1 from the kit's PCells and places its wires by hand; `make layout`
+writes `build/layout/int1.gds`, which is never committed. signoff extracts it with Magic
+(capacitance only) and matches it with Netgen. `make extract` folds the extraction's parallel
+fingers into one device each (`layout/merge.py`, 255 fingers into 88 devices), which the
+whole-circuit benches simulate in place of the schematic int1, so that the fingers do not
+triple the transistor count of a clock.
+
+The Csc near plates are routed in their own shielded channel, because a first routing beside
+the far plates and ph1 put 12 to 23% of Csc across them and the search ended on word 7. The
+remaining 25 fF of drawn wiring is trimmed from the fixed part of `cscbank`, so the schematic
+alone now tunes one to two words high (word 18 at tt); it is not meant to run without the
+layout.
+
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/` that prints `name = number`; signoff supplies
-the models, corner and cells. Whole-circuit decks include `benches/harness.spice` (the top cell
-and the logic), `supplies.spice` and `clock.spice`; their waveforms are reduced to figures by
-`python3 -m rebtune.post`, whose measurements are tested in `tests/test_measure.py`.
+the models, corner and cells. Whole-circuit decks include `benches/harness.spice` (the top cell,
+the logic and the integration settings), `supplies.spice` and `clock.spice`; their waveforms
+are reduced to figures by `python3 -m rebtune.post`, whose measurements are tested in
+`tests/`.
 
 | bench | what it runs | figures |
 |---|---|---|
 | convert | whole circuit: supply ramp, cold wake, +0.9 FS through the electrode model, sinc2 of bs against the same window of the pin voltage | err_pct, power_uw, cpu_s_per_clock |
-| dc_neg, dc_zero, dc_pos | whole circuit, 1 kΩ in each lead, -0.7, 0 and +0.7 FS | err_pct |
-| tune | whole circuit: cold wake, clock stopped at the release, input ramp; both integrators' RC fitted on their own devices | x1 and x2 at every strobe, tau1_err_pct, tau2_err_pct, tau_err_pct |
+| dc_neg, dc_zero, dc_pos | whole circuit, 1 kΩ in each lead, -0.7, 0 and +0.7 FS, in full | err_pct |
+| tune | whole circuit: cold wake, clock stopped at the release, input ramp; both integrators' RC fitted with every resistor's current into the virtual ground | x1 and x2 at every strobe, tau1_err_pct, tau2_err_pct, tau_err_pct |
+| drift | command bench: the search at 0 C and at 70 C, then each word forced at the other temperature | drift_err_pct, the worse direction |
 | wake | whole circuit: 5 us supply ramp, forced wake, aborted search, cold wake, power-down with the clock stopped, warm wake, 0.3 T pd pulse, brown-out and 1 ms ramp with pd low, a release that must search | cold_us, warm_us, ready_margin_us, word_lost, force_err, pd_na, por_search |
 | noise | .noise of int1 with input_rc at the typical word, operating point held by inductors | in_uvrms, ota1_uvrms |
-| loop1, loop2 | each OTA in its integrator with its loads, loop broken by double injection | pm_deg, cm_pm_deg, ugf_mhz, a0_db |
+| loop1, loop2 | each OTA in its integrator on the bias cell and the real banks at words 0 and 31, loop broken by double injection | pm_deg, cm_pm_deg (the worse word) |
 | bias | start-up after a supply ramp and after a pd release | start_us |
-| comparator | decision time at 1 mV and 100 mV, kickback | t1mv_ns, t100mv_ns, spread_ns, kickback_mv |
-| por | release after a fast and a slow ramp, static current | release_us, min_us, static_na |
-| ota_char | ota1 alone: gain, swing, current, offset and noise | ota1_noise_uvrms, ota1_offset_mv |
+| comparator | decision time at 1 mV and 100 mV at 256 kHz, offset and hysteresis on a slow ramp | t1mv_ns, spread_ns, offset_mv |
+| kick | the comparator driven by int2 at a word, with ota2, the bias and vcm cells | kick_mv, the kick at x2 over its range |
+| por | release after a fast and a slow ramp and a brown-out, trip point, static current | release_us, trip_v, hold_us, static_na |
+| ota_char | ota1 alone on the bias cell: gain, swing, current, offset and noise | ota1_a0_db, ota1_noise_uvrms, ota1_offset_mv |
+| dac | on-resistance of each output in both bit states, spread of the four outputs' edges | ron_p_ohm, ron_n_ohm, edge_match_ns |
+| noise_int1, step | the extracted int1 alone: .noise, and the output slope after a DAC edge with int2 as its load | in_uvrms, overshoot_pct |
 
 The noise of the clocked circuit is an estimate from .noise: ngspice has no periodic noise
 analysis, and its devices are silent in a transient.
+
+Every whole-circuit deck runs Gear integration with reltol 1e-3, `chgtol=1e-13` and
+`xtrtol=7`, and convert, the DC benches and wake limit the step to 1 us. The clock's edges are
+built from two 1 ns halves, so that each edge has a corner where the logic's input bridge
+switches. `doc/failures.rst` records what each setting changed.
 
 ## Open items
 
 Every row of the specification that is not met yet, and every cell, bench and planted fault not
 built yet, is listed in `signoff/pending` with its figure and reason. CI prints that list.
 
+Some whole-circuit runs stop with 'timestep too small', at random points that repeat whenever
+the same deck runs. The stop needs the analog bridges to be driven by the co-simulated logic,
+which ngspice cannot take back in time once it has run it; `doc/failures.rst` lists what was
+tried. A row whose run stops has no value and is listed.
+
 ## Documents
 
 | file | contents |
 |---|---|
-| `doc/design_review.rst` | the findings of the plan's review and the runs that cover them |
-| `doc/failures.rst` | the design failures met on the way, with cause and fix |
+| `doc/design_review.rst` | the findings of the plan's reviews and the runs that cover them |
+| `doc/failures.rst` | the design failures met on the way, with cause and fix, and the simulation cost |
+| `doc/tuning.md` | where the search lands, and the tuning budget with the resistor's drift |
+| `doc/crossings.md` | the block benches at the crossed corners |
 | `rtl/README.md` | the tuner logic |

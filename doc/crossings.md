@@ -30,7 +30,9 @@ bias start-up, the power-on reset, the comparator and the DAC drivers.
 
 ## Results
 
-Schematic, from `make crossings` on the `blocks` branch at the commit that added this file.
+Schematic, from `make crossings`. The comparator and kick rows are of the comparator with its
+preamplifier (`signoff sim crossings/crossings.toml comparator kick`); the other rows were run
+before it was added and do not depend on it.
 
 | figure | limit | ss_hot | ff_low | ff_cold | ss_bcs | ff_wcs | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -46,9 +48,10 @@ Schematic, from `make crossings` on the `blocks` branch at the commit that added
 | por.trip_v | ≤ 0.93 | 0.788 | 0.569 | 0.667 | 0.902 | 0.534 | 0.773 | 0.687 | 0.767 | 0.674 |
 | por.hold_us | ≥ 2 | 4.32 | 3.17 | 3.05 | 2.98 | 4.26 | 3.75 | 3.86 | 3.29 | 3.43 |
 | por.static_na | ≤ 10 | 0.07 | 2.24 | 0.81 | 0.02 | 3.26 | 0.05 | 0.26 | 0.14 | 0.91 |
-| comparator.t1mv_ns | ≤ 10 | 5.19 | 3.70 | 2.48 | 4.98 | 2.81 | 4.03 | 4.25 | 4.12 | 4.38 |
-| comparator.spread_ns | ≤ 5 | 1.37 | 0.90 | 0.51 | 1.35 | 0.55 | 1.00 | 1.01 | 1.09 | 1.13 |
-| comparator.kickback_mv | ≤ 1 | 0.75 | 0.67 | 0.81 | 0.85 | 0.67 | **1.009** | 0.85 | 0.86 | 0.71 |
+| comparator.t1mv_ns | ≤ 10 | 3.80 | 2.90 | 1.96 | 3.55 | 2.30 | 3.01 | 3.30 | 2.92 | 3.22 |
+| comparator.spread_ns | ≤ 5 | 1.08 | 0.87 | 0.57 | 0.97 | 0.70 | 0.81 | 0.94 | 0.82 | 0.95 |
+| kick.kick_mv | ≤ 1 | 0.13 | **2.21** | **3.15** | 0.17 | **2.35** | 0.79 | **1.57** | 0.16 | 0.37 |
+| kick.x2_low_mv | | 178 | 111 | 107 | 117 | 168 | 149 | 148 | 151 | 151 |
 | dac.ron_p_ohm | ≤ 1000 | 463 | 193 | 215 | 618 | 193 | 265 | 232 | 441 | 355 |
 | dac.ron_n_ohm | ≤ 1000 | 617 | 548 | 381 | 557 | 437 | 535 | 593 | 500 | 558 |
 | dac.edge_match_ns | ≤ 2 | 0.56 | 0.27 | 0.34 | 0.87 | 0.32 | 0.44 | 0.39 | 0.50 | 0.33 |
@@ -62,6 +65,8 @@ the trip by 16 mV (sigma 5.7 mV, `signoff sim signoff/rebtune.toml por --samples
 worst sample at ss_bcs stays below 0.93 V. The trip is lowest at ff_wcs, 0.53 V, where the
 logic's own thresholds are lowest too.
 
-The comparator's kickback is 1.009 mV at sf_cold against the plan's 1 mV, with the comparator
-bench as it stands (x2 driven from 1 MOhm and 2 pF). This case is open, and the kick with int2
-as the source (design review, C3) is outside this table.
+The kick is measured with int2 as the comparator's source (`kick` bench), over x2 = ±0.3 V.
+The first-cut comparator, with its pair straight on x2, kicked 26 mV at tt on int2 and 1.009 mV
+at sf_cold on its own bench. With the preamplifier the kick is under 1 mV at five of the nine
+crossings and reaches 3.15 mV at ff_cold, where the fast devices tip the preamplifier hardest.
+That row is open in `signoff/pending`, and x2 stays at least 107 mV above ground.
