@@ -21,8 +21,9 @@ first integrator is drawn and extracted; the whole-circuit benches simulate its 
 ## Results
 
 The figures come from `signoff run signoff/rebtune.toml` and `signoff run signoff/int1.toml`
-of 2026-12-20, the runs that `make test` makes (each figure repeats exactly from run to run). The whole-circuit rows simulate the extracted int1 with every other block
-as a schematic (*extracted int1*); the block rows are schematic; the int1 rows are on its own
+of 2026-12-20, the runs that `make test` makes; each figure repeats exactly from run to run.
+The whole-circuit rows and the noise row simulate the extracted int1 with every other block as
+a schematic (*extracted int1*), the block rows are schematic, and the int1 rows are on its own
 extraction. Each run writes its full table to `build/signoff/NAME/spec/table.md`, and
 `python3 -m rebtune.results` turns a run folder into a per-corner table. Open rows and their
 reasons are in `signoff/pending`; a dash is a run that stopped with 'timestep too small'
@@ -42,8 +43,8 @@ reasons are in `signoff/pending`; a dash is a run that stopped with 'timestep to
 | ready_after_valid: ready margin, worst wake | ≥ 0 µs | 3.9 | 3.9 | 3.9 | extracted int1 | met |
 | pd_keeps_word / force_bypass | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted int1 | met |
 | power at 1.2 V, 27 C | ≤ 100 µW | 33.7 | | | extracted int1 | met |
-| noise, 0.5-250 Hz, worst of 0 and 70 C (.noise estimate) | ≤ 10 µVrms | 5.99 | 6.23 | 5.86 | extracted (int1 alone) | met |
-| noise of int1 with the schematic bias and input filter | ≤ 10 µVrms | 5.97 | 6.23 | 5.81 | schematic | met |
+| noise, 0.5-250 Hz, worst of 0 and 70 C (.noise estimate), int1 with the bias, vcm and input filter cells | ≤ 10 µVrms | 5.97 | 6.23 | 5.81 | extracted int1 | met |
+| the same on int1 alone (`signoff/int1.toml`) | ≤ 10 µVrms | 5.99 | 6.23 | 5.86 | extracted | met |
 | ota1_pm / ota1_cm_pm, worse of words 0 and 31, bias cell | ≥ 50° | 72 / 72 | 77 / 76 | 66 / 66 | schematic | met |
 | ota2_pm / ota2_cm_pm, the same | ≥ 50° | 73 / 72 | 77 / 75 | 67 / 67 | schematic | met |
 | int1 step overshoot (printed) | | 16.8% | 15.0% | 19.9% | extracted | shown |
@@ -89,7 +90,8 @@ make test       # every test and the whole sign-off of each configuration
 
 `make test` runs the measurement tests, the logic testbench and `signoff run` on each
 configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
-`make test` and prints the wall time. `make crossings` runs the block benches once at nine
+`make test` and prints the wall time: 1,949 s on eight cores from a clean clone with an empty
+HOME on 2026-12-20, ending SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune. `make crossings` runs the block benches once at nine
 crossed corners (`doc/crossings.md`), and `make layout` draws int1 into `build/layout/int1.gds`.
 
 ## Tools
