@@ -195,6 +195,9 @@ schematic runs at the typical corner unless a corner is given.
    * - Whole-circuit runs stop with 'timestep too small' (always 'timestep = 1.25e-18, cause unrecorded', after about 1,000 iterations and 14 step backups at the last point) at points that move with any change of the deck, about once in 300 to 1,000 clocks at every corner. Three places recur: the falling clock edge 0.6 ns in, on the step that carries the clock through the logic's input threshold; 2 to 4 ns after a rising edge, while the comparator regenerates; and the supply ramp or the bias start-up.
      - Not removed. Each stop repeats exactly when its deck is rerun, which allowed these tests. The stop needs the analog output bridges to be driven by the co-simulated logic, which ngspice cannot take back in time: the same deck with the bridges replaced by sources of the same levels runs past the stop on the same time points, and so does the deck with the bridges fed by constant digital sources while the logic still runs, or with the logic declared reversible (where it then never leaves idle). These did not remove it: itl4 up to 100, maxevtiter 1000, delmin, gmin 1e-10, abstol 1e-10, vntol 1e-4, KLU, first-order Gear, reltol 1e-4, trtol 1, input bridge delays from 0.1 to 10 ns, logic output delays from 0 to 10 ns, a digital buffer between the logic and its bridges, one bridge an output, real_to_v bridges, bridge edges from 10 fs to 1.3 ns, and the comparator's output gated by the clock.
      - The bench clock's edges are built from two 1 ns halves (``benches/clock.spice``), so that each edge has a corner at half the supply. ngspice then restarts its step small where the clock crosses the logic's threshold, and four decks that had stopped at a falling edge ran past it. The other two places remain, and the runs that still stop are listed in ``signoff/pending``.
+   * - The comparator's offset row had no value: 6 of 12 mismatch samples stopped with 'wrong decision at strobe 6' (``signoff run``, tt).
+     - The comparator bench checks the sign of every decision, including those at +-1 mV, and a sample whose offset exceeds 1 mV decides those the other way.
+     - The offset and hysteresis ramps have a bench of their own, ``comparator_offset``, which the offset row uses with its twelve samples: sigma 0.995 mV (``signoff sim signoff/rebtune.toml comparator_offset --samples 12``).
 
 Simulation settings
 -------------------

@@ -53,7 +53,7 @@ reasons are in `signoff/pending`; a dash is a run that stopped with 'timestep to
 | ota1_gain / ota1_noise / ota1_offset (sigma of six) | ≥ 70 dB / ≤ 4 µVrms / ≤ 0.4 mV | 74.7 / 2.80 / 0.23 | 75.5 / 2.77 | 71.5 / 2.88 | schematic | met |
 | comparator decision at 1 mV / spread | ≤ 10 ns / ≤ 5 ns | 2.58 / 0.73 | 3.54 / 0.97 | 2.31 / 0.70 | schematic | met |
 | comparator kick at x2, on int2 | ≤ 1 mV | 1.75 | 0.14 | 3.00 | schematic | open |
-| comparator offset (sigma of twelve) | ≤ 1.5 mV | | | | schematic | open: bench |
+| comparator offset (sigma of twelve samples at tt) | ≤ 1.5 mV | 0.995 | | | schematic | met |
 | dac Ron P / N, edge match | ≤ 1 kΩ, ≤ 2 ns | 312 / 450, 0.42 | 618 / 557, 0.87 | 193 / 437, 0.32 | schematic | met |
 | pd_current (stretch) | ≤ 100 nA | 44 | 18 | 493 | extracted int1 | missed at fast |
 | int1: DRC, LVS, noise row | 0, match | 0 errors, match | | | extracted | met |
@@ -91,7 +91,8 @@ make test       # every test and the whole sign-off of each configuration
 `make test` runs the measurement tests, the logic testbench and `signoff run` on each
 configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
 `make test` and prints the wall time: 1,949 s on eight cores from a clean clone with an empty
-HOME on 2026-12-20, ending SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune. `make crossings` runs the block benches once at nine
+HOME on 2026-12-20, ending SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune (before the
+comparator's offset got its own bench). `make crossings` runs the block benches once at nine
 crossed corners (`doc/crossings.md`), and `make layout` draws int1 into `build/layout/int1.gds`.
 
 ## Tools
@@ -171,7 +172,7 @@ is the label beside the device. The figures are schematic unless marked.
 | `int2` | ota2, R2 = 1 MΩ, Rdac2 = 3.33 MΩ (crossed), two `c2bank`, reset switches | R2 C2 follows the word of the search | `tune` |
 | `ota2` | the same topology at 6 µA, PMOS pair 50/4 | PM 73° (77 / 68), CM PM 72° (76 / 67) over words 0 and 31 | `loop2` |
 | `c2bank` | C2(w) = 3.91 pF (0.7 + 0.6 w/31), 75.7 fF units | | |
-| `comparator` | resistor-loaded preamplifier (gain about 8, 4 µA, on only while clocked), PMOS-input StrongARM, NAND SR latch | decision 2.58 ns at 1 mV (3.54 / 2.31), spread 0.73 ns; kick at x2 on int2 1.75 mV (0.14 / 3.00) | `comparator`, `kick` |
+| `comparator` | resistor-loaded preamplifier (gain about 8, 4 µA, on only while clocked), PMOS-input StrongARM, NAND SR latch | decision 2.58 ns at 1 mV (3.54 / 2.31), spread 0.73 ns, offset sigma 0.995 mV; kick at x2 on int2 1.75 mV (0.14 / 3.00) | `comparator`, `kick` |
 | `dac` | static CMOS gating from VDD, output inverters on VREF | Ron 312 / 450 Ω (P / N), 618 / 557 Ω at slow; outputs' edges within 0.87 ns | `dac` |
 | `bias` | constant-gm beta multiplier, Rb 153 kΩ rppd, start-up, power-down | 1.00 µA a sink (0.80 / 1.33), start 0.44 µs | `bias` |
 | `vcm` | 2 x 1.5 MΩ rppd from VREF, 2 pF, PMOS switch | 0.2998 V, 0.20 µA from VREF | helper bench, not in signoff |
@@ -223,7 +224,8 @@ are reduced to figures by `python3 -m rebtune.post`, whose measurements are test
 | noise | .noise of int1 with input_rc at the typical word, operating point held by inductors | in_uvrms, ota1_uvrms |
 | loop1, loop2 | each OTA in its integrator on the bias cell and the real banks at words 0 and 31, loop broken by double injection | pm_deg, cm_pm_deg (the worse word) |
 | bias | start-up after a supply ramp and after a pd release | start_us |
-| comparator | decision time at 1 mV and 100 mV at 256 kHz, offset and hysteresis on a slow ramp | t1mv_ns, spread_ns, offset_mv |
+| comparator | decision time at 1 mV and 100 mV at 256 kHz | t1mv_ns, spread_ns |
+| comparator_offset | offset and hysteresis on a slow ramp up and down, with mismatch | offset_mv, hysteresis_mv |
 | kick | the comparator driven by int2 at a word, with ota2, the bias and vcm cells | kick_mv, the kick at x2 over its range |
 | por | release after a fast and a slow ramp and a brown-out, trip point, static current | release_us, trip_v, hold_us, static_na |
 | ota_char | ota1 alone on the bias cell: gain, swing, current, offset and noise | ota1_a0_db, ota1_noise_uvrms, ota1_offset_mv |
