@@ -90,9 +90,8 @@ make test       # every test and the whole sign-off of each configuration
 
 `make test` runs the measurement tests, the logic testbench and `signoff run` on each
 configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
-`make test` and prints the wall time: 1,949 s on eight cores from a clean clone with an empty
-HOME on 2026-12-20, ending SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune (before the
-comparator's offset got its own bench). `make crossings` runs the block benches once at nine
+`make test` and prints the wall time: 2,031 s on eight cores from a clean clone with an empty
+HOME on 2026-12-20, ending SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune. `make crossings` runs the block benches once at nine
 crossed corners (`doc/crossings.md`), and `make layout` draws int1 into `build/layout/int1.gds`.
 
 ## Tools
