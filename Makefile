@@ -11,7 +11,7 @@ CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
 CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator kick noise dac
 JOBS     ?= 2
 
-.PHONY: all setup logic logic-test tables unit-test test convert crossings layout extract
+.PHONY: all setup logic logic-test tables unit-test test convert crossings range layout extract
 
 all: logic
 
@@ -68,6 +68,13 @@ crossings: setup
 	@echo "crossings: $(CROSSING_BENCHES) at the corners of crossings/crossings.toml"
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings
 	@echo "crossings: table in build/crossings/spec/table.md"
+
+# Run the whole circuit at full scale and in overload at slow and fast, outside CI; about an hour on six cores
+range: setup logic extract
+	$(SIGNOFF) validate range/range.toml
+	@echo "range: +-1.04 FS and a 1 ms overload at the slow and fast corners"
+	$(SIGNOFF) sim range/range.toml range_pos range_neg overload -j 6 --out build/range
+	@echo "range: table in build/range/spec/table.md"
 
 # Draw int1 and its picture
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -1,5 +1,5 @@
 Comparator offset and hysteresis on a slow ramp
-* 256 kHz clock: the preamplifier stays on only while the clock runs
+* 256 kHz clock, sleep low
 vsupply vdd 0 {vdd}
 vclock clocksource 0 pulse(0 {vdd} 2u 2n 2n 1.93125u 3.90625u)
 rclock clocksource clk 50
@@ -13,9 +13,9 @@ rsourcen sourcen x2n 20k
 csourcep x2p 0 1p
 csourcen x2n 0 1p
 
-xcomparator x2p x2n clk q qb vdd 0 comparator
+xcomparator x2p x2n clk 0 q qb vdd 0 comparator
 
-* load q and qb with the DAC and a logic input
+* load q and qb with the DAC, a logic input and their wires
 vreference vref 0 {vref}
 vground vcm 0 0.3
 xdac q qb 0 0 0 vref 0 dacp dacn dac2p dac2n vdd dac
@@ -25,6 +25,8 @@ rdac2p dac2p vcm 3.33meg
 rdac2n dac2n vcm 3.33meg
 xlogicp qlogic q vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
 xlogicn qlogic q 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+cwireq q 0 20f
+cwireqb qb 0 20f
 
 .option method=gear reltol=1e-4
 

@@ -45,7 +45,7 @@ xint2 x1p x1n x2p x2n rst w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vcm ib2 dac2p dac2n
 * comparator on a 256 kHz clock, 2 ns edges through 50 Ohm
 vclock clocksource 0 pulse(0 {vdd} 2u 2n 2n 1.93125u 3.90625u)
 rclock clocksource clk 50
-xcomparator x2p x2n clk q qb vdd 0 comparator
+xcomparator x2p x2n clk 0 q qb vdd 0 comparator
 
 * DAC in tune mode, as in a search: DAC2 parked at vss, DAC1 into its resistors
 vtune tunesource 0 {vdd}
@@ -58,6 +58,8 @@ rdacp dacp groundsource 2meg
 rdacn dacn groundsource 2meg
 xlogicp qlogic q vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
 xlogicn qlogic q 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+cwireq q 0 20f
+cwireqb qb 0 20f
 
 .option method=gear reltol=1e-4
 

@@ -48,7 +48,7 @@ xdacp level vgp 0 rppd w=0.5u l=6480u b=0
 xdacn level vgn 0 rppd w=0.5u l=6480u b=0
 
 * load with the comparator, clock low
-xcomparator outp outn 0 q qb vdd 0 comparator
+xcomparator outp outn 0 0 q qb vdd 0 comparator
 
 * wire loads as in int2
 xwirevgp vgp 0 cparasitic c=30f

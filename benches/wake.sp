@@ -17,6 +17,16 @@ vclockgate clockgate 0 pwl(0 1 371u 1 371.002u 0 411u 0 411.002u 1)
 bclock clocksource 0 v = v(clockraw) * v(clockgate)
 rclock clocksource clk 50
 
+* time grid for the comparator's decision, as in clock.spice
+vgrid1 grid1 0 pulse(0 1 {1u + 1.5n} 0.5n 0.5n 0.5n {period})
+vgrid2 grid2 0 pulse(0 1 {1u + 3.5n} 0.5n 0.5n 0.5n {period})
+rgrid1 grid1 0 1k
+rgrid2 grid2 0 1k
+
+* time grid for the supply ramp, as in supplies.spice
+vrampgrid rampgrid 0 pulse(0 1 0 0.1u 0.1u 0.1u 0.4u 15)
+rrampgrid rampgrid 0 1k
+
 * power-down pin: a forced wake released por_wait after the supply passes 1.08 V,
 * a search aborted at 185 us, a full cold wake, a warm wake, a 0.3 T pulse,
 * and after the brown-out one more release that must search

@@ -1,26 +1,20 @@
 * StrongARM comparator with preamplifier and SR latch
-.subckt comparator x2p x2n clk q qb vdd vss
+.subckt comparator x2p x2n clk sleep q qb vdd vss
 
 * invert the clock for the resets
 xclockp clock_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; speed
 xclockn clock_b clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; speed
 
-* Keep the preamplifier on while the clock runs. Each strobe charges awake to vdd, and the
-* leak drains it within about 15 us once the clock stops, so that the preamplifier draws
-* nothing in power-down without a port of its own.
-xawakecharge awake clock_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch
-xawakecap awake vss cap_cmim w=25.8u l=25.8u ; 1 pF, 0.15 V droop a clock
-xleak1 awake vdd leak1 vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; leak, about 70 nA
-xleak2 leak1 vdd leak2 vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; leak
-xleak3 leak2 vdd leak3 vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; leak
-xleak4 leak3 vdd vss vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; leak
+* invert sleep for the reference switch
+xsleepp running sleep vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch drive
+xsleepn running sleep vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch drive
 
 * bias the preamplifier from a resistor
 * The load resistors match the reference resistor, so the output level follows the
 * supply less one gate drop and not the resistor corner.
 xreference bias bias vdd vdd sg13_lv_pmos w=6.8u l=4u ng=16 as=2.312p ad=2.312p ps=14.96u pd=14.96u ; gm/ID 10, 2 uA
 xreference_resistor bias enabled vss rppd w=0.5u l=681u b=0 ; 350 kOhm: 2 uA at tt
-xenable enabled awake vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+xenable enabled running vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
 
 * amplify about eight times into resistors
 * The preamplifier holds x2 away from the latch: its own pair sees only the attenuated

@@ -9,7 +9,7 @@ xint1 ip in x1p x1n sinopen rst1 ph1 ph2 w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vref
 xint2 x1p x1n x2p x2n rst2 w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vcm ib2 dac2p dac2n vdd vss int2
 
 * quantizer and feedback
-xcomparator x2p x2n cmpclk q qb vdd vss comparator
+xcomparator x2p x2n cmpclk biaspd q qb vdd vss comparator
 xdac q qb tunebuf frzbuf dachold vref vss dacp dacn dac2p dac2n vdd dac
 
 * references and reset
@@ -56,10 +56,12 @@ xinvphase phaseb lphase vdd vss sg13g2_inv_1
 xnorph1 ph1 lphase ph2 vdd vss sg13g2_nor2_1
 xnorph2 ph2 phaseb ph1 vdd vss sg13g2_nor2_1
 
-* estimated wire loads: clock and phase nets across the core
+* estimated wire loads: clock, phase and comparator output nets across the core
 xwclk cmpclk vss cparasitic c=30f
 xwph1 ph1 vss cparasitic c=50f
 xwph2 ph2 vss cparasitic c=50f
+xwq q vss cparasitic c=20f
+xwqb qb vss cparasitic c=20f
 .ends rebtune
 
 * bridges between the logic and the kit cells

@@ -192,9 +192,12 @@ schematic runs at the typical corner unless a corner is given.
    * - Trapezoidal integration rang point to point by 30 to 60 mV on the comparator's latch outputs and the OR gates' outputs, and runs stopped at fast after 167 us.
      - Trapezoidal integration does not damp the stiff switching nodes of the kit cells and the latch.
      - Not used; the benches stay on Gear.
-   * - Whole-circuit runs stop with 'timestep too small' (always 'timestep = 1.25e-18, cause unrecorded', after about 1,000 iterations and 14 step backups at the last point) at points that move with any change of the deck, about once in 300 to 1,000 clocks at every corner. Three places recur: the falling clock edge 0.6 ns in, on the step that carries the clock through the logic's input threshold; 2 to 4 ns after a rising edge, while the comparator regenerates; and the supply ramp or the bias start-up.
-     - Not removed. Each stop repeats exactly when its deck is rerun, which allowed these tests. The stop needs the analog output bridges to be driven by the co-simulated logic, which ngspice cannot take back in time: the same deck with the bridges replaced by sources of the same levels runs past the stop on the same time points, and so does the deck with the bridges fed by constant digital sources while the logic still runs, or with the logic declared reversible (where it then never leaves idle). These did not remove it: itl4 up to 100, maxevtiter 1000, delmin, gmin 1e-10, abstol 1e-10, vntol 1e-4, KLU, first-order Gear, reltol 1e-4, trtol 1, input bridge delays from 0.1 to 10 ns, logic output delays from 0 to 10 ns, a digital buffer between the logic and its bridges, one bridge an output, real_to_v bridges, bridge edges from 10 fs to 1.3 ns, and the comparator's output gated by the clock.
-     - The bench clock's edges are built from two 1 ns halves (``benches/clock.spice``), so that each edge has a corner at half the supply. ngspice then restarts its step small where the clock crosses the logic's threshold, and four decks that had stopped at a falling edge ran past it. The other two places remain, and the runs that still stop are listed in ``signoff/pending``.
+   * - Whole-circuit runs stopped with 'timestep too small' (always 'timestep = 1.25e-18, cause unrecorded', after about 1,000 iterations at the last point) about once in 300 to 1,000 clocks at every corner: at the falling clock edge, 2 to 4 ns after a rising edge while the comparator decides, and in the start-up.
+     - Newton's method overshot on a regenerating latch and never recovered. With ``set ngdebug`` every failing run reports NaN in every node from the first failed point on, and the resistors' models warn that their voltages exceed vmax. A step much longer than a latch's own time constant (estimated at 0.1 ns for the StrongARM latch and 20 ps for the unloaded SR latch) lets an iterate run far from the solution and into NaN. The NaN stays however short the retried step, which fits a retry that starts from the failed iterate, so the step shrinks to the limit. The same stop came with the logic as XSPICE gates (synthesised by yosys) in place of d_cosim, and in a deck with no XSPICE device at all, whose logic outputs were replayed by PWL sources. The earlier trials (itl4 up to 100, maxevtiter, delmin, gmin, abstol, vntol, KLU, first-order Gear, reltol 1e-4, trtol 1, bridge delays and edges, digital buffers, real_to_v bridges, a clock-gated comparator output, rshunt, nodedamping) change where a run stops, not whether it does.
+     - Four changes. The bench clock's edges have a corner at half the supply, where the logic's input bridge switches. A time grid of unconnected pulses puts a breakpoint every 0.5 ns from 1.5 to 5 ns after each rising edge (``benches/clock.spice``), so the step restarts at 50 ps while the StrongARM latch decides. The comparator's outputs carry their estimated wire load to the DAC and the logic, 20 fF each (``cells/rebtune.spice``), which the schematic had left out and which slows the SR latch about tenfold. A second grid puts a breakpoint every 0.1 us over the supply ramp (``benches/supplies.spice``). The 0.5 ns grid alone left 2 stops in 33 whole-circuit runs, both at fast while q switched (dc_neg, dc_pos), and the wire load passed both. A 1 ns grid with the wire load stopped 3 runs in 10: two tune samples 3.25 ns after an edge, and convert at slow at 1.97 us on the supply ramp, with 0.3 us steps at 0.43 V. Without a grid, the tune bench at tt also decided its first trial wrongly at x2 = +0.75 mV: a step longer than the latch's time constant can flip the sign of the growing mode, so the search ended at word 15 where the 0.5 ns grid, and a 0.25 ns grid, give word 16.
+   * - The power-down current at fast rose to 493 nA (wake bench), against the stretch row's 100 nA.
+     - In a power-down transient at fast (1.32 V, 70 C) the comparator alone drew 318 nA. Its preamplifier was kept on by a node that each strobe charged and a chain of four long NMOS leaked away. The chain's gates sat at vdd, and their 24 um2 of thin oxide pass about 147 nA of gate current at fast, half of which flows out through that node and held it at 0.17 V. The reference switch then stayed half on, with 56 nA in the reference and twice that in the preamplifier.
+     - The comparator has a sleep input, driven by the power-down of the bias cell (``biaspd``), which opens the reference switch. The charged node, its 1 pF capacitor and the leak chain are gone.
    * - The comparator's offset row had no value: 6 of 12 mismatch samples stopped with 'wrong decision at strobe 6' (``signoff run``, tt).
      - The comparator bench checks the sign of every decision, including those at +-1 mV, and a sample whose offset exceeds 1 mV decides those the other way.
      - The offset and hysteresis ramps have a bench of their own, ``comparator_offset``, which the offset row uses with its twelve samples: sigma 0.995 mV (``signoff sim signoff/rebtune.toml comparator_offset --samples 12``).
@@ -238,6 +241,51 @@ the first cut's fit. The convert figures are from the full sign-off runs.
 
 The typical conversion gave -0.08% FS in the first cut's CI run and -0.077% FS with the new
 settings, the preamplifier and the extracted int1 (``signoff run signoff/rebtune.toml``).
+
+The time grid and the comparator's output wire load were compared the same way, on the
+preamplifier comparator and the extracted int1, each with xtrtol 7 and chgtol 1e-13, two to
+eight runs on the machine (``signoff sim signoff/rebtune.toml tune --corner tt`` and copies of
+its deck). The first trial of the search sees x1 = -0.86 mV and x2 = +0.75 mV in every row. The
+decision on that strobe differs without a grid, and the finer grids agree with each other to
+0.01 mV, so the rows without a grid are the wrong ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - tune word
+     - x1 at the last bit (mV)
+     - tau (%)
+     - CPU of the tune run (s)
+   * - no grid
+     - 15
+     - -10.09
+     - -2.30
+     - 57
+   * - no grid, 20 fF on q and qb
+     - 15
+     - -10.09
+     - -2.30
+     - 62
+   * - grid every 0.5 ns from 1.5 to 5 ns
+     - 16
+     - 9.08
+     - -0.39
+     - 63
+   * - grid every 0.25 ns from 1.5 to 5.25 ns
+     - 16
+     - 9.08
+     - -0.39
+     - 88
+   * - grid every 1 ns from 1.5 to 4.5 ns, 20 fF on q and qb (used)
+     - 16
+     - 9.08
+     - -0.39
+     - 64
+
+The typical conversion gave -0.0765% FS with the 0.5 ns grid and -0.0765% FS with the grid
+and the wire load (convert, tt). On the first 0.45 ms of convert at tt, with two runs on the
+machine, the 0.5 ns grid cost 140 s and the 1 ns grid 106 s of CPU.
 
 Simulation cost
 ---------------

@@ -128,6 +128,27 @@ def dc_error(time, clock, bitstream, source, start, vdd):
     return 100 * (converted - source) / FULL_SCALE, converted
 
 
+def recovery_clocks(bits, limit_pct=1.0, hold=SINC_LENGTH):
+    """Clocks after an overload until every later sinc2 window of `bits` reads within limit_pct.
+
+    `bits` are the +1 and -1 bits from the first clock after the input returned to zero. The
+    answer is the start of the first window from which on every window reads within limit_pct %
+    of full scale of zero. At least `hold` windows must follow it, so that a pass through zero is
+    not taken for a recovery.
+    """
+    bits = numpy.asarray(bits, dtype=float)
+    weights = sinc2_weights()
+    if bits.size < weights.size + hold:
+        raise MeasureError(f"{bits.size} bits after the overload, {weights.size + hold} needed")
+    windows = DAC_LEVEL * numpy.convolve(bits, weights[::-1], mode="valid")
+    bad = numpy.nonzero(numpy.abs(windows) > limit_pct / 100 * FULL_SCALE)[0]
+    recovered = int(bad[-1]) + 1 if bad.size else 0
+    if windows.size - recovered < hold:
+        raise MeasureError(f"the loop is not back within {limit_pct:g}% FS for {hold} windows "
+                           f"before the record ends ({windows.size} windows, last miss at {recovered - 1})")
+    return recovered
+
+
 def first_rise(time, signal, level, after):
     """First time after `after` at which `signal` rises through `level`."""
     times = crossings(time, signal, level, rising=True)

@@ -16,6 +16,7 @@ KICK_SPAN = 1.5e-6
 KICK_LEAD = 0.4e-6
 KICK_STEADY = 2e-6
 DECISION_RANGE = 20e-3
+OVERLOAD_LEVEL = 0.3
 
 # DAC resistor against input resistor: R1 is two rppd units of Rdac1's five, R2 and Rdac2 are
 # single rppd strips of 1946 um and 6480 um
@@ -76,6 +77,52 @@ def dc(folder, level):
     start = ready + SETTLE_CLOCKS * CLOCK_PERIOD
     error, converted = measure.dc_error(time, waves["v(clk)"], waves["v(bs)"], level, start, vdd)
     return {"err_pct": error, "converted_mv": 1e3 * converted}
+
+
+def extremes(waves, window, names):
+    """Lowest and highest of the named waveforms over a window of the record, in mV."""
+    low = min(float(waves[name][window].min()) for name in names)
+    high = max(float(waves[name][window].max()) for name in names)
+    return 1e3 * low, 1e3 * high
+
+
+def full_range(folder):
+    """Conversion at full scale, and the integrators' swing over its sinc2 window."""
+    figures = convert(folder)
+    waves = measure.read_waves(folder / "convert.dat")
+    time = waves["time"]
+    start = 1e-6 * figures["ready_us"] + SETTLE_CLOCKS * CLOCK_PERIOD
+    window = time >= start
+    vdd = supply_level(waves)
+    for stage in ("x1", "x2"):
+        low, high = extremes(waves, window, [f"v(xdut.{stage}p)", f"v(xdut.{stage}n)"])
+        figures[f"{stage}_low_mv"] = low
+        figures[f"{stage}_high_mv"] = high
+        figures[f"{stage}_headroom_mv"] = min(low, 1e3 * vdd - high)
+    return figures
+
+
+def overload(folder):
+    """Clocks for the loop to come back within 1% FS after an overload returns to zero."""
+    waves = measure.read_waves(folder / "overload.dat")
+    time = waves["time"]
+    vdd = supply_level(waves)
+    source = differential(waves, "v(sp)", "v(sn)")
+    ends = measure.crossings(time, source, OVERLOAD_LEVEL / 2, rising=False)
+    if ends.size != 1:
+        raise MeasureError(f"{ends.size} ends of the overload, 1 expected")
+    end = float(ends[0])
+    edges = measure.crossings(time, waves["v(clk)"], vdd / 2, rising=True)
+    edges = edges[edges > end]
+    bits = measure.bits_at_edges(time, waves["v(bs)"], edges, vdd / 2)
+    figures = {"recovery_clocks": measure.recovery_clocks(bits)}
+    ready = measure.first_rise(time, waves["v(ready)"], vdd / 2, after=0)
+    window = time > ready
+    for stage in ("x1", "x2"):
+        low, high = extremes(waves, window, [f"v(xdut.{stage}p)", f"v(xdut.{stage}n)"])
+        figures[f"{stage}_low_mv"] = low
+        figures[f"{stage}_high_mv"] = high
+    return figures
 
 
 def kick(folder):
@@ -297,7 +344,8 @@ def wake(folder):
             "cold_word": cold.word, "por_search": int(after_ramp.searched)}
 
 
-BENCHES = {"convert": convert, "tune": tune, "wake": wake, "kick": kick}
+BENCHES = {"convert": convert, "tune": tune, "wake": wake, "kick": kick, "range": full_range,
+           "overload": overload}
 
 
 def main(arguments):

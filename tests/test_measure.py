@@ -360,6 +360,108 @@ def test_kick_bench_reads_the_strobe_kick(tmp_path):
     assert figures["x2_high_mv"] == pytest.approx(305, abs=0.5)
 
 
+# overload recovery
+
+def overload_bits(extra, sign=1.0, pattern=(1.0, -1.0), length=700):
+    """`extra` bits of the overload's sign after the input returned to zero, then a zero pattern."""
+    tail = numpy.tile(numpy.array(pattern), length // len(pattern))
+    return numpy.concatenate((numpy.full(extra, sign), sign * tail))
+
+
+@pytest.mark.parametrize("extra", [40, 80])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_recovery_counts_the_windows_still_off(extra, sign):
+    # A window that starts j held bits before the pattern reads about j(j+1)/16384 of the DAC
+    # level off: 1% FS (2 mV of 300 mV) is first met at j = 13.
+    clocks = measure.recovery_clocks(overload_bits(extra, sign))
+    print(f"recovery: {extra} held bits, sign {sign:+.0f}: {clocks} clocks")
+    assert clocks == extra - 13
+
+
+def test_recovery_of_a_clean_loop_is_zero():
+    assert measure.recovery_clocks(overload_bits(0)) == 0
+
+
+def test_recovery_ignores_a_pass_through_zero():
+    # Three clean windows inside a long offset stretch are no recovery.
+    bits = numpy.concatenate((overload_bits(0, length=258), numpy.tile([1.0, 1.0, -1.0], 100), overload_bits(0)))
+    assert measure.recovery_clocks(bits) > 258
+
+
+@pytest.mark.parametrize("bits", [numpy.ones(1000), overload_bits(0, length=300)])
+def test_recovery_fails_when_the_record_ends_first(bits):
+    with pytest.raises(MeasureError):
+        measure.recovery_clocks(bits)
+
+
+def overload_record(folder, held):
+    """An overload record whose bitstream holds ones for `held` clocks after the source steps."""
+    cycles = 900
+    clock_time, clock = clock_wave(cycles)
+    end = 1e-6 + 100.5 * CLOCK_PERIOD
+    time = numpy.union1d(clock_time, numpy.linspace(0, clock_time[-1], 30000))
+    clock = dense(clock_time, clock, time)
+    edges = 1e-6 + CLOCK_PERIOD * numpy.arange(cycles)
+    first = int(numpy.argmax(edges > end))
+    pattern = numpy.where((numpy.arange(cycles) - first - held) % 2 == 0, VDD, 0.0)
+    pattern[:first + held] = VDD
+    # bs changes on the falling edge before each rising edge that reads it
+    slot = numpy.clip(numpy.floor((time - edges[0] + CLOCK_PERIOD / 2) / CLOCK_PERIOD).astype(int), 0, cycles - 1)
+    bitstream = pattern[slot]
+    source = numpy.where((time > 20e-6) & (time < end), 0.15, 0.0)
+    ready = numpy.where(time > 10e-6, VDD, 0.0)
+    x1 = 0.3 + 0.1 * numpy.sin(time / 30e-6)
+    x2 = 0.3 + numpy.where(time < end, 0.5, 0.2) * numpy.sin(time / 20e-6)
+    columns = [time, clock, bitstream, ready, numpy.full(time.size, VDD), 0.3 + source, 0.3 - source,
+               x1, 0.6 - x1, x2, 0.6 - x2]
+    names = ["time", "v(clk)", "v(bs)", "v(ready)", "v(vdd)", "v(sp)", "v(sn)",
+             "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+    numpy.savetxt(folder / "overload.dat", numpy.vstack(columns).T, header=" ".join(names), comments="")
+
+
+def test_overload_bench_counts_from_the_end_of_the_overload(tmp_path):
+    overload_record(tmp_path, 50)
+    figures = post.overload(tmp_path)
+    print(f"overload: {figures}")
+    assert figures["recovery_clocks"] == 50 - 13
+    assert figures["x2_high_mv"] == pytest.approx(800, abs=2)
+    assert figures["x2_low_mv"] == pytest.approx(-200, abs=2)
+
+
+# full range
+
+def range_record(folder, x2_low, x2_high):
+    """A full-scale record whose x2 outputs reach the given levels after ready."""
+    cycles = 420
+    clock_time, clock = clock_wave(cycles)
+    time = numpy.union1d(clock_time, numpy.linspace(0, clock_time[-1], 30000))
+    clock = dense(clock_time, clock, time)
+    ready = numpy.where(time > 10e-6, VDD, 0.0)
+    swing = numpy.sin(time / 20e-6)
+    settled = time > 10e-6 + 20 * CLOCK_PERIOD
+    x2p = numpy.where(settled, numpy.where(swing > 0, 0.6 + swing * (x2_high - 0.6), 0.6), 0.6)
+    x2n = numpy.where(settled, numpy.where(swing < 0, 0.6 - swing * (x2_low - 0.6), 0.6), 0.6)
+    x2p[time < 10e-6] = 0.0
+    still = numpy.full(time.size, 0.3)
+    columns = [time, clock, numpy.full(time.size, VDD), still + 0.1, still - 0.1, ready,
+               numpy.full(time.size, VDD), numpy.full(time.size, 0.6), numpy.full(time.size, -20e-6),
+               numpy.full(time.size, -1e-6), still, still, x2p, x2n]
+    names = ["time", "v(clk)", "v(bs)", "v(inp)", "v(inn)", "v(ready)", "v(vdd)", "v(vref)",
+             "i(vsupply)", "i(vreference)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+    numpy.savetxt(folder / "convert.dat", numpy.vstack(columns).T, header=" ".join(names), comments="")
+
+
+@pytest.mark.parametrize("low, high, headroom", [(0.12, 1.0, 120), (0.3, 1.1, 100)])
+def test_range_headroom_is_the_nearer_rail_in_both_orders(tmp_path, low, high, headroom):
+    range_record(tmp_path, low, high)
+    figures = post.full_range(tmp_path)
+    print(f"range: x2 {figures['x2_low_mv']:.1f} to {figures['x2_high_mv']:.1f} mV")
+    assert figures["x2_low_mv"] == pytest.approx(1e3 * low, abs=1)
+    assert figures["x2_high_mv"] == pytest.approx(1e3 * high, abs=1)
+    assert figures["x2_headroom_mv"] == pytest.approx(headroom, abs=1)
+    assert figures["err_pct"] == pytest.approx(100 * (0.3 - 0.2) / 0.2, abs=1e-6)
+
+
 # input files
 
 @pytest.mark.parametrize("name", ["garbled.dat", "columns.dat", "backwards.dat", "empty.dat", "missing.dat"])
@@ -373,3 +475,5 @@ def test_post_fails_on_a_missing_run(tmp_path, monkeypatch):
     assert post.main(["convert"]) == 1
     assert post.main(["wake"]) == 1
     assert post.main(["kick"]) == 1
+    assert post.main(["range"]) == 1
+    assert post.main(["overload"]) == 1

@@ -171,7 +171,7 @@ is the label beside the device. The figures are schematic unless marked.
 | `int2` | ota2, R2 = 1 MΩ, Rdac2 = 3.33 MΩ (crossed), two `c2bank`, reset switches | R2 C2 follows the word of the search | `tune` |
 | `ota2` | the same topology at 6 µA, PMOS pair 50/4 | PM 73° (77 / 68), CM PM 72° (76 / 67) over words 0 and 31 | `loop2` |
 | `c2bank` | C2(w) = 3.91 pF (0.7 + 0.6 w/31), 75.7 fF units | | |
-| `comparator` | resistor-loaded preamplifier (gain about 8, 4 µA, on only while clocked), PMOS-input StrongARM, NAND SR latch | decision 2.58 ns at 1 mV (3.54 / 2.31), spread 0.73 ns, offset sigma 0.995 mV; kick at x2 on int2 1.75 mV (0.14 / 3.00) | `comparator`, `kick` |
+| `comparator` | resistor-loaded preamplifier (gain about 8, 4 µA, off in sleep), PMOS-input StrongARM, NAND SR latch | decision 2.58 ns at 1 mV (3.54 / 2.31), spread 0.73 ns, offset sigma 0.995 mV; kick at x2 on int2 1.75 mV (0.14 / 3.00) | `comparator`, `kick` |
 | `dac` | static CMOS gating from VDD, output inverters on VREF | Ron 312 / 450 Ω (P / N), 618 / 557 Ω at slow; outputs' edges within 0.87 ns | `dac` |
 | `bias` | constant-gm beta multiplier, Rb 153 kΩ rppd, start-up, power-down | 1.00 µA a sink (0.80 / 1.33), start 0.44 µs | `bias` |
 | `vcm` | 2 x 1.5 MΩ rppd from VREF, 2 pF, PMOS switch | 0.2998 V, 0.20 µA from VREF | helper bench, not in signoff |
