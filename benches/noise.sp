@@ -43,6 +43,11 @@ let total = -1
 let amplifier = -1
 noise v(x1p,x1n) vdifference dec 20 0.5 250
 let total = inoise_total * 1e6
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat inoise_spectrum
+setplot noise2
 noise v(aoutp,aoutn) vamplifier dec 20 0.5 250
 let amplifier = inoise_total * 1e6
 if total <= 0

@@ -12,3 +12,10 @@ rfw1 forcesource fw1 50
 rfw2 forcesource fw2 50
 rfw3 forcesource fw3 50
 rfw4 forcesource fw4 50
+
+* time grid for the wake
+* The bias cell starts up in the first microsecond after pd falls, and a step of 20 ns there
+* once stopped a run with 'timestep too small' (doc/failures.rst). A breakpoint every 20 ns
+* to 81.6 us keeps the step short.
+vwakegrid wakegrid 0 pulse(0 1 80u 20n 20n 20n 80n 20)
+rwakegrid wakegrid 0 1k

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before design work, by reading alone. The first round gave
 findings R1 to R12, the second the cases S1 to S4. The first cut was then read and run, which
-gave C1 to C7 and the crossed corners. Each row gives the failing case, its
+gave C1 to C7, the crossed corners (X) and the full-range record (F). Each row gives the failing case, its
 severity, the fix, and the test or run that covers it, with its state in this release. A
 state of *open* means the covering run exists but does not pass yet; *later* means the part
 that covers it is not built yet and the row is listed in ``signoff/pending``.
@@ -145,18 +145,19 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - ``xtrtol=7`` and ``chgtol=1e-13`` in every whole-circuit deck, a 1 us step limit for
        convert, DC and wake. The tune figures move by less than 0.1 mV at x1 and 0.1% in tau.
      - convert's cpu_s_per_clock
-     - open: 3.5 s a clock with the first cut's settings and 1.4 s with the new ones on the
-       same 0.45 ms (``doc/failures.rst``); 1.87 s a clock with eight runs on the machine in the
-       full run, against 1.0 s alone
+     - open after three attempts: 1.15 s a clock alone at tt (convert, 1.31 ms) with the time
+       grid and the comparator's output wire load of C2, against 1.0 s (``doc/failures.rst``)
    * - C2
      - high
      - The conversion stopped with 'timestep too small' at a falling clock edge at fast.
-     - The stop needs the analog bridges driven by the co-simulated logic, which ngspice cannot
-       take back in time (``doc/failures.rst``). The bench clock's edges now have a corner at
-       half the supply, which removed the stops at falling edges in the decks tried.
+     - Newton's method overshot into NaN on a regenerating latch or during a start-up, with a
+       step far longer than the circuit's own time constant (``doc/failures.rst``). The clock's
+       edges have a corner at the logic's threshold, time grids hold the step short while the
+       comparator decides, over the supply ramp and after the wake, and the comparator's outputs
+       carry their 20 fF wire load.
      - every whole-circuit bench at every corner
-     - open: stops during the comparator's regeneration and the start-up remain, in the runs
-       listed in ``signoff/pending``
+     - closed: every whole-circuit run of ``signoff run signoff/rebtune.toml`` completed, at
+       every corner and sample (extracted int1)
    * - C3
      - high
      - The comparator kicked x2 by 26 mV differential and 105 mV common mode on int2, and x2n
@@ -164,15 +165,15 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - A resistor-loaded preamplifier (gain about eight) between x2 and the latch, biased only
        while the comparator is clocked, with 250 fF holding its outputs.
      - ``kick`` bench on int2, comparator rows
-     - open: 1.75 mV at tt, 0.14 mV at slow and 3.0 mV at fast over x2 = +-0.3 V, against the
-       plan's 1 mV; x2 stays above 107 mV; the +-1.0 FS and overload record is not built
+     - open after three attempts: 1.76 mV at tt, 0.14 mV at slow and 3.0 mV at fast over
+       x2 = +-0.3 V, against the plan's 1 mV; for x2 at full scale see F1
    * - C4
      - high
      - About 14,000 whole-circuit clocks at 2 s would not fit CI.
      - Clocks and cost counted at the slowest corner under load (``doc/failures.rst``); no bench
        is stopped early, every ceiling is at least twice its run.
      - CI wall time printed by ``.ci/run``
-     - open with C1
+     - closed: every whole-circuit row runs in full in CI; see the README for the wall time
    * - C5
      - high
      - Every tuned result read high, by about 1.5% beyond the half step at slow.
@@ -205,4 +206,12 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - The preamplifier of C3.
      - ``make crossings``
      - see ``doc/crossings.md``
-
+   * - F1
+     - high
+     - At +-1.03 FS through the electrode model, x2p or x2n comes within 27 mV of ground at slow
+       and 51 mV at fast, where ota2's NMOS output device leaves saturation. The conversion
+       still reads within -0.67 to +0.14% FS.
+     - None yet. Because the comparator reads only the sign of x2, the second integrator's gain
+       can be lowered (R2 and Rdac2 scaled together) without changing the loop.
+     - ``make range`` (``doc/range.md``)
+     - open: listed in ``signoff/pending`` (range_x2_headroom)

@@ -25,45 +25,44 @@ of 2026-12-20, the runs that `make test` makes; each figure repeats exactly from
 The whole-circuit rows and the noise row simulate the extracted int1 with every other block as
 a schematic (*extracted int1*), the block rows are schematic, and the int1 rows are on its own
 extraction. Each run writes its full table to `build/signoff/NAME/spec/table.md`, and
-`python3 -m rebtune.results` turns a run folder into a per-corner table. Open rows and their
-reasons are in `signoff/pending`; a dash is a run that stopped with 'timestep too small'
-(see [Open items](#open-items)).
+`python3 -m rebtune.results` turns a run folder into a per-corner table (`doc/results.md`).
+Open rows and their reasons are in `signoff/pending`.
 
 | row | limit | tt | slow | fast | netlist | state |
 |---|---|---|---|---|---|---|
 | function_typical: +0.9 FS, sinc2 of bs against the pin voltage | ±1.5% FS | -0.077 | | | extracted int1 | met |
-| function: the same at every corner | ±1.5% FS | -0.077 | – | – | extracted int1 | open: stops |
-| dc_neg / dc_zero / dc_pos, -0.7 / 0 / +0.7 FS from 1 kΩ | ±1.5% FS | +0.09 / -0.02 / – | – / – / – | -0.42 / -0.55 / – | extracted int1 | open: stops |
-| the same, six mismatch samples at tt | ±1.5% FS | -0.06 to +0.35 / -0.15 to +0.11 / -0.36 to +0.02, 11 of 18 ran | | | extracted int1 | open: stops |
-| tau: tuned RC against nominal (word) | ±6% | -2.30 (15) | -0.92 (7) | – | extracted int1 | open: stop at fast |
-| tau_mismatch: six samples at tt | ±6% | -2.31 to +0.53 | | | extracted int1 | met |
-| tune_drift: word found at one end of 0 to 70 C, used at the other | ±6% | | -3.17 | – | extracted int1 | open: stop at fast |
+| function: the same at every corner | ±1.5% FS | -0.077 | -0.15 | -0.66 | extracted int1 | met |
+| dc_neg / dc_zero / dc_pos, -0.7 / 0 / +0.7 FS from 1 kΩ | ±1.5% FS | +0.13 / -0.04 / -0.16 | +0.16 / +0.02 / -0.15 | -0.42 / -0.55 / -0.69 | extracted int1 | met |
+| the same, six mismatch samples at tt | ±1.5% FS | -0.04 to +0.33 / -0.20 to +0.22 / -0.36 to +0.17 | | | extracted int1 | met |
+| tau: tuned RC against nominal (word) | ±6% | -0.39 (16) | -0.92 (7) | -1.28 (27) | extracted int1 | met |
+| tau_mismatch: six samples at tt | ±6% | -2.31 to +0.56 | | | extracted int1 | met |
+| tune_drift: word found at one end of 0 to 70 C, used at the other | ±6% | | -3.17 | -2.47 | extracted int1 | met |
 | cold_wake | ≤ 200 µs | 138 | 138 | 138 | extracted int1 | met |
 | warm_wake | ≤ 30 µs | 16.4 | 16.4 | 16.4 | extracted int1 | met |
 | ready_after_valid: ready margin, worst wake | ≥ 0 µs | 3.9 | 3.9 | 3.9 | extracted int1 | met |
 | pd_keeps_word / force_bypass | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted int1 | met |
-| power at 1.2 V, 27 C | ≤ 100 µW | 33.7 | | | extracted int1 | met |
+| power at 1.2 V, 27 C | ≤ 100 µW | 33.4 | | | extracted int1 | met |
 | noise, 0.5-250 Hz, worst of 0 and 70 C (.noise estimate), int1 with the bias, vcm and input filter cells | ≤ 10 µVrms | 5.97 | 6.23 | 5.81 | extracted int1 | met |
 | the same on int1 alone (`signoff/int1.toml`) | ≤ 10 µVrms | 5.99 | 6.23 | 5.86 | extracted | met |
 | ota1_pm / ota1_cm_pm, worse of words 0 and 31, bias cell | ≥ 50° | 72 / 72 | 77 / 76 | 66 / 66 | schematic | met |
-| ota2_pm / ota2_cm_pm, the same | ≥ 50° | 73 / 72 | 77 / 75 | 67 / 67 | schematic | met |
+| ota2_pm / ota2_cm_pm, the same | ≥ 50° | 71 / 72 | 75 / 75 | 65 / 67 | schematic | met |
 | int1 step overshoot (printed) | | 16.8% | 15.0% | 19.9% | extracted | shown |
 | bias_start | ≤ 10 µs | 0.44 | 0.45 | 0.44 | schematic | met |
 | por_release / por_trip, and six samples at tt and slow | ≤ 80 µs / ≤ 0.93 V | 2.1 / 0.74 | 3.3 / 0.87 (3.4 / 0.88) | 1.3 / 0.57 | schematic | met |
 | ota1_gain / ota1_noise / ota1_offset (sigma of six) | ≥ 70 dB / ≤ 4 µVrms / ≤ 0.4 mV | 74.7 / 2.80 / 0.23 | 75.5 / 2.77 | 71.5 / 2.88 | schematic | met |
-| comparator decision at 1 mV / spread | ≤ 10 ns / ≤ 5 ns | 2.58 / 0.73 | 3.54 / 0.97 | 2.31 / 0.70 | schematic | met |
-| comparator kick at x2, on int2 | ≤ 1 mV | 1.75 | 0.14 | 3.00 | schematic | open |
-| comparator offset (sigma of twelve samples at tt) | ≤ 1.5 mV | 0.995 | | | schematic | met |
+| comparator decision at 1 mV / spread | ≤ 10 ns / ≤ 5 ns | 2.75 / 0.73 | 3.81 / 0.97 | 2.43 / 0.71 | schematic | met |
+| comparator kick at x2, on int2 | ≤ 1 mV | 1.76 | 0.14 | 3.00 | schematic | open |
+| comparator offset (sigma of twelve samples at tt) | ≤ 1.5 mV | 1.11 | | | schematic | met |
 | dac Ron P / N, edge match | ≤ 1 kΩ, ≤ 2 ns | 312 / 450, 0.42 | 618 / 557, 0.87 | 193 / 437, 0.32 | schematic | met |
-| pd_current (stretch) | ≤ 100 nA | 44 | 18 | 493 | extracted int1 | missed at fast |
+| pd_current (stretch) | ≤ 100 nA | 24 | 15 | 200 | extracted int1 | missed at fast |
 | int1: DRC, LVS, noise row | 0, match | 0 errors, match | | | extracted | met |
 | sndr, model_dc, sndr_stretch | | | | | | open: model not built |
 | logic_bench, logic_reset, logic_slack, logic_route | | | | | | open: command bench and flow not built |
 
-A dash is a run that stopped with 'timestep too small'. The whole-circuit figures take the
-extracted int1 with every other block as a schematic; the tt conversion cost 1.87 s of CPU a
-clock with eight runs on the machine. pd_current at tt and slow is printed by the wake bench,
-and the row judges fast alone.
+The whole-circuit figures take the extracted int1 with every other block as a schematic. A
+typical conversion costs 1.15 s of CPU a clock with the run alone (convert, tt). pd_current at
+tt and slow is printed by the wake bench, and the row judges fast alone. The full-range and
+overload records are in `doc/range.md`.
 
 ![Sinc2 of the bitstream against the pin voltage](doc/convert.png)
 
@@ -92,7 +91,8 @@ make test       # every test and the whole sign-off of each configuration
 configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
 `make test` and prints the wall time: 2,031 s on eight cores from a clean clone with an empty
 HOME on 2026-12-20, ending SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune. `make crossings` runs the block benches once at nine
-crossed corners (`doc/crossings.md`), and `make layout` draws int1 into `build/layout/int1.gds`.
+crossed corners (`doc/crossings.md`), `make range` runs the full-scale and overload records
+(`doc/range.md`), and `make layout` draws int1 into `build/layout/int1.gds`.
 
 ## Tools
 
@@ -230,6 +230,7 @@ are reduced to figures by `python3 -m rebtune.post`, whose measurements are test
 | ota_char | ota1 alone on the bias cell: gain, swing, current, offset and noise | ota1_a0_db, ota1_noise_uvrms, ota1_offset_mv |
 | dac | on-resistance of each output in both bit states, spread of the four outputs' edges | ron_p_ohm, ron_n_ohm, edge_match_ns |
 | noise_int1, step | the extracted int1 alone: .noise, and the output slope after a DAC edge with int2 as its load | in_uvrms, overshoot_pct |
+| range_pos, range_neg, overload (`make range`) | whole circuit at ±1.03 FS through the electrode model, and 1.5 FS for 1 ms then zero from 1 kΩ | err_pct, x1 and x2 range, recovery_clocks |
 
 The noise of the clocked circuit is an estimate from .noise: ngspice has no periodic noise
 analysis, and its devices are silent in a transient.
@@ -237,17 +238,21 @@ analysis, and its devices are silent in a transient.
 Every whole-circuit deck runs Gear integration with reltol 1e-3, `chgtol=1e-13` and
 `xtrtol=7`, and convert, the DC benches and wake limit the step to 1 us. The clock's edges are
 built from two 1 ns halves, so that each edge has a corner where the logic's input bridge
-switches. `doc/failures.rst` records what each setting changed.
+switches. Unconnected pulses put breakpoints every 0.5 ns from 1.5 to 5 ns after each rising
+edge, where the comparator decides, every 0.1 us over the supply ramp and every 20 ns for
+1.6 us after the wake. `doc/failures.rst` records what each setting changed.
 
 ## Open items
 
 Every row of the specification that is not met yet, and every cell, bench and planted fault not
 built yet, is listed in `signoff/pending` with its figure and reason. CI prints that list.
 
-Some whole-circuit runs stop with 'timestep too small', at random points that repeat whenever
-the same deck runs. The stop needs the analog bridges to be driven by the co-simulated logic,
-which ngspice cannot take back in time once it has run it; `doc/failures.rst` lists what was
-tried. A row whose run stops has no value and is listed.
+Whole-circuit runs once stopped with 'timestep too small' about once in 300 to 1,000 clocks.
+Newton's method overshot into NaN where a latch regenerates or the circuit starts up, with a
+step far longer than the circuit's own time constant. The benches now hold the step short there
+with time grids of unconnected pulses (`benches/clock.spice`, `benches/supplies.spice`,
+`benches/released.spice`), and the comparator's outputs carry their wire load;
+`doc/failures.rst` gives the cause, the evidence and what was tried.
 
 ## Documents
 
@@ -257,4 +262,5 @@ tried. A row whose run stops has no value and is listed.
 | `doc/failures.rst` | the design failures met on the way, with cause and fix, and the simulation cost |
 | `doc/tuning.md` | where the search lands, and the tuning budget with the resistor's drift |
 | `doc/crossings.md` | the block benches at the crossed corners |
+| `doc/range.md` | the whole circuit at full scale and in overload (`make range`) |
 | `rtl/README.md` | the tuner logic |
