@@ -11,7 +11,7 @@ CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
 CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator kick noise dac
 JOBS     ?= 2
 
-.PHONY: all setup logic logic-test tables unit-test test convert crossings range layout extract
+.PHONY: all setup logic logic-test flow tables unit-test test convert crossings range layout extract
 
 all: logic
 
@@ -38,6 +38,10 @@ build/tuner_tb.vvp: tests/logic/tuner_tb.sv rtl/tuner.sv
 
 logic-test: build/tuner_tb.vvp
 	$(VVP) -N $<
+
+# Place and route the logic in the kit's stock OpenROAD flow; about 3 minutes
+flow:
+	bash flow/tuner.sh
 
 # Regenerate the gm/ID tables and check them against the committed ones
 tables: setup

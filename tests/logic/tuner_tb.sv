@@ -57,6 +57,7 @@ module tuner_tb;
   bit      clock_running = 1'b1;
   bit      watch_unknown = 1'b0;
   int      unknown_events = 0;
+  logic [16:0] unknown_outputs = '0;
   int      searches = 0;
   realtime pd_fall = 0;
   realtime ready_rise = 0;
@@ -89,9 +90,13 @@ module tuner_tb;
   end
 
   // Watch for unknown outputs
-  always @(outputs)
+  // The watch also wakes when it is switched on, so an output that is already unknown counts.
+  always @(outputs or watch_unknown)
     if (watch_unknown && $isunknown(outputs)) begin
       unknown_events++;
+      for (int index = 0; index < 17; index++)
+        if ($isunknown(outputs[index]))
+          unknown_outputs[index] = 1'b1;
       $display("  unknown output %b at %0t", outputs, $time);
     end
 
@@ -500,6 +505,7 @@ module tuner_tb;
     // Summarise
     check(unknown_events == 0, "no unknown output after the first por");
     $display("%0d passed, %0d failed", passed, failed);
+    $display("%0d outputs unknown after reset", $countones(unknown_outputs));
 
     // Stop on failure, which vvp -N turns into exit code 1
     if (failed > 0)

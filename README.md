@@ -58,7 +58,8 @@ reasons are in `signoff/pending`; a dash is a run that stopped with 'timestep to
 | pd_current (stretch) | ≤ 100 nA | 44 | 18 | 493 | extracted int1 | missed at fast |
 | int1: DRC, LVS, noise row | 0, match | 0 errors, match | | | extracted | met |
 | sndr, model_dc, sndr_stretch | | | | | | open: model not built |
-| logic_bench, logic_reset, logic_slack, logic_route | | | | | | open: command bench and flow not built |
+| logic_bench / logic_reset: failed checks / outputs unknown after reset | 0 / 0 | 0 / 0 of 103 checks | | | RTL in Icarus | met |
+| logic_slack: worst setup or hold slack, 5% derate / logic_route: violations | ≥ 0 ns / 0 | 0.124 / 0 | 0.294 (hold) | 0.124 (hold) | routed, the flow's extraction | met |
 
 A dash is a run that stopped with 'timestep too small'. The whole-circuit figures take the
 extracted int1 with every other block as a schematic; the tt conversion cost 1.87 s of CPU a
@@ -102,6 +103,7 @@ crossed corners (`doc/crossings.md`), and `make layout` draws int1 into `build/l
 | ngspice 45 | every circuit simulation, with the kit's PSP and r3_cmc models through OSDI |
 | Icarus Verilog 13 | the tuner logic, co-simulated in ngspice through d_cosim, and its testbench. The `.vvp` file must come from the Icarus release that ngspice's libvvp was built from. |
 | KLayout 0.30 with the kit's PCells | the int1 layout script |
+| Yosys and OpenROAD-flow-scripts (OpenROAD 26Q2), platform ihp-sg13g2 | synthesis, place and route of the tuner logic on sg13g2_stdcell (`flow/`) |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | Python 3 with numpy, matplotlib, pytest | measurements on the waveforms, plots and tests (`requirements.txt`) |
 | the IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd, cap_cmim and the sg13g2_stdcell cells at transistor level |
@@ -219,6 +221,8 @@ are reduced to figures by `python3 -m rebtune.post`, whose measurements are test
 | dc_neg, dc_zero, dc_pos | whole circuit, 1 kΩ in each lead, -0.7, 0 and +0.7 FS, in full | err_pct |
 | tune | whole circuit: cold wake, clock stopped at the release, input ramp; both integrators' RC fitted with every resistor's current into the virtual ground | x1 and x2 at every strobe, tau1_err_pct, tau2_err_pct, tau_err_pct |
 | drift | command bench: the search at 0 C and at 70 C, then each word forced at the other temperature | drift_err_pct, the worse direction |
+| logic | command bench, no corners: `python3 -m rebtune.logic` runs `tests/logic/tuner_tb.sv` on `rtl/tuner.sv` in Icarus and reads its summary | failures, x_outputs (outputs ever x or z from the first por on) |
+| flow | command bench, no corners: `flow/tuner.sh` (`make flow`) places and routes `rtl/tuner.sv` in the kit's stock OpenROAD flow at 256 kHz with a 5% derate, on the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, in `build/flow` | slack_ns (worst setup or hold at slow and fast), violations (routing DRC, antenna, unrouted nets) |
 | wake | whole circuit: 5 us supply ramp, forced wake, aborted search, cold wake, power-down with the clock stopped, warm wake, 0.3 T pd pulse, brown-out and 1 ms ramp with pd low, a release that must search | cold_us, warm_us, ready_margin_us, word_lost, force_err, pd_na, por_search |
 | noise | .noise of int1 with input_rc at the typical word, operating point held by inductors | in_uvrms, ota1_uvrms |
 | loop1, loop2 | each OTA in its integrator on the bias cell and the real banks at words 0 and 31, loop broken by double injection | pm_deg, cm_pm_deg (the worse word) |

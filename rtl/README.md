@@ -70,8 +70,10 @@ the `iverilog` on your PATH. It must be the release that ngspice's libvvp was bu
 (Icarus 13 here). A file from Icarus 12 is refused with "VVP input file 12.0 can not be run".
 
 `make logic-test` runs the self-checking testbench tests/logic/tuner_tb.sv. It prints each
-check as it runs, ends with a line such as `103 passed, 0 failed` and exits non-zero on any
-failure.
+check as it runs, ends with the lines `103 passed, 0 failed` and `0 outputs unknown after
+reset`, and exits non-zero on any failure. The second line counts the outputs that were x or z
+at any time from the first por on. The logic bench of signoff (`python3 -m rebtune.logic`)
+reads both lines.
 
 ## Use in ngspice
 
