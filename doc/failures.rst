@@ -290,10 +290,9 @@ machine, the 0.5 ns grid cost 140 s and the 1 ns grid 106 s of CPU.
 Simulation cost
 ---------------
 
-Whole-circuit runs in one ``signoff run signoff/rebtune.toml``, with eight runs on the eight
-cores, at the slow corner where it completed (extracted int1, preamplifier comparator). About 70
-points a clock are accepted; the rest of the cost is device evaluation over about 350 PSP
-transistors.
+Whole-circuit runs in the CI run of 2026-12-20 (``.ci/run`` on eight cores, commit bedafdd),
+with eight runs on the machine and one or two more beside them, on the extracted int1 with the
+time grids and the comparator's wire load. A typical conversion alone costs 1.15 s a clock.
 
 .. list-table::
    :header-rows: 1
@@ -306,34 +305,30 @@ transistors.
    * - convert
      - 3
      - 335
-     - 1.9
-     - 1,900
+     - 1.5 to 1.6
+     - 1,584
    * - dc_neg, dc_zero, dc_pos, with six samples each at tt
      - 27
      - 335
-     - 1.9 to 2.3
-     - 19,000
+     - about 1.5
+     - 13,886
    * - tune, with six samples at tt
      - 9
      - 56
-     - 2.1
-     - 1,100
+     - about 1.7
+     - 845
    * - wake
      - 3
      - 407
-     - 1.15
-     - 1,400
+     - 1.2
+     - 1,445
    * - drift (two searches and two forced wakes at slow and at fast)
      - 8
      - 56
-     - about 2
-     - 900
-   * - model_dc, next (one DC level at each corner)
-     - 3
-     - about 335
-     - about 2
-     - 2,000
+     - about 1.5
+     - about 1,000
 
-Without the model this is about 24,000 s of CPU, 50 minutes on eight cores; the model's runs
-add about 4 minutes. Nothing in these runs produces no figure: each DC run spends 20 clocks
-before the wake, 36 in the search, 16 settling and 258 in the sinc2 window.
+This is about 18,800 s of CPU, 39 minutes on eight cores; the whole CI run took 2,670 s. The
+model's whole-circuit runs come on top (one DC level at each corner, about 1,500 s). Nothing in
+these runs produces no figure: each DC run spends 20 clocks before the wake, 36 in the search,
+16 settling and 258 in the sinc2 window.

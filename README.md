@@ -90,7 +90,7 @@ make test       # every test and the whole sign-off of each configuration
 
 `make test` runs the measurement tests, the logic testbench and `signoff run` on each
 configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
-`make test` and prints the wall time: 2,031 s on eight cores from a clean clone with an empty
+`make test` and prints the wall time: 2,670 s on eight cores from a clean clone with an empty
 HOME on 2026-12-20, ending SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune. `make crossings` runs the block benches once at nine
 crossed corners (`doc/crossings.md`), `make range` runs the full-scale and overload records
 (`doc/range.md`), and `make layout` draws int1 into `build/layout/int1.gds`.
