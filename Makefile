@@ -11,7 +11,7 @@ CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
 CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator kick noise dac
 JOBS     ?= 2
 
-.PHONY: all setup logic logic-test tables unit-test test convert crossings range layout extract
+.PHONY: all setup logic logic-test tables unit-test test convert crossings range layout extract model-plots
 
 all: logic
 
@@ -75,6 +75,15 @@ range: setup logic extract
 	@echo "range: +-1.04 FS and a 1 ms overload at the slow and fast corners"
 	$(SIGNOFF) sim range/range.toml range_pos range_neg overload -j 6 --out build/range
 	@echo "range: table in build/range/spec/table.md"
+
+# Run the model bench at each corner and plot its results, outside CI; about 30 minutes
+MODEL_CORNERS := tt slow fast
+
+model-plots: setup logic extract
+	@for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) -m rebtune.model_plot $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)) --out doc
 
 # Draw int1 and its picture
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
