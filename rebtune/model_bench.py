@@ -75,17 +75,22 @@ def needed(figures, names, source):
 
 
 def simulate(folder, deck_text):
-    """Run one deck in its own folder; return its log, or fail on any simulation error."""
+    """Run one deck in its own folder; return its printed output, or fail on any simulation error.
+
+    The figures are read from standard output alone. ngspice writes its notes to standard
+    error unbuffered, and in one file a note can land inside a figure's line.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice_init())
     (folder / "run.sp").write_text(deck_text)
     log(f"simulating {folder.name}")
     started = time.time()
-    with open(folder / "run.log", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+    with open(folder / "run.log", "w") as output, open(folder / "run.err", "w") as errors:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=errors,
                                 timeout=SIMULATION_SECONDS)
     text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text:
+    both = text + (folder / "run.err").read_text(errors="replace")
+    if result.returncode != 0 or "simulation(s) aborted" in both or "Error:" in both:
         raise MeasureError(f"ngspice failed in {folder} (exit {result.returncode})")
     log(f"{folder.name} done in {time.time() - started:.0f} s")
     return text

@@ -218,6 +218,28 @@ def test_a_failed_simulation_fails(tmp_path, monkeypatch):
         model_bench.simulate(tmp_path / "run", "Empty deck\n.end\n")
 
 
+def test_an_error_on_standard_error_fails(tmp_path, monkeypatch):
+    def stopped(arguments, cwd, stdout, stderr, timeout):
+        stdout.write("offset_mv = 0.1\n")
+        stderr.write("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
+        return subprocess.CompletedProcess(arguments, 0)
+
+    monkeypatch.setattr(model_bench.subprocess, "run", stopped)
+    with pytest.raises(MeasureError):
+        model_bench.simulate(tmp_path / "run", "Stopped deck\n.end\n")
+
+
+def test_notes_on_standard_error_stay_out_of_the_figures(tmp_path, monkeypatch):
+    def noted(arguments, cwd, stdout, stderr, timeout):
+        stdout.write("r2_n_q1 = 89788.6\n")
+        stderr.write("Note: Starting dynamic gmin stepping\n")
+        return subprocess.CompletedProcess(arguments, 0)
+
+    monkeypatch.setattr(model_bench.subprocess, "run", noted)
+    text = model_bench.simulate(tmp_path / "run", "Noted deck\n.end\n")
+    assert model_bench.read_figures(text) == {"r2_n_q1": 89788.6}
+
+
 def test_plots_need_the_bench_results(tmp_path):
     with pytest.raises(model.ModelError):
         model_plot.load(tmp_path)

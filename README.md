@@ -57,7 +57,8 @@ reasons are in `signoff/pending`; a dash is a run that stopped with 'timestep to
 | dac Ron P / N, edge match | ≤ 1 kΩ, ≤ 2 ns | 312 / 450, 0.42 | 618 / 557, 0.87 | 193 / 437, 0.32 | schematic | met |
 | pd_current (stretch) | ≤ 100 nA | 44 | 18 | 493 | extracted int1 | missed at fast |
 | int1: DRC, LVS, noise row | 0, match | 0 errors, match | | | extracted | met |
-| sndr, model_dc, sndr_stretch | | | | | | open: model not built |
+| sndr (sndr_stretch): -6 dBFS, 40 Hz, 0.5-250 Hz | ≥ 72 dB (78) | 83.2 | 83.3 | 82.8 | model | met (met) |
+| model_dc: model against the whole circuit at +0.35 FS | ≤ 0.5% FS | 0.011 | 0.002 | 0.011 | model, extracted int1 | met |
 | logic_bench, logic_reset, logic_slack, logic_route | | | | | | open: command bench and flow not built |
 
 A dash is a run that stopped with 'timestep too small'. The whole-circuit figures take the
@@ -230,6 +231,7 @@ are reduced to figures by `python3 -m rebtune.post`, whose measurements are test
 | ota_char | ota1 alone on the bias cell: gain, swing, current, offset and noise | ota1_a0_db, ota1_noise_uvrms, ota1_offset_mv |
 | dac | on-resistance of each output in both bit states, spread of the four outputs' edges | ron_p_ohm, ron_n_ohm, edge_match_ns |
 | noise_int1, step | the extracted int1 alone: .noise, and the output slope after a DAC edge with int2 as its load | in_uvrms, overshoot_pct |
+| model | command bench: its own block runs at the corner, the whole circuit at +0.35 FS, then the behavioural model over 2^19 clocks (`doc/model.md`) | sndr_db, dc_agree_pct |
 
 The noise of the clocked circuit is an estimate from .noise: ngspice has no periodic noise
 analysis, and its devices are silent in a transient.
@@ -257,4 +259,5 @@ tried. A row whose run stops has no value and is listed.
 | `doc/failures.rst` | the design failures met on the way, with cause and fix, and the simulation cost |
 | `doc/tuning.md` | where the search lands, and the tuning budget with the resistor's drift |
 | `doc/crossings.md` | the block benches at the crossed corners |
+| `doc/model.md` | the behavioural model, its parameters at each corner and its plots |
 | `rtl/README.md` | the tuner logic |

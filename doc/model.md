@@ -1,0 +1,147 @@
+# Behavioural model
+
+The model in `rebtune/model.py` runs the modulator clock by clock. Between two DAC edges the
+loop is linear, so each clock is integrated exactly with matrix exponentials that are computed
+once for a parameter set. The loop is the one drawn: the input filter, both active-RC
+integrators with a one-pole OTA each, the two DAC paths (Rdac2 crossed) and the comparator.
+Its equations are in the docstring of `model.Loop` and `model.simulate`, and each parameter's
+unit and the term it enters are listed by `help(rebtune.model.Parameters)`.
+
+| effect | how the model takes it |
+|---|---|
+| coefficients against the word | C1 and C2 by the bank law C(w) = Cnom (0.7 + 0.6 w / 31) at the searched word, every resistor as the corner gives it |
+| finite OTA gain and bandwidth | A0 and the loop crossover of each OTA in its integrator at the word, as a one-pole OTA |
+| comparator | offset and hysteresis on the threshold; the decision time t1mV + tau ln(1 mV / abs(v)), with a skew between a rising and a falling q, moves the DAC edge |
+| DAC | the driver levels of each output in each state, each side's resistor, and a first-order lag of each DAC current (the Elmore delay of the resistor's own capacitance) |
+| leakage | the switches' current into each integrator's virtual grounds, p side less n side |
+| output swing | each output clamped where its OTA's incremental gain has fallen 40 dB |
+| noise | a seeded sequence at the input with the density Sw + Kf / f fitted to the first integrator's input-referred .noise over 0.5 to 250 Hz |
+
+You can check the model alone without a simulator: `python3 -m pytest tests/test_model.py`
+compares the ideal loop bit by bit with the discrete loop of NTF (1 - z^-1)^2 and checks its DC
+transfer, offsets and leakage against hand calculations.
+
+## The model bench
+
+The `model` bench in `signoff/rebtune.toml` takes every parameter from its own simulations at
+the corner it is given, then runs the model. Run it at one corner with
+
+```
+signoff sim signoff/rebtune.toml model --corner tt --samples 0 --out build/model/tt
+```
+
+| run | deck | what it gives the model |
+|---|---|---|
+| tune | `benches/tune.sp` | the word of the search (whole circuit) |
+| loop1, loop2 | `benches/loop1.sp`, `benches/loop2.sp` | A0, and the loop crossover at words 0 and 31, taken straight across to the word |
+| model_swing | `benches/model_swing.sp` | each OTA's swing and offset from an open-loop sweep on its load |
+| comparator_offset | `benches/comparator_offset.sp` | comparator offset and hysteresis |
+| model_comparator | `benches/model_comparator.sp` | decision times from 30 mV down to 0.1 mV of each sign, fitted |
+| model_dac | `benches/model_dac.sp` | Rp, R1, Rdac1, R2 and Rdac2 of each side and the DAC levels, read through int1 and int2 themselves; leakage at both virtual grounds; the lags of copies of Rdac1 and Rdac2 |
+| model_bank | `benches/model_bank.sp` | Cnom of both banks from words 0 and 31, the bank at the word, and Cd |
+| model_noise | `benches/model_noise.sp` | the input-referred noise density of int1 with the input filter |
+| model_dc_+70mv | `benches/model_dc.sp` | the whole circuit at +70 mV (+0.35 FS) from 1 kOhm, read by the DC benches' sinc2 |
+
+The whole-circuit run goes beside the block runs, so two simulators run at a time. The
+bench then prints `sndr_db` for a -6 dBFS, 40 Hz tone over 2^19 clocks after 4096 settling
+clocks, read over 0.5 to 250 Hz through a seven-term Blackman-Harris window, and
+`dc_agree_pct`, the difference between the model's mean sinc2 output at +70 mV and the whole
+circuit's, in % of the 200 mV full scale. The model's DC run leaves out its noise, because the
+transistors' transient has none. Any failed simulation, missing figure or bad parameter ends
+the bench with an error.
+
+## Parameters and figures
+
+From `signoff sim signoff/rebtune.toml model --corner CORNER --samples 0`, extracted int1 and
+every other block as a schematic:
+
+| parameter | unit | tt | slow | fast |
+|---|---|---|---|---|
+| word |  | 16 | 7 | 27 |
+| rp_ohm | kOhm | 197.8 | 216.6 | 179.4 |
+| r1_ohm | kOhm | 791.3 | 867.2 | 717.8 |
+| rdac1p_ohm | kOhm | 1976.5 | 2164.8 | 1793.2 |
+| r2_ohm | kOhm | 988.3 | 1082.5 | 896.7 |
+| rdac2p_ohm | kOhm | 3290.8 | 3604.3 | 2985.5 |
+| cd_f | pF | 10.0 | 11.0 | 9.00 |
+| c1_nominal_f | pF | 9.74 | 10.71 | 8.78 |
+| c2_nominal_f | pF | 3.9 | 4.28 | 3.52 |
+| vcm_v | mV | 299.8 | 299.6 | 299.9 |
+| dacn_q1_v | mV | 599.9 | 599.9 | 600.0 |
+| dacp_q1_v | mV | 0.0681 | 0.0773 | 0.0725 |
+| dac2n_q1_v | mV | 600.0 | 599.9 | 600.0 |
+| dac2p_q1_v | mV | 0.0409 | 0.0465 | 0.0436 |
+| dac1_lag_s | ns | 117.8 | 129.5 | 106.7 |
+| dac2_lag_s | ns | 1.01 | 1.66 | 0.722 |
+| int1_leak_a | nA | -0.0446 | -0.000239 | -1.23 |
+| int2_leak_a | nA | 2.65e-06 | 7.24e-07 | -4.25e-06 |
+| ota1_a0_db | dB | 74.7 | 75.55 | 71.46 |
+| ota1_gbw_hz | MHz | 1.27 | 1.1 | 1.46 |
+| ota1_swing_v | mV | 501.0 | 531.4 | 439.2 |
+| ota2_a0_db | dB | 67.86 | 68.63 | 65.43 |
+| ota2_gbw_hz | MHz | 0.822 | 0.698 | 0.968 |
+| ota2_swing_v | mV | 499.5 | 529.1 | 441.1 |
+| comparator_offset_v | mV | 0 | 0 | 0 |
+| comparator_hysteresis_v | mV | -0.125 | -0.125 | -0.125 |
+| comparator_delay_s | ns | 2.62 | 3.6 | 2.34 |
+| comparator_regeneration_s | ns | 0.148 | 0.201 | 0.146 |
+| comparator_skew_s | ns | 0.201 | 0.334 | 0.137 |
+| noise_white_v2_hz | 1e-15 V2/Hz | 51.1 | 50.96 | 53.7 |
+| noise_flicker_v2 | 1e-12 V2 | 2.84 | 2.77 | 3.19 |
+
+Without mismatch the n side mirrors the p side, and q low mirrors q high, at every corner. The
+OTAs' offsets read below 1 pV and the comparator's offset reads zero. The comparator_offset
+bench steps its ramp by 0.25 mV a strobe, so its hysteresis of -0.125 mV is half a step of
+that ramp rather than a property of the latch; the model takes it as the bench reads it.
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| sndr_db (dB) | at least 72, stretch 78 | 83.2 | 83.3 | 82.8 |
+| dc_agree_pct (% FS) | at most 0.5 | 0.0111 | 0.0017 | 0.0106 |
+| model at +70 mV (mV) | | 69.822 | 69.833 | 68.759 |
+| whole circuit at +70 mV (mV) | | 69.800 | 69.836 | 68.738 |
+| C1 by the bank law against C1 at the word (%) | | +0.024 | +0.090 | -0.031 |
+| bench run (minutes) | | 6.8 | 8.4 | 7.5 |
+
+The whole-circuit run takes most of the bench's time: 400 to 490 s of CPU for its 335 clocks,
+against about 2.5 minutes for the block runs and 15 s for the model's 2^19 clocks.
+
+The DC benches' own figures, in the Results table of the README, give a second check at the
+levels that the model bench leaves to them:
+
+| % FS | -0.7 FS, model | -0.7 FS, dc_neg | 0 FS, model | 0 FS, dc_zero |
+|---|---|---|---|---|
+| tt | +0.098 | +0.09 | -0.027 | -0.02 |
+| slow | +0.145 | run stopped | -0.002 | run stopped |
+| fast | -0.426 | -0.42 | -0.556 | -0.55 |
+
+## What the model leaves out
+
+The OTA's gain is held at A0 up to the clamp, although it falls by about 20 dB towards the
+swing. The comparator's kick into int2, the noise of int2 and the comparator, the lag of R2 and
+the extracted wiring on C1 are not modelled, and neither is mismatch: the bench runs without
+samples. The noise is a .noise estimate of the first integrator, since ngspice has no periodic
+noise analysis.
+
+At fast, the tuning bank's switches leak 1.2 nA more into one virtual ground than into the
+other, which moves the input by about -1.1 mV. Without the leakage term the model read
+0.56% FS above the whole circuit at fast; with it the two agree within 0.02% FS.
+
+## Plots
+
+The plots come from `make model-plots`, which runs the bench at the three corners and then
+`python3 -m rebtune.model_plot` on their run folders.
+
+![Model spectrum at the worst corner](model_spectrum.png)
+
+![Model SNDR against input level](model_sndr.png)
+
+![DC transfer of the model and the whole circuit](model_dc.png)
+
+## Planted fault
+
+`tests/faults/int2_r2_decimal.patch` draws R2 194.6 um long instead of 1946 um. The model
+reads R2 through int2 at 99 kOhm, ten times too low, and its SNDR falls to 62.4 dB at tt
+against the specification's 72 dB, while the whole circuit still converts +70 mV within
+0.04% FS of the model (`signoff sim` of the model bench at tt on a patched copy). The
+`[[fault]]` entry `int2_r2_decimal` holds the sndr row to it.
