@@ -181,7 +181,8 @@ class Loop:
         C(w)        = Cnom (0.7 + 0.6 w / 31)                    both banks
 
     with wu = 2 pi GBW and Il the leakage of the switches at the virtual grounds, p side less
-    n side. An OTA of infinite gain holds vg = -Vos, and a DAC of zero lag gives i = I(D) at once. The DAC current of each state is
+    n side. An OTA of infinite gain holds vg = -Vos, and a DAC of zero lag gives i = I(D) at
+    once. The DAC current of each state is
 
         I1(D) = (Vdacp(D) - Vcm) / Rdac1p - (Vdacn(D) - Vcm) / Rdac1n
         I2(D) = (Vdac2n(D) - Vcm) / Rdac2p - (Vdac2p(D) - Vcm) / Rdac2n

@@ -117,15 +117,19 @@ levels that the model bench leaves to them:
 
 ## What the model leaves out
 
-The OTA's gain is held at A0 up to the clamp, although it falls by about 20 dB towards the
-swing. The comparator's kick into int2, the noise of int2 and the comparator, the lag of R2 and
+The OTA's gain is held at A0 up to the clamp, although the sweep shows it about 10 dB down
+at 0.35 V of differential output. The comparator's kick into int2, the noise of int2 and the comparator, the lag of R2 and
 the extracted wiring on C1 are not modelled, and neither is mismatch: the bench runs without
 samples. The noise is a .noise estimate of the first integrator, since ngspice has no periodic
 noise analysis.
 
-At fast, the tuning bank's switches leak 1.2 nA more into one virtual ground than into the
-other, which moves the input by about -1.1 mV. Without the leakage term the model read
-0.56% FS above the whole circuit at fast; with it the two agree within 0.02% FS.
+At fast, int1's n-side virtual ground takes 1.2 nA more leakage than its p side at word 27
+(1.0 nA at word 31, 2.1 nA at word 0, in the same held operating point). While the loop
+converts, the far plates of one half of the tuning bank rest at vref and those of the other
+half at vss, so each off switch of the bank leaks the opposite way in the two halves. The
+leakage moves the input by about -1.1 mV, most of the -0.55% FS that dc_zero reads at fast.
+Without its leakage term the model read 0.56% FS above the whole circuit at fast; with it the
+two agree within 0.02% FS.
 
 ## Plots
 
@@ -141,7 +145,12 @@ The plots come from `make model-plots`, which runs the bench at the three corner
 ## Planted fault
 
 `tests/faults/int2_r2_decimal.patch` draws R2 194.6 um long instead of 1946 um. The model
-reads R2 through int2 at 99 kOhm, ten times too low, and its SNDR falls to 62.4 dB at tt
-against the specification's 72 dB, while the whole circuit still converts +70 mV within
-0.04% FS of the model (`signoff sim` of the model bench at tt on a patched copy). The
-`[[fault]]` entry `int2_r2_decimal` holds the sndr row to it.
+reads R2 through int2 at a tenth of its value and its SNDR falls below the specification's
+72 dB, while the whole circuit still converts +70 mV close to the model. The `[[fault]]`
+entry `int2_r2_decimal` holds the sndr row to it. From `signoff sim` of the model bench on a
+patched copy:
+
+| corner | R2 read | word | sndr_db | dc_agree_pct |
+|---|---|---|---|---|
+| tt | 99.0 kOhm | 15 | 62.4 | 0.042 |
+| fast | 89.8 kOhm | 26 | 64.2 | 0.101 |
