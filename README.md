@@ -56,7 +56,8 @@ Open rows and their reasons are in `signoff/pending`.
 | dac Ron P / N, edge match | ≤ 1 kΩ, ≤ 2 ns | 312 / 450, 0.42 | 618 / 557, 0.87 | 193 / 437, 0.32 | schematic | met |
 | pd_current (stretch) | ≤ 100 nA | 24 | 15 | 200 | extracted int1 | missed at fast |
 | int1: DRC, LVS, noise row | 0, match | 0 errors, match | | | extracted | met |
-| sndr, model_dc, sndr_stretch | | | | | | open: model not built |
+| sndr (sndr_stretch): -6 dBFS, 40 Hz, 0.5-250 Hz | ≥ 72 dB (78) | 83.2 | 83.3 | 82.8 | model | met (met) |
+| model_dc: model against the whole circuit at +0.35 FS | ≤ 0.5% FS | 0.011 | 0.002 | 0.011 | model, extracted int1 | met |
 | logic_bench / logic_reset: failed checks / outputs unknown after reset | 0 / 0 | 0 / 0 of 103 checks | | | RTL in Icarus | met |
 | logic_slack: worst setup or hold slack, 5% derate / logic_route: violations | ≥ 0 ns / 0 | 0.124 / 0 | 0.294 (hold) | 0.124 (hold) | routed, the flow's extraction | met |
 
@@ -235,6 +236,7 @@ are reduced to figures by `python3 -m rebtune.post`, whose measurements are test
 | dac | on-resistance of each output in both bit states, spread of the four outputs' edges | ron_p_ohm, ron_n_ohm, edge_match_ns |
 | noise_int1, step | the extracted int1 alone: .noise, and the output slope after a DAC edge with int2 as its load | in_uvrms, overshoot_pct |
 | range_pos, range_neg, overload (`make range`) | whole circuit at ±1.03 FS through the electrode model, and 1.5 FS for 1 ms then zero from 1 kΩ | err_pct, x1 and x2 range, recovery_clocks |
+| model | command bench: its own block runs at the corner, the whole circuit at +0.35 FS, then the behavioural model over 2^19 clocks (`doc/model.md`) | sndr_db, dc_agree_pct |
 
 The noise of the clocked circuit is an estimate from .noise: ngspice has no periodic noise
 analysis, and its devices are silent in a transient.
@@ -267,4 +269,5 @@ with time grids of unconnected pulses (`benches/clock.spice`, `benches/supplies.
 | `doc/tuning.md` | where the search lands, and the tuning budget with the resistor's drift |
 | `doc/crossings.md` | the block benches at the crossed corners |
 | `doc/range.md` | the whole circuit at full scale and in overload (`make range`) |
+| `doc/model.md` | the behavioural model, its parameters at each corner and its plots |
 | `rtl/README.md` | the tuner logic |
