@@ -18,6 +18,9 @@ first integrator is drawn and extracted; the whole-circuit benches simulate its 
  bias (beta multiplier, Rb in rppd) ─> ota1, ota2      vcm = VREF/2      por ─> tuner logic
 ```
 
+The datasheet, `doc/datasheet.md`, gives the pins, the operation and every row over corners
+and mismatch.
+
 ## Results
 
 The figures come from `signoff run signoff/rebtune.toml` and `signoff run signoff/int1.toml`
