@@ -26,7 +26,9 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        capacitance, far plates switched between VREF and VSS on two phases, and the balance
        equation in the cell's comment.
      - tune bench (tau row)
-     - closed at tt and slow: tau -2.30% (word 15) and -0.92% (word 7) on the extracted int1; the fast run stops (``signoff/pending``)
+     - closed: tau -0.39% (word 16), -0.92% (word 7) and -1.28% (word 27) at tt,
+       slow and fast on the extracted int1
+
    * - R2
      - critical
      - Reading x2 while x1 carries the switched-capacitor sawtooth makes the decision depend on
@@ -83,7 +85,8 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - A DAC level equal to FS puts the specified input at the loop's overload point.
      - DAC level 300 mV (Rdac1 = 2 Rin, C1 = 9.77 pF); convert runs at +0.9 FS.
      - function rows
-     - closed at tt with the function row
+     - closed with the function rows at every corner; full scale in ``doc/range.md``
+
    * - R10
      - medium
      - Synchroniser, settle and reset in series with a registered ready give 31.3 us for a
@@ -97,14 +100,17 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - ota1's offset times its noise gain alone used the whole DC offset budget.
      - ota1 offset sigma within 0.4 mV, NMOS loads of at least 50 um2 with gm_n/gm_p within 0.35.
      - dc mismatch rows
-     - open: the DC benches run in full in CI; the runs that complete are within -0.55 to +0.35% FS, and those that stop with 'timestep too small' are listed in ``signoff/pending``
+     - closed: the DC rows read -0.69 to +0.16% FS at every corner and -0.36 to +0.33% FS
+       over the mismatch samples (extracted int1)
+
    * - R12
      - medium
      - About 11,000 whole-circuit clocks over all runs at an unknown cost a clock.
      - One deck per DC level; CPU seconds a clock measured on the convert bench and reported;
        benches kept short.
      - CI wall time printed by ``.ci/run``
-     - open: see C1 and C4
+     - closed with C4; the clock's cost stays open under C1
+
    * - S1
      - high
      - The search keeps a bit when the reference wins, so it ends on the largest word below
@@ -114,7 +120,8 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        the search rounds to the nearest word. The cross-temperature case (word found at 70 C,
        tau measured at 0 C) is not run yet.
      - tune bench; cross-temperature tune run
-     - open: the ``drift`` bench gives -3.17% at slow (word 7 found cold, 6 found hot); its fast search stops with 'timestep too small'
+     - closed: the ``drift`` bench gives -3.17% at slow and -2.47% at fast, against 6%
+
    * - S2
      - high
      - The datasheet asks only that pd stay high until VDD reaches 1.08 V. If por is still
@@ -182,7 +189,9 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        (``doc/tuning.md``), whose budget carries the resistor's drift. The ``drift`` bench finds
        the word at one end of the temperature range and uses it at the other.
      - tune, tau_mismatch, tune_drift
-     - see the tau and tune_drift rows of the README
+     - closed: tau -1.28 to -0.39% over the corners and -2.31 to +0.56% over the
+       samples, and the drift bench -3.17% at worst (extracted int1)
+
    * - C6
      - high
      - por released 62 us after 1.08 V at slow and tripped at up to 1.06 V (fs, 70 C).

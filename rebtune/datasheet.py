@@ -4,6 +4,7 @@ Writes doc/datasheet.md and its plots from the folders of a full sign-off run:
 python3 -m rebtune.datasheet REBTUNE_RUN INT1_RUN "RUN NAME"
 """
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -134,8 +135,8 @@ def review_states():
         cells = [cell.strip() for cell in re.split(r"\n     - ", block)]
         if len(cells) < 6 or cells[0] == "id":
             continue
-        state = " ".join(cells[5].split())
-        states.append((cells[0], cells[1], state.split(":")[0].split(";")[0]))
+        state = " ".join(cells[5].split()).replace("``", "`")
+        states.append((cells[0], cells[1], state))
     if not states:
         raise DatasheetError("doc/design_review.rst has no rows")
     return states
@@ -172,10 +173,11 @@ def plot_wakes(run, target):
     releases = measure.crossings(time, waves["v(pd)"], vdd / 2, rising=False)
     if releases.size < 4:
         raise DatasheetError("the wake record holds fewer than four releases")
-    figure, panels = plt.subplots(1, 2, figsize=(7, 3.2), sharey=True)
+    figure, panels = plt.subplots(1, 2, figsize=(7, 3.2), sharey=True, gridspec_kw={"width_ratios": [3, 1]})
     x1 = waves["v(xdut.x1p)"] - waves["v(xdut.x1n)"]
-    for panel, release, title in ((panels[0], releases[2], "cold wake"), (panels[1], releases[3], "warm wake")):
-        window = (time > release - 5e-6) & (time < release + 170e-6)
+    for panel, release, span, title in ((panels[0], releases[2], 170e-6, "cold wake"),
+                                        (panels[1], releases[3], 35e-6, "warm wake")):
+        window = (time > release - 5e-6) & (time < release + span)
         shift = 1e6 * (time[window] - release)
         panel.plot(shift, waves["v(ready)"][window], label="ready")
         panel.plot(shift, waves["v(xdut.tunebuf)"][window], label="tune")
@@ -228,23 +230,27 @@ def plot_tau(run, values, target):
     return before, after
 
 
-def power_down(values):
-    entries = values.get("pd_current", [])
-    return {where.split()[0]: value for where, value, _ in entries}
+def power_down(run):
+    """Power-down current at each corner, as the wake bench prints it."""
+    currents = {}
+    for corner in CORNERS:
+        log = corner_folder(run, "wake", corner) / "post.log"
+        match = re.search(r"^pd_na = ([0-9.eE+-]+)", log.read_text(), flags=re.M) if log.exists() else None
+        if not match:
+            raise DatasheetError(f"no pd_na in {log}")
+        currents[corner] = float(match.group(1))
+    return currents
 
 
 def area(int1_run):
-    """int1's area from its run, in um2."""
-    values = read_values(int1_run)
-    for name, entries in values.items():
-        if name.endswith("area") or "area" in name:
-            return entries[0][1]
+    """int1's drawn area from its run's report, in um2."""
     report = int1_run / "report.json"
-    if report.exists():
-        match = re.search(r'"core_area_um2"\s*:\s*([0-9.eE+-]+)', report.read_text())
-        if match:
-            return float(match.group(1))
-    raise DatasheetError("no area of int1 in its run")
+    if not report.exists():
+        raise DatasheetError(f"{report} is missing")
+    figures = json.loads(report.read_text()).get("figures", {})
+    if "int1.area_um2" not in figures:
+        raise DatasheetError(f"{report} gives no int1.area_um2")
+    return float(figures["int1.area_um2"])
 
 
 def write(run, int1_run, run_name, target=DOC / "datasheet.md"):
@@ -257,7 +263,7 @@ def write(run, int1_run, run_name, target=DOC / "datasheet.md"):
     plot_noise(run, DOC / "datasheet_noise.png")
     plot_wakes(run, DOC / "datasheet_wake.png")
     before, after = plot_tau(run, values, DOC / "datasheet_tau.png")
-    leak = power_down(values)
+    leak = power_down(run)
 
     lines = [
         "# Rebtune datasheet", "",
