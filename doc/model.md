@@ -101,7 +101,7 @@ that ramp rather than a property of the latch; the model takes it as the bench r
 | model at +70 mV (mV) | | 69.822 | 69.833 | 68.759 |
 | whole circuit at +70 mV (mV) | | 69.800 | 69.836 | 68.738 |
 | C1 by the bank law against C1 at the word (%) | | +0.024 | +0.090 | -0.031 |
-| bench run (minutes) | | 6.8 | 8.4 | 7.5 |
+| bench run (minutes) | | 7.3 | 7.0 | 7.4 |
 
 The whole-circuit run takes most of the bench's time: 400 to 490 s of CPU for its 335 clocks,
 against about 2.5 minutes for the block runs and 15 s for the model's 2^19 clocks.
