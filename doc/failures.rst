@@ -201,6 +201,18 @@ schematic runs at the typical corner unless a corner is given.
    * - The comparator's offset row had no value: 6 of 12 mismatch samples stopped with 'wrong decision at strobe 6' (``signoff run``, tt).
      - The comparator bench checks the sign of every decision, including those at +-1 mV, and a sample whose offset exceeds 1 mV decides those the other way.
      - The offset and hysteresis ramps have a bench of their own, ``comparator_offset``, which the offset row uses with its twelve samples: sigma 0.995 mV (``signoff sim signoff/rebtune.toml comparator_offset --samples 12``).
+   * - The model read 0.56% FS above the whole circuit at +0.35 FS at fast (model_dc).
+     - At fast the tuning bank's off switches leak about 1.2 nA more into int1's n-side virtual ground than into its p side. While the loop converts, the far plates of one half bank rest at vref and those of the other at vss, so the two halves leak in opposite directions. The input moves by about -1.1 mV, most of the -0.55% FS that dc_zero reads at fast.
+     - The model bench reads both virtual grounds' leakage in a held converting operating point (``benches/model_dac.sp``) and the model adds it to each integrator; the two agree within 0.011% FS. The circuit is unchanged: parking both half banks' far plates at one level while converting would remove the offset.
+   * - The model bench's OTA swing sweep, with the outputs held, did not converge on ota1's low side and took about 250 s.
+     - A closed-loop DC sweep through the holds is stiff near the rail.
+     - An open-loop input sweep of +-3 mV on the OTA's load, about 6 s; the swing is where the incremental gain has fallen 40 dB.
+   * - The DAC lag read at the driver was swamped by the resistor's own capacitance charging.
+     - The driver's node sees the whole distributed capacitance, not the current that reaches the virtual ground.
+     - Copies of Rdac1 and Rdac2 on a second DAC, with the current taken at the virtual-ground end.
+   * - A model bench run exited with 'no r2_n_q1' in one fault run at fast.
+     - ngspice's gmin-stepping note landed inside a printed figure's line.
+     - The bench keeps ngspice's standard output and error apart and checks both for errors, with tests.
 
 Simulation settings
 -------------------
