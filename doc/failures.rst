@@ -213,6 +213,9 @@ schematic runs at the typical corner unless a corner is given.
    * - A model bench run exited with 'no r2_n_q1' in one fault run at fast.
      - ngspice's gmin-stepping note landed inside a printed figure's line.
      - The bench keeps ngspice's standard output and error apart and checks both for errors, with tests.
+   * - At +-1.03 FS through the electrode model, x2p or x2n came within 27 mV of ground at slow and 51 mV at fast (``make range``), against 150 mV for ota2's output devices.
+     - The second integrator's gain sets x2's swing, and the loop needs only its sign.
+     - Open. On copies of the range decks, R2 and Rdac2 lengthened together by 1/0.6 gave 135 mV at slow, +1.03 FS; lengthened by 2 they gave 187 mV there and 159 mV at fast, -1.03 FS, with the conversion within -0.48 to -0.14% FS. Not adopted yet: int2's nominal time constant, the tune fit's nominal and every corner row move with it.
 
 Simulation settings
 -------------------

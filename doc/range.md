@@ -25,7 +25,11 @@ the DAC level, from a 1 kOhm source for 1 ms and then returns to zero.
 The conversion holds the DC rows' ±1.5% FS at full scale. x2 does not stay clear of the rails:
 one side comes within 27 mV of ground at slow and 51 mV at fast, against the 150 mV that keeps
 ota2's output devices in saturation. This case is listed in `signoff/pending`
-(range_x2_headroom).
+(range_x2_headroom). Because the comparator reads only the sign of x2, the second integrator's
+gain can be lowered with R2 and Rdac2 lengthened together. On copies of the range decks, a
+factor of 2 gave 187 mV of headroom at slow, +1.03 FS, and 159 mV at fast, -1.03 FS, with the
+conversion at -0.14 and -0.48% FS. The change is not adopted yet, because int2's nominal time
+constant and the tune bench's fit move with it.
 
 The recovery figure is the first clock after the overload from which every sinc2 window that
 starts there reads within 1% FS of zero. Both corners read 0: the first window after the
