@@ -89,6 +89,10 @@ def netlist_of(row, drawn):
         return "extracted"
     if bench in MODEL:
         return "model"
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed logic"
     if bench in EXTRACTED_INT1:
         return "extracted int1"
     return "schematic"
