@@ -30,9 +30,10 @@ bias start-up, the power-on reset, the comparator and the DAC drivers.
 
 ## Results
 
-Schematic, from `make crossings`. The comparator and kick rows are of the comparator with its
-preamplifier (`signoff sim crossings/crossings.toml comparator kick`); the other rows were run
-before it was added and do not depend on it.
+Schematic, from `make crossings`. The comparator, kick and loop2 rows are of the comparator
+with its preamplifier, sleep input and 20 fF output wire loads
+(`signoff sim crossings/crossings.toml comparator kick loop2`, 2026-12-20); the other rows were
+run before those changes and do not depend on the comparator.
 
 | figure | limit | ss_hot | ff_low | ff_cold | ss_bcs | ff_wcs | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -41,16 +42,16 @@ before it was added and do not depend on it.
 | ota_char.ota1_noise_uvrms | ≤ 4.0 | 3.11 | 2.88 | 2.56 | 2.74 | 2.91 | | | | |
 | loop1.pm_deg | ≥ 50 | 73.5 | 65.9 | 69.3 | 68.4 | 74.5 | | | | |
 | loop1.cm_pm_deg | ≥ 50 | 73.2 | 66.0 | 68.6 | 68.0 | 74.2 | | | | |
-| loop2.pm_deg | ≥ 50 | 73.8 | 67.2 | 71.1 | 69.3 | 75.7 | | | | |
-| loop2.cm_pm_deg | ≥ 50 | 73.6 | 66.7 | 69.4 | 68.5 | 74.8 | | | | |
+| loop2.pm_deg | ≥ 50 | 71.7 | 64.9 | 68.2 | 66.9 | 73.2 | | | | |
+| loop2.cm_pm_deg | ≥ 50 | 73.4 | 66.5 | 69.1 | 68.3 | 74.6 | | | | |
 | noise.in_uvrms | ≤ 10 | 6.23 | 5.81 | 5.11 | 5.32 | 6.17 | | | | |
 | por.release_us | ≤ 80 | 2.97 | 0.80 | 1.48 | 2.16 | 2.20 | 2.33 | 2.04 | 1.84 | 1.55 |
 | por.trip_v | ≤ 0.93 | 0.788 | 0.569 | 0.667 | 0.902 | 0.534 | 0.773 | 0.687 | 0.767 | 0.674 |
 | por.hold_us | ≥ 2 | 4.32 | 3.17 | 3.05 | 2.98 | 4.26 | 3.75 | 3.86 | 3.29 | 3.43 |
 | por.static_na | ≤ 10 | 0.07 | 2.24 | 0.81 | 0.02 | 3.26 | 0.05 | 0.26 | 0.14 | 0.91 |
-| comparator.t1mv_ns | ≤ 10 | 3.80 | 2.90 | 1.96 | 3.55 | 2.30 | 3.01 | 3.30 | 2.92 | 3.22 |
-| comparator.spread_ns | ≤ 5 | 1.08 | 0.87 | 0.57 | 0.97 | 0.70 | 0.81 | 0.94 | 0.82 | 0.95 |
-| kick.kick_mv | ≤ 1 | 0.13 | **2.21** | **3.15** | 0.17 | **2.35** | 0.79 | **1.57** | 0.16 | 0.37 |
+| comparator.t1mv_ns | ≤ 10 | 4.07 | 3.08 | 2.07 | 3.82 | 2.42 | 3.22 | 3.52 | 3.13 | 3.45 |
+| comparator.spread_ns | ≤ 5 | 1.09 | 0.88 | 0.57 | 0.97 | 0.70 | 0.81 | 0.94 | 0.82 | 0.97 |
+| kick.kick_mv | ≤ 1 | 0.13 | **2.21** | **3.15** | 0.17 | **2.35** | 0.81 | **1.57** | 0.16 | 0.38 |
 | kick.x2_low_mv | | 178 | 111 | 107 | 117 | 168 | 149 | 148 | 151 | 151 |
 | dac.ron_p_ohm | ≤ 1000 | 463 | 193 | 215 | 618 | 193 | 265 | 232 | 441 | 355 |
 | dac.ron_n_ohm | ≤ 1000 | 617 | 548 | 381 | 557 | 437 | 535 | 593 | 500 | 558 |
