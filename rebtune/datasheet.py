@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy
 
 from . import measure
+from .model import bank
+from .model_bench import needed, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -196,18 +198,12 @@ def plot_wakes(run, target):
     plt.close(figure)
 
 
-def bank(word):
-    """Relative capacitance of a bank at a word, C(w) / Cnom."""
-    return 0.7 + 0.6 * word / 31
-
-
-def tune_word(run, corner):
-    """The word that the tune bench's search found at a corner, from its printed figures."""
-    log = corner_folder(run, "tune", corner) / "post.log"
-    match = re.search(r"^word = ([0-9]+)", log.read_text(), flags=re.M) if log.exists() else None
-    if not match:
-        raise DatasheetError(f"no word in {log}")
-    return int(match.group(1))
+def printed(run, bench, corner, name):
+    """A figure that a bench printed at a corner, read from its post log."""
+    log = corner_folder(run, bench, corner) / "post.log"
+    if not log.exists():
+        raise DatasheetError(f"{log} is missing")
+    return needed(read_figures(log.read_text()), [name], str(log))[name]
 
 
 def plot_tau(run, values, target):
@@ -218,7 +214,7 @@ def plot_tau(run, values, target):
         if not taus:
             raise DatasheetError(f"no tuned time constant at {corner}")
         after.append(taus[0])
-        before.append(100 * ((1 + taus[0] / 100) * bank(NOMINAL_WORD) / bank(tune_word(run, corner)) - 1))
+        before.append(100 * ((1 + taus[0] / 100) * bank(1.0, NOMINAL_WORD) / bank(1.0, printed(run, "tune", corner, "word")) - 1))
     figure, axes = plt.subplots(figsize=(4.5, 3))
     positions = numpy.arange(len(CORNERS))
     axes.bar(positions - 0.2, before, 0.4, label=f"word {NOMINAL_WORD} (from the bank law)")
@@ -236,14 +232,7 @@ def plot_tau(run, values, target):
 
 def power_down(run):
     """Power-down current at each corner, as the wake bench prints it."""
-    currents = {}
-    for corner in CORNERS:
-        log = corner_folder(run, "wake", corner) / "post.log"
-        match = re.search(r"^pd_na = ([0-9.eE+-]+)", log.read_text(), flags=re.M) if log.exists() else None
-        if not match:
-            raise DatasheetError(f"no pd_na in {log}")
-        currents[corner] = float(match.group(1))
-    return currents
+    return {corner: printed(run, "wake", corner, "pd_na") for corner in CORNERS}
 
 
 def area(int1_run):

@@ -50,8 +50,9 @@ def cpu_seconds(folder):
     return float(match.group(1)) if match else None
 
 
-def convert(folder):
-    waves = measure.read_waves(folder / "convert.dat")
+def convert(folder, waves=None):
+    if waves is None:
+        waves = measure.read_waves(folder / "convert.dat")
     time = waves["time"]
     vdd = supply_level(waves)
     ready = measure.first_rise(time, waves["v(ready)"], vdd / 2, after=0)
@@ -79,26 +80,25 @@ def dc(folder, level):
     return {"err_pct": error, "converted_mv": 1e3 * converted}
 
 
-def extremes(waves, window, names):
-    """Lowest and highest of the named waveforms over a window of the record, in mV."""
-    low = min(float(waves[name][window].min()) for name in names)
-    high = max(float(waves[name][window].max()) for name in names)
-    return 1e3 * low, 1e3 * high
+def swings(waves, window):
+    """Lowest and highest of each integrator's two outputs over a window of the record, in mV."""
+    figures = {}
+    for stage in ("x1", "x2"):
+        names = [f"v(xdut.{stage}p)", f"v(xdut.{stage}n)"]
+        figures[f"{stage}_low_mv"] = 1e3 * min(float(waves[name][window].min()) for name in names)
+        figures[f"{stage}_high_mv"] = 1e3 * max(float(waves[name][window].max()) for name in names)
+    return figures
 
 
 def full_range(folder):
     """Conversion at full scale, and the integrators' swing over its sinc2 window."""
-    figures = convert(folder)
     waves = measure.read_waves(folder / "convert.dat")
-    time = waves["time"]
+    figures = convert(folder, waves)
     start = 1e-6 * figures["ready_us"] + SETTLE_CLOCKS * CLOCK_PERIOD
-    window = time >= start
+    figures.update(swings(waves, waves["time"] >= start))
     vdd = supply_level(waves)
     for stage in ("x1", "x2"):
-        low, high = extremes(waves, window, [f"v(xdut.{stage}p)", f"v(xdut.{stage}n)"])
-        figures[f"{stage}_low_mv"] = low
-        figures[f"{stage}_high_mv"] = high
-        figures[f"{stage}_headroom_mv"] = min(low, 1e3 * vdd - high)
+        figures[f"{stage}_headroom_mv"] = min(figures[f"{stage}_low_mv"], 1e3 * vdd - figures[f"{stage}_high_mv"])
     return figures
 
 
@@ -117,11 +117,7 @@ def overload(folder):
     bits = measure.bits_at_edges(time, waves["v(bs)"], edges, vdd / 2)
     figures = {"recovery_clocks": measure.recovery_clocks(bits)}
     ready = measure.first_rise(time, waves["v(ready)"], vdd / 2, after=0)
-    window = time > ready
-    for stage in ("x1", "x2"):
-        low, high = extremes(waves, window, [f"v(xdut.{stage}p)", f"v(xdut.{stage}n)"])
-        figures[f"{stage}_low_mv"] = low
-        figures[f"{stage}_high_mv"] = high
+    figures.update(swings(waves, time > ready))
     return figures
 
 

@@ -19,8 +19,8 @@ def test_spread_of_samples_alone_takes_their_mean():
 
 
 def test_bank_law_ends():
-    assert datasheet.bank(0) == pytest.approx(0.7)
-    assert datasheet.bank(31) == pytest.approx(1.3)
+    assert datasheet.bank(1.0, 0) == pytest.approx(0.7)
+    assert datasheet.bank(1.0, 31) == pytest.approx(1.3)
 
 
 def test_a_run_without_values_fails(tmp_path):
