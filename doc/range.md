@@ -34,7 +34,9 @@ constant and the tune bench's fit move with it.
 The recovery figure is the first clock after the overload from which every sinc2 window that
 starts there reads within 1% FS of zero. Both corners read 0: the first window after the
 overload already does. A window of this shape weights its first bits lightly, so it cannot see
-up to 13 wrong bits at its start; the loop is thus back within about 13 clocks.
+up to 13 wrong bits at its start; the loop is thus back within about 13 clocks. The bitstream
+itself shows it: after the overload ends it holds ones for 7 more clocks at slow and 5 at fast,
+and the 40 bits from the tenth clock on average exactly zero at both corners.
 
 The runs: `make range` on 2026-12-20 (range_neg and overload at both corners, range_pos at
 fast), and `signoff sim range/range.toml range_pos --corner slow` after the wake's time grid was
