@@ -49,4 +49,10 @@ xwideswitch pmos_gate active wide_top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=
 xsink1switch ib1 active sink1_top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
 xsink2switch ib2 active sink2_top vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
 xkicksenseswitch kick active kick_sense vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+
+* Park the amplifiers' bias lines at vdd in power-down. Left floating, each line settles a
+* little below vdd on its reference diode and the amplifiers mirror the off switch's leakage,
+* about 18 nA at fast and 70 C.
+xparkone ib1 active vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch
+xparktwo ib2 active vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch
 .ends

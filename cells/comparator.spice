@@ -15,6 +15,7 @@ xsleepn running sleep vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 xreference bias bias vdd vdd sg13_lv_pmos w=6.8u l=4u ng=16 as=2.312p ad=2.312p ps=14.96u pd=14.96u ; gm/ID 10, 2 uA
 xreference_resistor bias enabled vss rppd w=0.5u l=681u b=0 ; 350 kOhm: 2 uA at tt
 xenable enabled running vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+xpark bias running vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; parks the mirror off in sleep
 
 * amplify about eight times into resistors
 * The preamplifier holds x2 away from the latch: its own pair sees only the attenuated

@@ -23,20 +23,22 @@ alogic [dclk dpd dpor dforce dfw4 dfw3 dfw2 dfw1 dfw0 dq] [dbank4 dbank3 dbank2 
 aout [dbank4 dbank3 dbank2 dbank1 dbank0 dready dbs dtune drst1 drst2 dfrz dphase dsinopen ddachold dsleep dcmpen] [lbank4 lbank3 lbank2 lbank1 lbank0 lready lbs ltune lrst1 lrst2 lfrz lphase lsinopen ldachold lsleep lcmpen] rebtune_dac
 
 * word to the banks and pins
-xbufw0 w0 lbank0 vdd vss sg13g2_buf_2
-xbufw1 w1 lbank1 vdd vss sg13g2_buf_2
-xbufw2 w2 lbank2 vdd vss sg13g2_buf_2
-xbufw3 w3 lbank3 vdd vss sg13g2_buf_2
-xbufw4 w4 lbank4 vdd vss sg13g2_buf_2
-xinvw0 wb0 lbank0 vdd vss sg13g2_inv_2
-xinvw1 wb1 lbank1 vdd vss sg13g2_inv_2
-xinvw2 wb2 lbank2 vdd vss sg13g2_inv_2
-xinvw3 wb3 lbank3 vdd vss sg13g2_inv_2
-xinvw4 wb4 lbank4 vdd vss sg13g2_inv_2
+* Single-strength cells: the word is static while the loop converts, and each leaks about
+* half as much at fast and 70 C as its double-strength version.
+xbufw0 w0 lbank0 vdd vss sg13g2_buf_1
+xbufw1 w1 lbank1 vdd vss sg13g2_buf_1
+xbufw2 w2 lbank2 vdd vss sg13g2_buf_1
+xbufw3 w3 lbank3 vdd vss sg13g2_buf_1
+xbufw4 w4 lbank4 vdd vss sg13g2_buf_1
+xinvw0 wb0 lbank0 vdd vss sg13g2_inv_1
+xinvw1 wb1 lbank1 vdd vss sg13g2_inv_1
+xinvw2 wb2 lbank2 vdd vss sg13g2_inv_1
+xinvw3 wb3 lbank3 vdd vss sg13g2_inv_1
+xinvw4 wb4 lbank4 vdd vss sg13g2_inv_1
 
 * output pins
-xbufready ready lready vdd vss sg13g2_buf_2
-xbufbs bs lbs vdd vss sg13g2_buf_2
+xbufready ready lready vdd vss sg13g2_buf_1
+xbufbs bs lbs vdd vss sg13g2_buf_1
 
 * power-down controls: raw pd or the logic's state
 xorsin sinopen pd lsinopen vdd vss sg13g2_or2_1

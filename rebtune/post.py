@@ -19,9 +19,13 @@ DECISION_RANGE = 20e-3
 OVERLOAD_LEVEL = 0.3
 
 # DAC resistor against input resistor: R1 is two rppd units of Rdac1's five, R2 and Rdac2 are
-# single rppd strips of 1946 um and 6480 um
+# single rppd strips of 3892 um and 12960 um
 FIRST_DAC_RATIO = 2 / 5
-SECOND_DAC_RATIO = 1946 / 6480
+SECOND_DAC_RATIO = 3892 / 12960
+
+# nominal R1 C1 and R2 C2
+FIRST_TAU = 2 * CLOCK_PERIOD
+SECOND_TAU = 2 * CLOCK_PERIOD
 
 
 def run_folder():
@@ -203,8 +207,8 @@ def time_constants(waves):
     second_drive = measure.resistor_drive(x1, second_dac, second_ground, SECOND_DAC_RATIO)
     first_tau = measure.integrator_tau(time, x1 - first_ground, first_drive, first_ground, start, stop)
     second_tau = measure.integrator_tau(time, x2 - second_ground, second_drive, second_ground, start, stop)
-    figures["tau1_err_pct"] = 100 * (first_tau / (2 * CLOCK_PERIOD) - 1)
-    figures["tau2_err_pct"] = 100 * (second_tau / CLOCK_PERIOD - 1)
+    figures["tau1_err_pct"] = 100 * (first_tau / FIRST_TAU - 1)
+    figures["tau2_err_pct"] = 100 * (second_tau / SECOND_TAU - 1)
     figures["tau_err_pct"] = measure.worst([figures["tau1_err_pct"], figures["tau2_err_pct"]])
     figures["word"] = measure.word_at(time, word_waves(waves, "w"), release, vdd)
     return figures

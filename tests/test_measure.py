@@ -184,6 +184,53 @@ def test_time_constant_tells_the_two_integrators_apart():
     assert measure.integrator_tau(time, across, drive, ground, 0.5e-6, 9.5e-6) == pytest.approx(3.90625e-6, rel=1e-4)
 
 
+def tuned_waves(first_tau, second_tau):
+    """A tune record after the final release: clock stopped, word 16, both integrators ramping."""
+    time = numpy.linspace(0.0, 12e-6, 2401)
+    release = 1e-6
+    waves = {"time": time, "v(vdd)": numpy.full(time.size, VDD), "v(clk)": numpy.zeros(time.size),
+             "v(xdut.rst1)": numpy.where(time < release, VDD, 0.0)}
+    for bit in range(5):
+        waves[f"v(w{bit})"] = numpy.full(time.size, VDD if bit == 4 else 0.0)
+    stages = (("xint1", "ip", "in", "dacp", "dacn", "x1", first_tau, post.FIRST_DAC_RATIO),
+              ("xint2", "x1p", "x1n", "dac2n", "dac2p", "x2", second_tau, post.SECOND_DAC_RATIO))
+    x1 = None
+    for name, in_p, in_n, dac_p, dac_n, out, tau, ratio in stages:
+        ground = 2e-3 * numpy.sin(time / 1.1e-6)
+        source = 0.05 + 0.01 * time / 1e-6 if x1 is None else x1
+        dac = numpy.full(time.size, 0.3)
+        drive = measure.resistor_drive(source, dac, ground, ratio)
+        integral = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (drive[1:] + drive[:-1]) / 2)))
+        across = -integral / tau + 0.2 * ground
+        output = across + ground
+        waves[f"v(xdut.{name}.sp)"], waves[f"v(xdut.{name}.sn)"] = 0.3 + ground / 2, 0.3 - ground / 2
+        if x1 is None:
+            waves[f"v(xdut.{in_p})"], waves[f"v(xdut.{in_n})"] = 0.3 + source / 2, 0.3 - source / 2
+        waves[f"v(xdut.{dac_p})"], waves[f"v(xdut.{dac_n})"] = 0.3 + dac / 2, 0.3 - dac / 2
+        waves[f"v(xdut.{out}p)"], waves[f"v(xdut.{out}n)"] = 0.3 + output / 2, 0.3 - output / 2
+        x1 = output
+    return waves
+
+
+def test_both_integrators_are_held_to_twice_the_clock_period():
+    figures = post.time_constants(tuned_waves(2 * CLOCK_PERIOD, 2 * CLOCK_PERIOD))
+    print(f"tau: {figures['tau1_err_pct']:.3f} % and {figures['tau2_err_pct']:.3f} % at nominal")
+    assert figures["tau1_err_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["tau2_err_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["word"] == 16
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.03, 0.98, 3.0), (0.98, 1.03, 3.0), (1.01, 0.96, -4.0)])
+def test_tau_error_is_the_worse_integrator_in_both_orders(first, second, worst):
+    figures = post.time_constants(tuned_waves(first * 2 * CLOCK_PERIOD, second * 2 * CLOCK_PERIOD))
+    assert figures["tau_err_pct"] == pytest.approx(worst, abs=0.05)
+
+
+def test_a_second_integrator_at_one_clock_period_reads_half():
+    figures = post.time_constants(tuned_waves(2 * CLOCK_PERIOD, CLOCK_PERIOD))
+    assert figures["tau2_err_pct"] == pytest.approx(-50, abs=0.05)
+
+
 def test_time_constant_needs_the_dac_current_that_follows_the_ground():
     time, across, drive, ground = known_integrator(3.90625e-6)
     source_only = drive - 0.4 * (0.6 - ground)
