@@ -220,8 +220,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - At +-1.03 FS through the electrode model, x2p or x2n comes within 27 mV of ground at slow
        and 51 mV at fast, where ota2's NMOS output device leaves saturation. The conversion
        still reads within -0.67 to +0.14% FS.
-     - Because the comparator reads only the sign of x2, the second integrator's gain can be
-       lowered, R2 and Rdac2 lengthened together. On copies of the decks a factor of 2 gave 187 mV
-       (slow, +1.03 FS) and 159 mV (fast, -1.03 FS) of headroom; not adopted yet.
+     - Because the comparator reads only the sign of x2, the second integrator's gain is halved:
+       R2 and Rdac2 are twice as long, and int2's nominal time constant is 2T.
      - ``make range`` (``doc/range.md``)
-     - open: listed in ``signoff/pending`` (range_x2_headroom)
+     - closed: see ``doc/range.md`` for the headroom at both corners (schematic)
