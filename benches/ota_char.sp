@@ -34,8 +34,9 @@ lholdn holdn inn 1e12
 
 * tighten the tolerances
 * The swing is read from input steps of a microvolt. A reltol of 1e-7 lost the sweep
-* at ff, 0 C, where the bias cell's start-up node failed to converge.
-.option vntol=1e-10 abstol=1e-15 reltol=1e-6
+* at ff, 0 C, where the bias cell's start-up node failed to converge. On the 2 MOhm load,
+* two mismatch samples lost the sweep's first points within the default 50 iterations.
+.option vntol=1e-10 abstol=1e-15 reltol=1e-6 itl2=200
 
 .control
 set num_threads=1

@@ -280,7 +280,8 @@ def write(run, int1_run, run_name, target=DOC / "datasheet.md"):
     ]
     lines += [f"| {corner} | {leak[corner]:.4g} |" for corner in CORNERS if corner in leak]
     lines += ["", "Measured by the wake bench with the clock stopped, 20 us after pd rises "
-              "(extracted int1).", "",
+              "(extracted int1). The tuner logic is co-simulated, so the leakage of its own kit "
+              "cells is not in these figures.", "",
               "## Area", "",
               f"int1 as drawn: {area(int1_run):.4g} um2. The other blocks are not drawn yet.", "",
               "## Tuning", "",
