@@ -152,8 +152,8 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - ``xtrtol=7`` and ``chgtol=1e-13`` in every whole-circuit deck, a 1 us step limit for
        convert, DC and wake. The tune figures move by less than 0.1 mV at x1 and 0.1% in tau.
      - convert's cpu_s_per_clock
-     - open after three attempts: 1.15 s a clock alone at tt (convert, 1.31 ms) with the time
-       grid and the comparator's output wire load of C2, against 1.0 s (``doc/failures.rst``)
+     - closed: 0.81 s a clock alone at tt (convert, 1.31 ms, commit 631fd4e), against 1.0 s
+       (``doc/failures.rst``)
    * - C2
      - high
      - The conversion stopped with 'timestep too small' at a falling clock edge at fast.
@@ -223,4 +223,4 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - Because the comparator reads only the sign of x2, the second integrator's gain is halved:
        R2 and Rdac2 are twice as long, and int2's nominal time constant is 2T.
      - ``make range`` (``doc/range.md``)
-     - closed: see ``doc/range.md`` for the headroom at both corners (schematic)
+     - open after three attempts: 134 mV at fast, +1.03 FS (``make range``, schematic)

@@ -215,10 +215,13 @@ schematic runs at the typical corner unless a corner is given.
      - The bench keeps ngspice's standard output and error apart and checks both for errors, with tests.
    * - At +-1.03 FS through the electrode model, x2p or x2n came within 27 mV of ground at slow and 51 mV at fast (``make range``), against 150 mV for ota2's output devices.
      - The second integrator's gain sets x2's swing, and the loop needs only its sign.
-     - R2 and Rdac2 are twice as long (2 MOhm and 6.67 MOhm), which halves int2's gain and keeps the DAC ratio. On copies of the range decks a factor of 1/0.6 gave 135 mV at slow, +1.03 FS, and a factor of 2 gave 187 mV there and 159 mV at fast, -1.03 FS. The factor of 2 is adopted: int2's nominal time constant is now 2T, as int1's, and the tune fit holds both to 2T (``rebtune/post.py``). After the change the tune bench read tau2 -0.37% and word 16 at tt, as before. The OTA loads in the loop1, ota_char and model benches, the DAC loads in the comparator, dac and model benches, and the kick bench's x1 step follow, the last doubled so that x2 still reaches +-0.3 V. ota2's phase margin fell from 70.7 to 66.5 degrees at tt, because the longer resistors load the virtual grounds less.
+     - R2 and Rdac2 are twice as long (2 MOhm and 6.67 MOhm), which halves int2's gain and keeps the DAC ratio. On copies of the range decks a factor of 1/0.6 gave 135 mV at slow, +1.03 FS, and a factor of 2 gave 187 mV there and 159 mV at fast, -1.03 FS. The factor of 2 is adopted: int2's nominal time constant is now 2T, as int1's, and the tune fit holds both to 2T (``rebtune/post.py``). After the change the tune bench read tau2 -0.37% and word 16 at tt, as before. ``make range`` then read 134 mV at fast, +1.03 FS, the one case the copies had not run, so the row stays open. The OTA loads in the loop1, ota_char and model benches, the DAC loads in the comparator, dac and model benches, and the kick bench's x1 step follow, the last doubled so that x2 still reaches +-0.3 V. ota2's phase margin fell from 70.7 to 66.5 degrees at tt, because the longer resistors load the virtual grounds less.
    * - The power-down current at fast was still 200 nA with the comparator asleep (wake bench), against the stretch row's 100 nA.
      - A power-down transient at fast and 70 C with a probe in each block's supply read 29 nA in int1, 12 nA in int2, 26 nA in the comparator, 15 nA in the DAC and 94 nA in the 24 kit cells between the logic and the analog blocks. In power-down each amplifier's bias line floated a little below vdd on its reference diode (1.23 V on ib1), so the amplifiers mirrored the off sink switch's leakage. The rest is the subthreshold and junction leakage of minimum-length devices: 1 to 4 nA each at fast and 70 C, spread over the comparator's logic, the DAC drivers and the kit cells, with 6.7 nA in each double-strength buffer.
      - A PMOS switch in the bias cell parks ib1 and ib2 at vdd in power-down, and one in the comparator parks its reference line in sleep (18 nA less). The word and pin lines use single-strength buffers and inverters (26 nA less). The wake bench then read 151 nA at fast. The row stays open (``signoff/pending``): what is left has no single source, and the tuner logic's own 215 kit cells, which d_cosim does not simulate, would add to it.
+   * - The ota1_offset row had no value in CI after R2 was doubled: two of six mismatch samples at tt stopped the ota_char bench's output sweep with 'Timestep too small' at its first points (``signoff run``).
+     - On the lighter 2 MOhm load the held loop needs more Newton iterations at the start of the sweep than the default limit of 50 for a DC sweep point.
+     - The bench allows 200 (``itl2``). Both samples then completed, and sample 1 and the tt run read the same figures as before to nine digits.
 
 Simulation settings
 -------------------
@@ -310,7 +313,7 @@ Simulation cost
 
 Whole-circuit runs in the CI run of 2026-12-20 (``.ci/run`` on eight cores, commit bedafdd),
 with eight runs on the machine and one or two more beside them, on the extracted int1 with the
-time grids and the comparator's wire load. A typical conversion alone costs 1.15 s a clock.
+time grids and the comparator's wire load.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +353,35 @@ This is about 18,800 s of CPU, 39 minutes on eight cores; the whole CI run took 
 model's whole-circuit runs come on top (one DC level at each corner, about 1,500 s). Nothing in
 these runs produces no figure: each DC run spends 20 clocks before the wake, 36 in the search,
 16 settling and 258 in the sinc2 window.
+
+The typical conversion alone on the machine (``signoff sim signoff/rebtune.toml convert --corner
+tt``, 335 clocks, ``rusage all``), one run after the other on 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - accepted points
+     - rejected points
+     - Newton iterations
+     - load time (s)
+     - CPU (s)
+     - CPU a clock (s)
+   * - commit 788ab7c (R2 = 1 MOhm)
+     - 32,926
+     - 1,653
+     - 119,918
+     - 255
+     - 311
+     - 0.93
+   * - commit 631fd4e (R2 = 2 MOhm)
+     - 33,055
+     - 1,872
+     - 119,570
+     - 219
+     - 271
+     - 0.81
+
+The two circuits take the same number of iterations; the newer one spends less time in device
+evaluation for each. The same deck of commit 788ab7c had cost 1.15 s a clock alone earlier that
+day, so the machine's own speed moves this figure by up to a fifth.

@@ -52,42 +52,42 @@ the bench with an error.
 
 ## Parameters and figures
 
-From `signoff sim signoff/rebtune.toml model --corner CORNER --samples 0`, extracted int1 and
-every other block as a schematic:
+From the model bench's runs in the CI run of 2026-12-20 (`.ci/run`, commit 631fd4e), extracted
+int1 and every other block as a schematic:
 
 | parameter | unit | tt | slow | fast |
 |---|---|---|---|---|
 | word |  | 16 | 7 | 27 |
 | rp_ohm | kOhm | 197.8 | 216.6 | 179.4 |
 | r1_ohm | kOhm | 791.3 | 867.2 | 717.8 |
-| rdac1p_ohm | kOhm | 1976.5 | 2164.8 | 1793.2 |
-| r2_ohm | kOhm | 988.3 | 1082.5 | 896.7 |
-| rdac2p_ohm | kOhm | 3290.8 | 3604.3 | 2985.5 |
-| cd_f | pF | 10.0 | 11.0 | 9.00 |
-| c1_nominal_f | pF | 9.74 | 10.71 | 8.78 |
-| c2_nominal_f | pF | 3.9 | 4.28 | 3.52 |
+| rdac1p_ohm | kOhm | 1977 | 2165 | 1793 |
+| r2_ohm | kOhm | 1977 | 2165 | 1793 |
+| rdac2p_ohm | kOhm | 6581 | 7208 | 5971 |
+| cd_f | pF | 10 | 11 | 9.004 |
+| c1_nominal_f | pF | 9.742 | 10.71 | 8.778 |
+| c2_nominal_f | pF | 3.899 | 4.282 | 3.515 |
 | vcm_v | mV | 299.8 | 299.6 | 299.9 |
-| dacn_q1_v | mV | 599.9 | 599.9 | 600.0 |
-| dacp_q1_v | mV | 0.0681 | 0.0773 | 0.0725 |
-| dac2n_q1_v | mV | 600.0 | 599.9 | 600.0 |
-| dac2p_q1_v | mV | 0.0409 | 0.0465 | 0.0436 |
+| dacn_q1_v | mV | 599.9 | 599.9 | 600 |
+| dacp_q1_v | mV | 0.06812 | 0.07729 | 0.07254 |
+| dac2n_q1_v | mV | 600 | 600 | 600 |
+| dac2p_q1_v | mV | 0.02048 | 0.02325 | 0.02191 |
 | dac1_lag_s | ns | 117.8 | 129.5 | 106.7 |
-| dac2_lag_s | ns | 1.01 | 1.66 | 0.722 |
-| int1_leak_a | nA | -0.0446 | -0.000239 | -1.23 |
-| int2_leak_a | nA | 2.65e-06 | 7.24e-07 | -4.25e-06 |
-| ota1_a0_db | dB | 74.7 | 75.55 | 71.46 |
-| ota1_gbw_hz | MHz | 1.27 | 1.1 | 1.46 |
-| ota1_swing_v | mV | 501.0 | 531.4 | 439.2 |
+| dac2_lag_s | ns | 1.303 | 2.236 | 0.9239 |
+| int1_leak_a | nA | -0.0446 | -0.0002254 | -1.233 |
+| int2_leak_a | nA | -3.398e-06 | 9.377e-06 | 5e-08 |
+| ota1_a0_db | dB | 76.53 | 77.39 | 73.22 |
+| ota1_gbw_hz | MHz | 1.27 | 1.103 | 1.45 |
+| ota1_swing_v | mV | 501.5 | 531.2 | 440.6 |
 | ota2_a0_db | dB | 67.86 | 68.63 | 65.43 |
-| ota2_gbw_hz | MHz | 0.822 | 0.698 | 0.968 |
+| ota2_gbw_hz | MHz | 0.7614 | 0.6447 | 0.9011 |
 | ota2_swing_v | mV | 499.5 | 529.1 | 441.1 |
 | comparator_offset_v | mV | 0 | 0 | 0 |
-| comparator_hysteresis_v | mV | -0.125 | -0.125 | -0.125 |
-| comparator_delay_s | ns | 2.62 | 3.6 | 2.34 |
-| comparator_regeneration_s | ns | 0.148 | 0.201 | 0.146 |
-| comparator_skew_s | ns | 0.201 | 0.334 | 0.137 |
+| comparator_hysteresis_v | mV | -0.1249 | -0.1249 | -0.1249 |
+| comparator_delay_s | ns | 2.616 | 3.602 | 2.345 |
+| comparator_regeneration_s | ns | 0.1478 | 0.2008 | 0.146 |
+| comparator_skew_s | ns | 0.2007 | 0.3335 | 0.1369 |
 | noise_white_v2_hz | 1e-15 V2/Hz | 51.1 | 50.96 | 53.7 |
-| noise_flicker_v2 | 1e-12 V2 | 2.84 | 2.77 | 3.19 |
+| noise_flicker_v2 | 1e-12 V2 | 2.842 | 2.773 | 3.191 |
 
 Without mismatch the n side mirrors the p side, and q low mirrors q high, at every corner. The
 OTAs' offsets read below 1 pV and the comparator's offset reads zero. The comparator_offset
@@ -96,14 +96,14 @@ that ramp rather than a property of the latch; the model takes it as the bench r
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| sndr_db (dB) | at least 72, stretch 78 | 83.2 | 83.3 | 82.8 |
-| dc_agree_pct (% FS) | at most 0.5 | 0.0111 | 0.0017 | 0.0106 |
-| model at +70 mV (mV) | | 69.822 | 69.833 | 68.759 |
-| whole circuit at +70 mV (mV) | | 69.800 | 69.836 | 68.738 |
+| sndr_db (dB) | at least 72, stretch 78 | 83.3 | 83.1 | 82.8 |
+| dc_agree_pct (% FS) | at most 0.5 | 0.0065 | 0.0014 | 0.0301 |
+| model at +70 mV (mV) | | 69.824 | 69.834 | 68.761 |
+| whole circuit at +70 mV (mV) | | 69.836 | 69.836 | 68.701 |
 | C1 by the bank law against C1 at the word (%) | | +0.024 | +0.090 | -0.031 |
-| bench run (minutes) | | 7.3 | 7.0 | 7.4 |
+| bench run (minutes) | | 6.2 | 6.4 | 6.1 |
 
-The whole-circuit run takes most of the bench's time: 400 to 490 s of CPU for its 335 clocks,
+The whole-circuit run takes most of the bench's time: 355 to 373 s of CPU for its 335 clocks,
 against about 2.5 minutes for the block runs and 15 s for the model's 2^19 clocks.
 
 The DC benches' own figures, in the Results table of the README, give a second check at the
@@ -111,9 +111,9 @@ levels that the model bench leaves to them:
 
 | % FS | -0.7 FS, model | -0.7 FS, dc_neg | 0 FS, model | 0 FS, dc_zero |
 |---|---|---|---|---|
-| tt | +0.098 | +0.09 | -0.027 | -0.02 |
-| slow | +0.145 | run stopped | -0.002 | run stopped |
-| fast | -0.426 | -0.42 | -0.556 | -0.55 |
+| tt | +0.097 | +0.09 | -0.027 | -0.04 |
+| slow | +0.143 | +0.16 | -0.008 | 0.00 |
+| fast | -0.429 | -0.42 | -0.556 | -0.55 |
 
 ## What the model leaves out
 
@@ -129,7 +129,7 @@ converts, the far plates of one half of the tuning bank rest at vref and those o
 half at vss, so each off switch of the bank leaks the opposite way in the two halves. The
 leakage moves the input by about -1.1 mV, most of the -0.55% FS that dc_zero reads at fast.
 Without its leakage term the model read 0.56% FS above the whole circuit at fast; with it the
-two agree within 0.02% FS.
+two agree within 0.03% FS.
 
 ## Plots
 
@@ -152,5 +152,5 @@ patched copy:
 
 | corner | R2 read | word | sndr_db | dc_agree_pct |
 |---|---|---|---|---|
-| tt | 99.0 kOhm | 15 | 62.4 | 0.042 |
-| fast | 89.8 kOhm | 26 | 64.2 | 0.101 |
+| tt | 197.8 kOhm | 16 | 63.8 | 0.036 |
+| fast | 179.4 kOhm | 27 | 62.1 | 0.019 |
