@@ -28,8 +28,8 @@ vground vcm 0 0.3
 xdac q qb 0 0 0 vref 0 dacp dacn dac2p dac2n vdd dac
 rdacp dacp vcm 2meg
 rdacn dacn vcm 2meg
-rdac2p dac2p vcm 6.67meg
-rdac2n dac2n vcm 6.67meg
+rdac2p dac2p vcm 8.33meg
+rdac2n dac2n vcm 8.33meg
 xlogicp qlogic q vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
 xlogicn qlogic q 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
 cwireq q 0 20f

@@ -31,8 +31,8 @@ xrdacn2 rdacn1 rdacn2 0 rppd w=0.5u l=778.5u b=0
 xrdacn3 rdacn2 rdacn3 0 rppd w=0.5u l=778.5u b=0
 xrdacn4 rdacn3 rdacn4 0 rppd w=0.5u l=778.5u b=0
 xrdacn5 rdacn4 virtual 0 rppd w=0.5u l=778.5u b=0
-xrdac2p dac2p virtual 0 rppd w=0.5u l=12960u b=0
-xrdac2n dac2n virtual 0 rppd w=0.5u l=12960u b=0
+xrdac2p dac2p virtual 0 rppd w=0.5u l=16200u b=0
+xrdac2n dac2n virtual 0 rppd w=0.5u l=16200u b=0
 
 * inject a test current into one output at a time, AC only
 iprobe1 0 dacp dc 0 ac 0

@@ -31,10 +31,10 @@ rreset resetsource rst 50
 
 * x1 about 0.3 V through the first integrator's output impedance: x2 ramps to -0.3 V,
 * holds for five strobes, ramps back to zero, holds, ramps to +0.3 V and holds
-vx1p x1sourcep 0 pwl(0 0.3 14u 0.3 14.01u 0.38 29u 0.38 29.01u 0.3 49u 0.3 49.01u 0.22 64u 0.22 64.01u 0.3
-+ 84u 0.3 84.01u 0.22 99u 0.22 99.01u 0.3)
-vx1n x1sourcen 0 pwl(0 0.3 14u 0.3 14.01u 0.22 29u 0.22 29.01u 0.3 49u 0.3 49.01u 0.38 64u 0.38 64.01u 0.3
-+ 84u 0.3 84.01u 0.38 99u 0.38 99.01u 0.3)
+vx1p x1sourcep 0 pwl(0 0.3 14u 0.3 14.01u 0.4 29u 0.4 29.01u 0.3 49u 0.3 49.01u 0.2 64u 0.2 64.01u 0.3
++ 84u 0.3 84.01u 0.2 99u 0.2 99.01u 0.3)
+vx1n x1sourcen 0 pwl(0 0.3 14u 0.3 14.01u 0.2 29u 0.2 29.01u 0.3 49u 0.3 49.01u 0.4 64u 0.4 64.01u 0.3
++ 84u 0.3 84.01u 0.4 99u 0.4 99.01u 0.3)
 rx1p x1sourcep x1p 2k
 rx1n x1sourcen x1n 2k
 cx1p x1p 0 60f

@@ -51,8 +51,8 @@ xswitchp r1p vdd vgp 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 xswitchn r1n vdd vgn 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdacp level vgp 0 rppd w=0.5u l=3892u b=0
 xdacn level vgn 0 rppd w=0.5u l=3892u b=0
-xnextp outp level 0 rppd w=0.5u l=3892u b=0
-xnextn outn level 0 rppd w=0.5u l=3892u b=0
+xnextp outp level 0 rppd w=0.5u l=4865u b=0
+xnextn outn level 0 rppd w=0.5u l=4865u b=0
 
 * wire loads as in int1
 xwirevgp vgp 0 cparasitic c=40f

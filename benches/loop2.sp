@@ -42,10 +42,10 @@ lholdp holdp vgp 1e12
 lholdn holdn vgn 1e12
 
 * input and DAC resistors
-xinputp level vgp 0 rppd w=0.5u l=3892u b=0
-xinputn level vgn 0 rppd w=0.5u l=3892u b=0
-xdacp level vgp 0 rppd w=0.5u l=12960u b=0
-xdacn level vgn 0 rppd w=0.5u l=12960u b=0
+xinputp level vgp 0 rppd w=0.5u l=4865u b=0
+xinputn level vgn 0 rppd w=0.5u l=4865u b=0
+xdacp level vgp 0 rppd w=0.5u l=16200u b=0
+xdacn level vgn 0 rppd w=0.5u l=16200u b=0
 
 * load with the comparator, clock low
 xcomparator outp outn 0 0 q qb vdd 0 comparator

@@ -82,8 +82,8 @@ xcopyn2 copyn1 copyn2 0 rppd w=0.5u l=778.5u b=0
 xcopyn3 copyn2 copyn3 0 rppd w=0.5u l=778.5u b=0
 xcopyn4 copyn3 copyn4 0 rppd w=0.5u l=778.5u b=0
 xcopyn5 copyn4 endn 0 rppd w=0.5u l=778.5u b=0
-xcopy2p copy2p end2p 0 rppd w=0.5u l=12960u b=0
-xcopy2n copy2n end2n 0 rppd w=0.5u l=12960u b=0
+xcopy2p copy2p end2p 0 rppd w=0.5u l=16200u b=0
+xcopy2n copy2n end2n 0 rppd w=0.5u l=16200u b=0
 vsenseendp endp level 0
 vsenseendn endn level 0
 vsenseend2p end2p level 0

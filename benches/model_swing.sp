@@ -13,8 +13,8 @@ xsecondspare secondspare secondspare vdd vdd sg13_lv_pmos w=3.4u l=4u ng=2 as=1.
 
 * ota1 loaded by R2 into int2's virtual ground
 xfirst firstinp firstinn firstoutp firstoutn level firstib vdd 0 ota1
-xnextp firstoutp level 0 rppd w=0.5u l=3892u b=0
-xnextn firstoutn level 0 rppd w=0.5u l=3892u b=0
+xnextp firstoutp level 0 rppd w=0.5u l=4865u b=0
+xnextn firstoutn level 0 rppd w=0.5u l=4865u b=0
 
 * ota2 loaded by the comparator, clock low
 xsecond secondinp secondinn secondoutp secondoutn level secondib vdd 0 ota2

@@ -12,8 +12,8 @@ xotatwo ib2 ib2 vdd vdd sg13_lv_pmos w=3.4u l=4u ng=8 as=1.156p ad=1.156p ps=7.4
 
 * place the amplifier with its resistive and capacitive load
 xota inp inn outp outn level ib otavdd 0 ota1
-xnextp outp level 0 rppd w=0.5u l=3892u b=0
-xnextn outn level 0 rppd w=0.5u l=3892u b=0
+xnextp outp level 0 rppd w=0.5u l=4865u b=0
+xnextn outn level 0 rppd w=0.5u l=4865u b=0
 xloadp outp 0 cap_cmim w=44.7u l=44.7u
 xloadn outn 0 cap_cmim w=44.7u l=44.7u
 

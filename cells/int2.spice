@@ -2,12 +2,12 @@
 .subckt int2 x1p x1n x2p x2n rst w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vcm ib dac2p dac2n vdd vss
 
 * input resistors R2
-xr2p x1p sp vss rppd w=0.5u l=3892u b=0 $ 2.0 MOhm: k2 = T / (R2 C2) = 0.5 keeps x2 150 mV off ground at full scale
-xr2n x1n sn vss rppd w=0.5u l=3892u b=0
+xr2p x1p sp vss rppd w=0.5u l=4865u b=0 $ 2.5 MOhm: k2 = T / (R2 C2) = 0.4 keeps x2 150 mV off ground at full scale
+xr2n x1n sn vss rppd w=0.5u l=4865u b=0
 
 * DAC resistors Rdac2, crossed so that the direct path adds to the double integral
-xrdp dac2p sn vss rppd w=0.5u l=12960u b=0 $ 6.67 MOhm: kd2 = 1.5 k1 k2
-xrdn dac2n sp vss rppd w=0.5u l=12960u b=0
+xrdp dac2p sn vss rppd w=0.5u l=16200u b=0 $ 8.33 MOhm: kd2 = 1.5 k1 k2
+xrdn dac2n sp vss rppd w=0.5u l=16200u b=0
 
 * amplifier; sp is its inverting input for x2p
 xota sn sp x2p x2n vcm ib vdd vss ota2

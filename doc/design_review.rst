@@ -220,7 +220,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - At +-1.03 FS through the electrode model, x2p or x2n comes within 27 mV of ground at slow
        and 51 mV at fast, where ota2's NMOS output device leaves saturation. The conversion
        still reads within -0.67 to +0.14% FS.
-     - Because the comparator reads only the sign of x2, the second integrator's gain is halved:
-       R2 and Rdac2 are twice as long, and int2's nominal time constant is 2T.
+     - Because the comparator reads only the sign of x2, the second integrator's gain is 0.4 of
+       its first value: R2 and Rdac2 are 2.5 times as long, and int2's nominal time constant is 2.5T.
      - ``make range`` (``doc/range.md``)
-     - open after three attempts: 134 mV at fast, +1.03 FS (``make range``, schematic)
+     - closed: at least 164 mV over both corners and signs (``make range``, schematic)

@@ -215,7 +215,7 @@ schematic runs at the typical corner unless a corner is given.
      - The bench keeps ngspice's standard output and error apart and checks both for errors, with tests.
    * - At +-1.03 FS through the electrode model, x2p or x2n came within 27 mV of ground at slow and 51 mV at fast (``make range``), against 150 mV for ota2's output devices.
      - The second integrator's gain sets x2's swing, and the loop needs only its sign.
-     - R2 and Rdac2 are twice as long (2 MOhm and 6.67 MOhm), which halves int2's gain and keeps the DAC ratio. On copies of the range decks a factor of 1/0.6 gave 135 mV at slow, +1.03 FS, and a factor of 2 gave 187 mV there and 159 mV at fast, -1.03 FS. The factor of 2 is adopted: int2's nominal time constant is now 2T, as int1's, and the tune fit holds both to 2T (``rebtune/post.py``). After the change the tune bench read tau2 -0.37% and word 16 at tt, as before. ``make range`` then read 134 mV at fast, +1.03 FS, the one case the copies had not run, so the row stays open. The OTA loads in the loop1, ota_char and model benches, the DAC loads in the comparator, dac and model benches, and the kick bench's x1 step follow, the last doubled so that x2 still reaches +-0.3 V. ota2's phase margin fell from 70.7 to 66.5 degrees at tt, because the longer resistors load the virtual grounds less.
+     - R2 and Rdac2 are 2.5 times as long (2.5 MOhm and 8.33 MOhm), which lowers int2's gain to 0.4 and keeps the DAC ratio. On copies of the range decks a factor of 1/0.6 gave 135 mV at slow, +1.03 FS, and a factor of 2 gave 187 mV there and 159 mV at fast, -1.03 FS. The factor of 2 was then put in the design, and ``make range`` read 134 mV at fast, +1.03 FS, the one case the copies had not run (CI run of commit 631fd4e). A factor of 2.5 gave 164 to 196 mV over both corners and signs, and it is adopted: int2's nominal time constant is now 2.5T, and the tune fit holds int1 to 2T and int2 to 2.5T (``rebtune/post.py``). After the change the tune bench read tau2 -0.36% and word 16 at tt, as before. The OTA loads in the loop1, ota_char and model benches, the DAC loads in the comparator, dac and model benches, and the kick bench's x1 step follow, the last raised so that x2 still reaches +-0.3 V. ota2's phase margin fell from 70.7 to 65.3 degrees at tt, because the longer resistors load the virtual grounds less, and the DAC outputs' edge match at slow rose from 0.87 to 1.87 ns (limit 2 ns), because Rdac2's own capacitance slows the DAC2 edges.
    * - The power-down current at fast was still 200 nA with the comparator asleep (wake bench), against the stretch row's 100 nA.
      - A power-down transient at fast and 70 C with a probe in each block's supply read 29 nA in int1, 12 nA in int2, 26 nA in the comparator, 15 nA in the DAC and 94 nA in the 24 kit cells between the logic and the analog blocks. In power-down each amplifier's bias line floated a little below vdd on its reference diode (1.23 V on ib1), so the amplifiers mirrored the off sink switch's leakage. The rest is the subthreshold and junction leakage of minimum-length devices: 1 to 4 nA each at fast and 70 C, spread over the comparator's logic, the DAC drivers and the kit cells, with 6.7 nA in each double-strength buffer.
      - A PMOS switch in the bias cell parks ib1 and ib2 at vdd in power-down, and one in the comparator parks its reference line in sleep (18 nA less). The word and pin lines use single-strength buffers and inverters (26 nA less). The wake bench then read 151 nA at fast. The row stays open (``signoff/pending``): what is left has no single source, and the tuner logic's own 215 kit cells, which d_cosim does not simulate, would add to it.

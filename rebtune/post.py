@@ -19,13 +19,13 @@ DECISION_RANGE = 20e-3
 OVERLOAD_LEVEL = 0.3
 
 # DAC resistor against input resistor: R1 is two rppd units of Rdac1's five, R2 and Rdac2 are
-# single rppd strips of 3892 um and 12960 um
+# single rppd strips of 4865 um and 16200 um
 FIRST_DAC_RATIO = 2 / 5
-SECOND_DAC_RATIO = 3892 / 12960
+SECOND_DAC_RATIO = 4865 / 16200
 
 # nominal R1 C1 and R2 C2
 FIRST_TAU = 2 * CLOCK_PERIOD
-SECOND_TAU = 2 * CLOCK_PERIOD
+SECOND_TAU = 2.5 * CLOCK_PERIOD
 
 
 def run_folder():

@@ -212,8 +212,8 @@ def tuned_waves(first_tau, second_tau):
     return waves
 
 
-def test_both_integrators_are_held_to_twice_the_clock_period():
-    figures = post.time_constants(tuned_waves(2 * CLOCK_PERIOD, 2 * CLOCK_PERIOD))
+def test_integrators_are_held_to_two_and_two_and_a_half_clock_periods():
+    figures = post.time_constants(tuned_waves(2 * CLOCK_PERIOD, 2.5 * CLOCK_PERIOD))
     print(f"tau: {figures['tau1_err_pct']:.3f} % and {figures['tau2_err_pct']:.3f} % at nominal")
     assert figures["tau1_err_pct"] == pytest.approx(0, abs=0.05)
     assert figures["tau2_err_pct"] == pytest.approx(0, abs=0.05)
@@ -222,12 +222,12 @@ def test_both_integrators_are_held_to_twice_the_clock_period():
 
 @pytest.mark.parametrize("first, second, worst", [(1.03, 0.98, 3.0), (0.98, 1.03, 3.0), (1.01, 0.96, -4.0)])
 def test_tau_error_is_the_worse_integrator_in_both_orders(first, second, worst):
-    figures = post.time_constants(tuned_waves(first * 2 * CLOCK_PERIOD, second * 2 * CLOCK_PERIOD))
+    figures = post.time_constants(tuned_waves(first * 2 * CLOCK_PERIOD, second * 2.5 * CLOCK_PERIOD))
     assert figures["tau_err_pct"] == pytest.approx(worst, abs=0.05)
 
 
-def test_a_second_integrator_at_one_clock_period_reads_half():
-    figures = post.time_constants(tuned_waves(2 * CLOCK_PERIOD, CLOCK_PERIOD))
+def test_a_second_integrator_at_half_its_time_constant_reads_half():
+    figures = post.time_constants(tuned_waves(2 * CLOCK_PERIOD, 1.25 * CLOCK_PERIOD))
     assert figures["tau2_err_pct"] == pytest.approx(-50, abs=0.05)
 
 

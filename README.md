@@ -174,7 +174,7 @@ is the label beside the device. The figures are schematic unless marked.
 | `ota1` | two-stage Miller, PMOS pair 250/4 (1000 µm² each), cascoded NMOS loads, continuous CMFB, 14 µA | A0 74.7 dB (75.5 / 71.5), PM 72° (77 / 66) and CM PM 72° (75 / 66) over bank words 0 and 31 on the bias cell, block noise 2.8 µVrms, offset sigma 0.23 mV | `loop1`, `ota_char` |
 | `c1bank` | C1(w) = 9.77 pF (0.7 + 0.6 w/31), 189 fF units, unused units shorted | 6.81 / 9.64 / 12.67 pF at w = 0 / 15 / 31 | bank transient |
 | `cscbank` | two half banks of C1(w)/10; fixed part of 34 units and a 3.36 fF trim unit, which with the near plates' 25 fF of drawn wiring make 35.5 units | Csc/C1 on the extraction 0.0979 / 0.0987 / 0.0987 at w = 0 / 16 / 31 | `layout/balance.py` |
-| `int2` | ota2, R2 = 2 MΩ, Rdac2 = 6.67 MΩ (crossed), two `c2bank`, reset switches | R2 C2 follows the word of the search | `tune` |
+| `int2` | ota2, R2 = 2.5 MΩ, Rdac2 = 8.33 MΩ (crossed), two `c2bank`, reset switches | R2 C2 follows the word of the search | `tune` |
 | `ota2` | the same topology at 6 µA, PMOS pair 50/4 | PM 73° (77 / 68), CM PM 72° (76 / 67) over words 0 and 31 | `loop2` |
 | `c2bank` | C2(w) = 3.91 pF (0.7 + 0.6 w/31), 75.7 fF units | | |
 | `comparator` | resistor-loaded preamplifier (gain about 8, 4 µA, off in sleep), PMOS-input StrongARM, NAND SR latch | decision 2.58 ns at 1 mV (3.54 / 2.31), spread 0.73 ns, offset sigma 0.995 mV; kick at x2 on int2 1.75 mV (0.14 / 3.00) | `comparator`, `kick` |

@@ -144,7 +144,7 @@ The plots come from `make model-plots`, which runs the bench at the three corner
 
 ## Planted fault
 
-`tests/faults/int2_r2_decimal.patch` draws R2 389.2 um long instead of 3892 um. The model
+`tests/faults/int2_r2_decimal.patch` draws R2 486.5 um long instead of 4865 um. The model
 reads R2 through int2 at a tenth of its value and its SNDR falls below the specification's
 72 dB, while the whole circuit still converts +70 mV close to the model. The `[[fault]]`
 entry `int2_r2_decimal` holds the sndr row to it. From `signoff sim` of the model bench on a
