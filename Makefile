@@ -73,7 +73,7 @@ crossings: setup
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings
 	@echo "crossings: table in build/crossings/spec/table.md"
 
-# Run the whole circuit at full scale and in overload at slow and fast, outside CI; about an hour on six cores
+# Run the whole circuit at full scale and in overload at slow and fast, outside CI; about 25 minutes on six cores
 range: setup logic extract
 	$(SIGNOFF) validate range/range.toml
 	@echo "range: +-1.04 FS and a 1 ms overload at the slow and fast corners"

@@ -26,7 +26,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
        capacitance, far plates switched between VREF and VSS on two phases, and the balance
        equation in the cell's comment.
      - tune bench (tau row)
-     - closed: tau -0.39% (word 16), -0.92% (word 7) and -1.28% (word 27) at tt,
+     - closed: tau -0.36% (word 16), -0.88% (word 7) and -1.24% (word 27) at tt,
        slow and fast on the extracted int1
 
    * - R2
@@ -152,8 +152,8 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - ``xtrtol=7`` and ``chgtol=1e-13`` in every whole-circuit deck, a 1 us step limit for
        convert, DC and wake. The tune figures move by less than 0.1 mV at x1 and 0.1% in tau.
      - convert's cpu_s_per_clock
-     - closed: 0.81 s a clock alone at tt (convert, 1.31 ms, commit 631fd4e), against 1.0 s
-       (``doc/failures.rst``)
+     - open after three attempts: 0.81 to 1.14 s a clock alone at tt (convert, 1.31 ms) with the
+       same count of iterations, against 1.0 s (``doc/failures.rst``)
    * - C2
      - high
      - The conversion stopped with 'timestep too small' at a falling clock edge at fast.
@@ -172,7 +172,7 @@ that covers it is not built yet and the row is listed in ``signoff/pending``.
      - A resistor-loaded preamplifier (gain about eight) between x2 and the latch, biased only
        while the comparator is clocked, with 250 fF holding its outputs.
      - ``kick`` bench on int2, comparator rows
-     - open after three attempts: 1.76 mV at tt, 0.14 mV at slow and 3.0 mV at fast over
+     - open after three attempts: 1.57 mV at tt, 0.12 mV at slow and 2.68 mV at fast over
        x2 = +-0.3 V, against the plan's 1 mV; for x2 at full scale see F1
    * - C4
      - high

@@ -381,7 +381,15 @@ tt``, 335 clocks, ``rusage all``), one run after the other on 2026-12-20:
      - 219
      - 271
      - 0.81
+   * - commit 183ae8a (R2 = 2.5 MOhm), 1.5 hours later
+     - 33,081
+     - 1,878
+     - 119,447
+     - 313
+     - 382
+     - 1.14
 
-The two circuits take the same number of iterations; the newer one spends less time in device
-evaluation for each. The same deck of commit 788ab7c had cost 1.15 s a clock alone earlier that
-day, so the machine's own speed moves this figure by up to a fifth.
+Every run takes the same number of iterations within 0.4%, and only the time spent in device
+evaluation for each moves. The deck of commit 788ab7c had cost 1.15 s a clock alone earlier
+that day, so this figure follows the machine's own speed by up to a quarter, and the row stays
+open in ``signoff/pending``.

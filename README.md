@@ -34,12 +34,12 @@ Open rows and their reasons are in `signoff/pending`.
 | row | limit | tt | slow | fast | netlist | state |
 |---|---|---|---|---|---|---|
 | function_typical: +0.9 FS, sinc2 of bs against the pin voltage | ±1.5% FS | -0.095 | | | extracted int1 | met |
-| function: the same at every corner | ±1.5% FS | -0.095 | -0.077 | -0.64 | extracted int1 | met |
+| function: the same at every corner | ±1.5% FS | -0.095 | -0.095 | -0.64 | extracted int1 | met |
 | dc_neg / dc_zero / dc_pos, -0.7 / 0 / +0.7 FS from 1 kΩ | ±1.5% FS | +0.09 / -0.04 / -0.16 | +0.16 / 0.00 / -0.13 | -0.42 / -0.55 / -0.68 | extracted int1 | met |
-| the same, six mismatch samples at tt | ±1.5% FS | -0.06 to +0.33 / -0.20 to +0.22 / -0.36 to +0.17 | | | extracted int1 | met |
-| tau: tuned RC against nominal (word) | ±6% | -0.37 (16) | -0.89 (7) | -1.24 (27) | extracted int1 | met |
-| tau_mismatch: six samples at tt | ±6% | -2.28 to +0.52 | | | extracted int1 | met |
-| tune_drift: word found at one end of 0 to 70 C, used at the other | ±6% | | -3.18 | -2.48 | extracted int1 | met |
+| the same, six mismatch samples at tt | ±1.5% FS | -0.06 to +0.35 / -0.20 to +0.24 / -0.36 to +0.17 | | | extracted int1 | met |
+| tau: tuned RC against nominal (word) | ±6% | -0.36 (16) | -0.88 (7) | -1.24 (27) | extracted int1 | met |
+| tau_mismatch: six samples at tt | ±6% | -2.34 to -0.36 | | | extracted int1 | met |
+| tune_drift: word found at one end of 0 to 70 C, used at the other | ±6% | | -3.18 | -2.49 | extracted int1 | met |
 | cold_wake | ≤ 200 µs | 138 | 138 | 138 | extracted int1 | met |
 | warm_wake | ≤ 30 µs | 16.4 | 16.4 | 16.4 | extracted int1 | met |
 | ready_after_valid: ready margin, worst wake | ≥ 0 µs | 3.9 | 3.9 | 3.9 | extracted int1 | met |
@@ -48,24 +48,24 @@ Open rows and their reasons are in `signoff/pending`.
 | noise, 0.5-250 Hz, worst of 0 and 70 C (.noise estimate), int1 with the bias, vcm and input filter cells | ≤ 10 µVrms | 5.97 | 6.23 | 5.81 | extracted int1 | met |
 | the same on int1 alone (`signoff/int1.toml`) | ≤ 10 µVrms | 5.99 | 6.23 | 5.86 | extracted | met |
 | ota1_pm / ota1_cm_pm, worse of words 0 and 31, bias cell | ≥ 50° | 71 / 71 | 76 / 75 | 65 / 65 | schematic | met |
-| ota2_pm / ota2_cm_pm, the same | ≥ 50° | 67 / 68 | 70 / 72 | 61 / 63 | schematic | met |
-| int1 step overshoot (printed) | | 17.8% | 16.0% | 21.0% | extracted | shown |
+| ota2_pm / ota2_cm_pm, the same | ≥ 50° | 65 / 67 | 69 / 71 | 60 / 61 | schematic | met |
+| int1 step overshoot (printed) | | 18.1% | 16.3% | 21.3% | extracted | shown |
 | bias_start | ≤ 10 µs | 0.45 | 0.46 | 0.45 | schematic | met |
 | por_release / por_trip, and six samples at tt and slow | ≤ 80 µs / ≤ 0.93 V | 2.1 / 0.74 | 3.3 / 0.87 (3.4 / 0.88) | 1.3 / 0.57 | schematic | met |
-| ota1_gain / ota1_noise / ota1_offset (sigma of six) | ≥ 70 dB / ≤ 4 µVrms / ≤ 0.4 mV | 76.5 / 2.80 / 0.11 | 77.4 / 2.77 | 73.2 / 2.88 | schematic | met |
+| ota1_gain / ota1_noise / ota1_offset (sigma of six) | ≥ 70 dB / ≤ 4 µVrms / ≤ 0.4 mV | 76.9 / 2.80 / 0.11 | 77.8 / 2.77 | 73.6 / 2.88 | schematic | met |
 | comparator decision at 1 mV / spread | ≤ 10 ns / ≤ 5 ns | 2.75 / 0.73 | 3.81 / 0.97 | 2.43 / 0.71 | schematic | met |
-| comparator kick at x2, on int2 | ≤ 1 mV | 1.63 | 0.12 | 2.78 | schematic | open |
+| comparator kick at x2, on int2 | ≤ 1 mV | 1.57 | 0.12 | 2.68 | schematic | open |
 | comparator offset (sigma of twelve samples at tt) | ≤ 1.5 mV | 0.94 | | | schematic | met |
-| dac Ron P / N, edge match | ≤ 1 kΩ, ≤ 2 ns | 312 / 450, 0.67 | 618 / 557, 1.54 | 193 / 437, 0.44 | schematic | met |
-| pd_current (stretch) | ≤ 100 nA | 13 | 7.2 | 151 | extracted int1 | missed at fast |
+| dac Ron P / N, edge match | ≤ 1 kΩ, ≤ 2 ns | 312 / 450, 0.79 | 618 / 557, 1.87 | 193 / 437, 0.49 | schematic | met |
+| pd_current (stretch) | ≤ 100 nA | 14 | 7.6 | 151 | extracted int1 | missed at fast |
 | int1: DRC, LVS, noise row | 0, match | 0 errors, match | | | extracted | met |
-| sndr (sndr_stretch): -6 dBFS, 40 Hz, 0.5-250 Hz | ≥ 72 dB (78) | 83.3 | 83.1 | 82.8 | model | met (met) |
-| model_dc: model against the whole circuit at +0.35 FS | ≤ 0.5% FS | 0.006 | 0.001 | 0.030 | model, extracted int1 | met |
+| sndr (sndr_stretch): -6 dBFS, 40 Hz, 0.5-250 Hz | ≥ 72 dB (78) | 83.3 | 83.0 | 82.9 | model | met (met) |
+| model_dc: model against the whole circuit at +0.35 FS | ≤ 0.5% FS | 0.007 | 0.001 | 0.030 | model, extracted int1 | met |
 | logic_bench / logic_reset: failed checks / outputs unknown after reset | 0 / 0 | 0 / 0 of 103 checks | | | RTL in Icarus | met |
 | logic_slack: worst setup or hold slack, 5% derate / logic_route: violations | ≥ 0 ns / 0 | 0.124 / 0 | 0.294 (hold) | 0.124 (hold) | routed, the flow's extraction | met |
 
 The whole-circuit figures take the extracted int1 with every other block as a schematic. A
-typical conversion costs 0.81 s of CPU a clock with the run alone (convert, tt, commit 631fd4e). pd_current at
+typical conversion costs 0.81 to 1.14 s of CPU a clock with the run alone (convert, tt), as the machine's speed varies. pd_current at
 tt and slow is printed by the wake bench, and the row judges fast alone. The full-range and
 overload records are in `doc/range.md`.
 
@@ -94,7 +94,7 @@ make test       # every test and the whole sign-off of each configuration
 
 `make test` runs the measurement tests, the logic testbench and `signoff run` on each
 configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
-`make test` and prints the wall time: 2,525 s on eight cores from a clean clone with an empty
+`make test` and prints the wall time: 2,797 s on eight cores from a clean clone with an empty
 HOME on 2026-12-20, ending SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune. `make crossings` runs the block benches once at nine
 crossed corners (`doc/crossings.md`), `make range` runs the full-scale and overload records
 (`doc/range.md`), and `make layout` draws int1 into `build/layout/int1.gds`.

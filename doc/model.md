@@ -52,7 +52,7 @@ the bench with an error.
 
 ## Parameters and figures
 
-From the model bench's runs in the CI run of 2026-12-20 (`.ci/run`, commit 631fd4e), extracted
+From the model bench's runs in the CI run of 2026-12-20 (`.ci/run`, commit 183ae8a), extracted
 int1 and every other block as a schematic:
 
 | parameter | unit | tt | slow | fast |
@@ -61,8 +61,8 @@ int1 and every other block as a schematic:
 | rp_ohm | kOhm | 197.8 | 216.6 | 179.4 |
 | r1_ohm | kOhm | 791.3 | 867.2 | 717.8 |
 | rdac1p_ohm | kOhm | 1977 | 2165 | 1793 |
-| r2_ohm | kOhm | 1977 | 2165 | 1793 |
-| rdac2p_ohm | kOhm | 6581 | 7208 | 5971 |
+| r2_ohm | kOhm | 2471 | 2706 | 2241 |
+| rdac2p_ohm | kOhm | 8227 | 9010 | 7464 |
 | cd_f | pF | 10 | 11 | 9.004 |
 | c1_nominal_f | pF | 9.742 | 10.71 | 8.778 |
 | c2_nominal_f | pF | 3.899 | 4.282 | 3.515 |
@@ -70,16 +70,16 @@ int1 and every other block as a schematic:
 | dacn_q1_v | mV | 599.9 | 599.9 | 600 |
 | dacp_q1_v | mV | 0.06812 | 0.07729 | 0.07254 |
 | dac2n_q1_v | mV | 600 | 600 | 600 |
-| dac2p_q1_v | mV | 0.02048 | 0.02325 | 0.02191 |
+| dac2p_q1_v | mV | 0.01639 | 0.01861 | 0.01758 |
 | dac1_lag_s | ns | 117.8 | 129.5 | 106.7 |
-| dac2_lag_s | ns | 1.303 | 2.236 | 0.9239 |
-| int1_leak_a | nA | -0.0446 | -0.0002254 | -1.233 |
-| int2_leak_a | nA | -3.398e-06 | 9.377e-06 | 5e-08 |
-| ota1_a0_db | dB | 76.53 | 77.39 | 73.22 |
-| ota1_gbw_hz | MHz | 1.27 | 1.103 | 1.45 |
-| ota1_swing_v | mV | 501.5 | 531.2 | 440.6 |
+| dac2_lag_s | ns | 1.447 | 2.523 | 1.023 |
+| int1_leak_a | nA | -0.0447 | -0.000192 | -1.233 |
+| int2_leak_a | nA | 3.508e-06 | 2.617e-06 | 1.445e-05 |
+| ota1_a0_db | dB | 76.95 | 77.81 | 73.62 |
+| ota1_gbw_hz | MHz | 1.266 | 1.1 | 1.445 |
+| ota1_swing_v | mV | 501.5 | 531 | 440.8 |
 | ota2_a0_db | dB | 67.86 | 68.63 | 65.43 |
-| ota2_gbw_hz | MHz | 0.7614 | 0.6447 | 0.9011 |
+| ota2_gbw_hz | MHz | 0.7326 | 0.6191 | 0.8687 |
 | ota2_swing_v | mV | 499.5 | 529.1 | 441.1 |
 | comparator_offset_v | mV | 0 | 0 | 0 |
 | comparator_hysteresis_v | mV | -0.1249 | -0.1249 | -0.1249 |
@@ -96,14 +96,14 @@ that ramp rather than a property of the latch; the model takes it as the bench r
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| sndr_db (dB) | at least 72, stretch 78 | 83.3 | 83.1 | 82.8 |
-| dc_agree_pct (% FS) | at most 0.5 | 0.0065 | 0.0014 | 0.0301 |
-| model at +70 mV (mV) | | 69.824 | 69.834 | 68.761 |
+| sndr_db (dB) | at least 72, stretch 78 | 83.3 | 83.0 | 82.9 |
+| dc_agree_pct (% FS) | at most 0.5 | 0.0065 | 0.0014 | 0.0303 |
+| model at +70 mV (mV) | | 69.823 | 69.834 | 68.762 |
 | whole circuit at +70 mV (mV) | | 69.836 | 69.836 | 68.701 |
 | C1 by the bank law against C1 at the word (%) | | +0.024 | +0.090 | -0.031 |
-| bench run (minutes) | | 6.2 | 6.4 | 6.1 |
+| bench run (minutes) | | 7.4 | 7.7 | 7.6 |
 
-The whole-circuit run takes most of the bench's time: 355 to 373 s of CPU for its 335 clocks,
+The whole-circuit run takes most of the bench's time: 430 to 450 s of CPU for its 335 clocks,
 against about 2.5 minutes for the block runs and 15 s for the model's 2^19 clocks.
 
 The DC benches' own figures, in the Results table of the README, give a second check at the
@@ -111,7 +111,7 @@ levels that the model bench leaves to them:
 
 | % FS | -0.7 FS, model | -0.7 FS, dc_neg | 0 FS, model | 0 FS, dc_zero |
 |---|---|---|---|---|
-| tt | +0.097 | +0.09 | -0.027 | -0.04 |
+| tt | +0.096 | +0.09 | -0.027 | -0.04 |
 | slow | +0.143 | +0.16 | -0.008 | 0.00 |
 | fast | -0.429 | -0.42 | -0.556 | -0.55 |
 
@@ -147,10 +147,11 @@ The plots come from `make model-plots`, which runs the bench at the three corner
 `tests/faults/int2_r2_decimal.patch` draws R2 486.5 um long instead of 4865 um. The model
 reads R2 through int2 at a tenth of its value and its SNDR falls below the specification's
 72 dB, while the whole circuit still converts +70 mV close to the model. The `[[fault]]`
-entry `int2_r2_decimal` holds the sndr row to it. From `signoff sim` of the model bench on a
-patched copy:
+entry `int2_r2_decimal` holds the sndr row to it. From the fault's run in the CI run of
+2026-12-20 (commit 183ae8a):
 
 | corner | R2 read | word | sndr_db | dc_agree_pct |
 |---|---|---|---|---|
-| tt | 197.8 kOhm | 16 | 63.8 | 0.036 |
-| fast | 179.4 kOhm | 27 | 62.1 | 0.019 |
+| tt | 247.2 kOhm | 16 | 62.0 | 0.001 |
+| slow | 270.7 kOhm | 7 | 61.1 | 0.105 |
+| fast | 224.3 kOhm | 27 | 63.7 | 0.001 |
