@@ -2,7 +2,7 @@
 
 The search balances the first integrator's reference charge, four clocks of (VREF/2)/Rdac1,
 against four packets of Csc(w) VREF, so that Rdac1 Csc(w) = T/2 and R1 C1(w) = 2 T. C2 and Csc
-follow the same word, so R2 C2(w) = T holds to the resistor and capacitor ratios. The fixed
+follow the same word, so R2 C2(w) = 2.5 T holds to the resistor and capacitor ratios. The fixed
 part of Csc is half a unit short, so the search, which keeps the largest word that the
 reference still wins, rounds to the nearest word.
 
