@@ -1,5 +1,5 @@
 * DC conversion from a 1 kOhm source
-.param ramp_time=5u clock_delay=1u clock_cycles=1e9
+.param ramp_time=5u clock_delay=1u clock_cycles=1e9 chop=0
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clock.spice

@@ -12,6 +12,7 @@ vpd pdsource 0 pwl(0 0 {ramp_time} {vdd} 80u {vdd} 80.002u 0)
 rpd pdsource pd 50
 vforce forcesource 0 pwl(0 0 {ramp_time} {vdd})
 rforce forcesource force_en 50
+rchop 0 chop_en 50
 vword0 wordsource0 0 pwl(0 0 {ramp_time} {fw0 * vdd})
 vword1 wordsource1 0 pwl(0 0 {ramp_time} {fw1 * vdd})
 vword2 wordsource2 0 pwl(0 0 {ramp_time} {fw2 * vdd})

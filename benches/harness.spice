@@ -8,7 +8,7 @@
 .param period=3.90625u
 
 * device under test
-xdut inp inn clk pd force_en fw0 fw1 fw2 fw3 fw4 vref vdd 0 bs ready w0 w1 w2 w3 w4 rebtune
+xdut inp inn clk pd force_en chop_en fw0 fw1 fw2 fw3 fw4 vref vdd 0 bs ready w0 w1 w2 w3 w4 rebtune
 
 * next-stage loads on the output pins
 cbs bs 0 20f

@@ -13,6 +13,7 @@ rpor porsource por_n 50
 rpd pdsource pd 50
 rclock lowsource clk 50
 rforce lowsource force_en 50
+rchop lowsource chop_en 50
 rfw4 lowsource fw4 50
 rfw3 lowsource fw3 50
 rfw2 lowsource fw2 50
@@ -23,8 +24,8 @@ rcompare lowsource cmp 50
 * logic under test
 * state.spice sets the word register's flops, whose slave latches hold with the clock low.
 * pd's asynchronous reset holds every other flop, and the arming latch is transparent.
-xlogic clk pd por_n force_en fw4 fw3 fw2 fw1 fw0 cmp bank4 bank3 bank2 bank1 bank0 word_valid ready bs tune
-+ rst1 rst2 frz phase sin_open dac_hold sleep cmp_en vddlogic 0 tuner
+xlogic clk pd por_n force_en chop_en fw4 fw3 fw2 fw1 fw0 cmp bank4 bank3 bank2 bank1 bank0 word_valid ready
++ bs tune rst1 rst2 frz phase sin_open dac_hold sleep cmp_en chop vddlogic 0 tuner
 
 * next-stage loads on the outputs
 cbank4 bank4 0 20f
@@ -44,6 +45,7 @@ csin sin_open 0 20f
 chold dac_hold 0 20f
 csleep sleep 0 20f
 cenable cmp_en 0 20f
+cchop chop 0 20f
 
 .option method=gear
 

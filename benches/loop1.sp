@@ -13,7 +13,7 @@ vbias ib1 ib 0
 xotatwo ib2 ib2 vdd vdd sg13_lv_pmos w=3.4u l=4u ng=8 as=1.156p ad=1.156p ps=7.48u pd=7.48u
 
 * place the amplifier
-xota inp inn outp outn common ib otavdd 0 ota1
+xota inp inn outp outn common ib otavdd 0 otavdd 0 ota1
 
 * break the loop at the inputs by double injection
 * A series voltage and a shunt current are injected in turn, with opposite signs

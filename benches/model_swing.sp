@@ -12,7 +12,7 @@ xsecondbias vdd 0 0 secondspare secondib bias
 xsecondspare secondspare secondspare vdd vdd sg13_lv_pmos w=3.4u l=4u ng=2 as=1.156p ad=1.156p ps=7.48u pd=7.48u
 
 * ota1 loaded by R2 into int2's virtual ground
-xfirst firstinp firstinn firstoutp firstoutn level firstib vdd 0 ota1
+xfirst firstinp firstinn firstoutp firstoutn level firstib vdd 0 vdd 0 ota1
 xnextp firstoutp level 0 rppd w=0.5u l=4865u b=0
 xnextn firstoutn level 0 rppd w=0.5u l=4865u b=0
 

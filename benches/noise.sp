@@ -16,7 +16,7 @@ einn inn common difference 0 -0.5
 * first integrator converting at the typical word, DAC resistors on their drivers' levels
 xinput inp inn ip in 0 input_rc
 vhigh high 0 {vdd}
-xint1 ip in x1p x1n 0 0 high 0 0 0 0 0 high high high high high 0 vref vcm ib1 vref 0 vdd 0 int1
+xint1 ip in x1p x1n 0 0 high 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 vref 0 vdd 0 int1
 
 * operating point held by inductors through R1, open above a millihertz
 * Start the levels at 0.3 V: without a guess the operating point diverges at ss, 0 C with
@@ -35,7 +35,7 @@ bholdp holdp vcm v = 0.5*(v(aoutn) - v(aoutp))
 bholdn holdn vcm v = 0.5*(v(aoutp) - v(aoutn))
 lampp holdp ainp 1e12
 lampn holdn ainn 1e12
-xota ainp ainn aoutp aoutn vcm ib2 vdd 0 ota1
+xota ainp ainn aoutp aoutn vcm ib2 vdd 0 vdd 0 ota1
 
 .control
 * integrate both noises, failing on a missing or empty result

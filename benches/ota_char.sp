@@ -11,7 +11,7 @@ vbias ib1 ib 0
 xotatwo ib2 ib2 vdd vdd sg13_lv_pmos w=3.4u l=4u ng=8 as=1.156p ad=1.156p ps=7.48u pd=7.48u
 
 * place the amplifier with its resistive and capacitive load
-xota inp inn outp outn level ib otavdd 0 ota1
+xota inp inn outp outn level ib otavdd 0 otavdd 0 ota1
 xnextp outp level 0 rppd w=0.5u l=4865u b=0
 xnextn outn level 0 rppd w=0.5u l=4865u b=0
 xloadp outp 0 cap_cmim w=44.7u l=44.7u
@@ -36,7 +36,9 @@ lholdn holdn inn 1e12
 * The swing is read from input steps of a microvolt. A reltol of 1e-7 lost the sweep
 * at ff, 0 C, where the bias cell's start-up node failed to converge. On the 2 MOhm load,
 * two mismatch samples lost the sweep's first points within the default 50 iterations.
-.option vntol=1e-10 abstol=1e-15 reltol=1e-6 itl2=200
+* abstol stays at its default of 1 pA: at 1 fA the operating point failed once the chopper
+* switches sat between the inputs and the pair's gates.
+.option vntol=1e-10 reltol=1e-6 itl2=200
 
 .control
 set num_threads=1

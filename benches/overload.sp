@@ -1,5 +1,5 @@
 Overload of 1.5 FS for 1 ms, then zero, from a 1 kOhm source
-.param ramp_time=5u clock_delay=1u clock_cycles=1e9
+.param ramp_time=5u clock_delay=1u clock_cycles=1e9 chop=0
 .param overload_start=300u overload_end=1.3m
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/supplies.spice

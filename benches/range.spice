@@ -1,5 +1,5 @@
 * Full-scale conversion through the electrode model
-.param ramp_time=5u clock_delay=1u clock_cycles=1e9
+.param ramp_time=5u clock_delay=1u clock_cycles=1e9 chop=0
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clock.spice

@@ -13,6 +13,10 @@ rfw2 forcesource fw2 50
 rfw3 forcesource fw3 50
 rfw4 forcesource fw4 50
 
+* chop pin at the level that the deck's chop parameter sets
+vchop chopsource 0 pwl(0 0 {ramp_time} {chop * vdd})
+rchop chopsource chop_en 50
+
 * time grid for the wake
 * The bias cell starts up in the first microsecond after pd falls, and a step of 20 ns there
 * once stopped a run with 'timestep too small' (doc/failures.rst). A breakpoint every 20 ns

@@ -31,7 +31,7 @@ xinput inp inn ip in 0 input_rc
 
 * loop filter at word 16, converting, tuning bank resting in ph1, DAC static on q and qb
 xdac q qb 0 0 0 vref 0 dacp dacn dac2p dac2n vdd dac
-xint1 ip in x1p x1n 0 0 high 0 0 0 0 0 high high high high high 0 vref vcm ib1 dacp dacn vdd 0 int1
+xint1 ip in x1p x1n 0 0 high 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 dacp dacn vdd 0 int1
 xint2 x1p x1n x2p x2n 0 0 0 0 0 high high high high high 0 vcm ib2 hold2p hold2n vdd 0 int2
 
 * operating-point hold of int1

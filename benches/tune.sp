@@ -1,5 +1,5 @@
 Tuned time constants of both integrators after a cold wake
-.param ramp_time=5u clock_delay=1u clock_cycles=56
+.param ramp_time=5u clock_delay=1u clock_cycles=56 chop=0
 .param release_at={clock_delay + (clock_cycles - 1) * 3.90625u}
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/supplies.spice

@@ -41,6 +41,7 @@ rpd pdsource pd 50
 * force pins: word 10110, force released while pd is high
 vforce forcesource 0 pwl(0 0 5u {vdd} 124u {vdd} 124.002u 0)
 rforce forcesource force_en 50
+rchop 0 chop_en 50
 vword wordsource 0 pwl(0 0 5u {vdd})
 rfw0 0 fw0 50
 rfw1 wordsource fw1 50

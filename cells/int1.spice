@@ -1,5 +1,5 @@
 * First integrator with tuner
-.subckt int1 inp inn x1p x1n tune rst ph1 ph2 w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vref vcm ib dacp dacn vdd vss
+.subckt int1 inp inn x1p x1n tune rst ph1 ph2 straight crossed w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vref vcm ib dacp dacn vdd vss
 
 * input resistors R1, two 0.4 MOhm units a side
 xr1p1 inp r1pm vss rppd w=0.5u l=778.5u b=0 $ 0.4 MOhm unit, 260 Ohm/sq; units shared with Rdac1 for the ratio
@@ -26,7 +26,7 @@ xtunep tuneb tune vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 xtunen tuneb tune vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * amplifier; sp is its inverting input for x1p
-xota sn sp x1p x1n vcm ib vdd vss ota1
+xota sn sp x1p x1n vcm ib straight crossed vdd vss ota1
 
 * integrating banks
 xbankp sp x1p w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c1bank

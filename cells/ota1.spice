@@ -1,5 +1,5 @@
 * Two-stage Miller OTA, first integrator
-.subckt ota1 inp inn outp outn vcm ib vdd vss
+.subckt ota1 inp inn outp outn vcm ib straight crossed vdd vss
 
 * Every mirror and replica keeps one finger width per device type, because the
 * narrow-width shift of VT would otherwise break the current ratios.
@@ -18,11 +18,28 @@ xreplica2 replica2 load_gate replica3 vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p a
 xreplica3 replica3 load_gate replica4 vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ a quarter of a load, 0.5 uA
 xreplica4 replica4 load_gate vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ a quarter of a load, 0.5 uA
 
+* chop the inputs
+* straight is high and crossed low when chopping is off. Each gate then sees its own
+* input through about 1 kOhm, whose pole with the gate's few pF lies far above the GBW.
+xchopin_straightp gatep straight inp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ about 1 kOhm at a 0.3 V input level
+xchopin_straightn gaten straight inn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ about 1 kOhm at a 0.3 V input level
+xchopin_crossedp gatep crossed inn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ alike, so each side injects the same charge
+xchopin_crossedn gaten crossed inp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ alike, so each side injects the same charge
+
 * take the input on the PMOS pair
 * The pair's wells are tied to vdd. The body effect then lifts the tail node,
 * which leaves the pair about 0.3 V of drain headroom at a 0.3 V input level.
-xinputp firstp inp tail vdd sg13_lv_pmos w=250u l=4u ng=25 as=85p ad=85p ps=500.7u pd=500.7u                     $ gm/ID 28 (pmos L 4u, 0.008 uA/um), flicker 1000 um2
-xinputn firstn inn tail vdd sg13_lv_pmos w=250u l=4u ng=25 as=85p ad=85p ps=500.7u pd=500.7u                     $ gm/ID 28 (pmos L 4u, 0.008 uA/um), flicker 1000 um2
+xinputp drainp gatep tail vdd sg13_lv_pmos w=250u l=4u ng=25 as=85p ad=85p ps=500.7u pd=500.7u                   $ gm/ID 28 (pmos L 4u, 0.008 uA/um), flicker 1000 um2
+xinputn drainn gaten tail vdd sg13_lv_pmos w=250u l=4u ng=25 as=85p ad=85p ps=500.7u pd=500.7u                   $ gm/ID 28 (pmos L 4u, 0.008 uA/um), flicker 1000 um2
+
+* chop the pair's signal current
+* The switches sit between the pair's drains and firstp/firstn, in the path of the pair's
+* current. Below a load cascode they would swap two equal bias currents and leave the
+* signal inverted in the crossed phase, and x1 would rail at the first chop edge.
+xchopout_straightp firstp straight drainp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 2 uA through about 1.5 kOhm, 3 mV off the pair's headroom
+xchopout_straightn firstn straight drainn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 2 uA through about 1.5 kOhm, 3 mV off the pair's headroom
+xchopout_crossedp firstn crossed drainp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ alike, so each side injects the same charge
+xchopout_crossedn firstp crossed drainn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ alike, so each side injects the same charge
 
 * load with a wide cascode over a long stack
 xloadp_top firstp load_gate loadp1 vss sg13_lv_nmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u       $ cascode, gm/ID 24 (nmos L 4u, 0.08 uA/um)

@@ -1,11 +1,11 @@
 * Rebtune modulator top
-.subckt rebtune inp inn clk pd force_en fw0 fw1 fw2 fw3 fw4 vref vdd vss bs ready w0 w1 w2 w3 w4
+.subckt rebtune inp inn clk pd force_en chop_en fw0 fw1 fw2 fw3 fw4 vref vdd vss bs ready w0 w1 w2 w3 w4
 
 * input filter
 xinput inp inn ip in vss input_rc
 
 * loop filter
-xint1 ip in x1p x1n sinopen rst1 ph1 ph2 w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vref vcm ib1 dacp dacn vdd vss int1
+xint1 ip in x1p x1n sinopen rst1 ph1 ph2 straight crossed w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vref vcm ib1 dacp dacn vdd vss int1
 xint2 x1p x1n x2p x2n rst2 w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vcm ib2 dac2p dac2n vdd vss int2
 
 * quantizer and feedback
@@ -18,9 +18,9 @@ xvcm vref vss biaspd vcm vcm
 xpor vdd vss por_n por
 
 * tuner logic, co-simulated; the first node of each vector is its most significant bit
-ain [clk pd por_n force_en fw4 fw3 fw2 fw1 fw0 q] [dclk dpd dpor dforce dfw4 dfw3 dfw2 dfw1 dfw0 dq] rebtune_adc
-alogic [dclk dpd dpor dforce dfw4 dfw3 dfw2 dfw1 dfw0 dq] [dbank4 dbank3 dbank2 dbank1 dbank0 dvalid dready dbs dtune drst1 drst2 dfrz dphase dsinopen ddachold dsleep dcmpen] rebtune_tuner
-aout [dbank4 dbank3 dbank2 dbank1 dbank0 dready dbs dtune drst1 drst2 dfrz dphase dsinopen ddachold dsleep dcmpen] [lbank4 lbank3 lbank2 lbank1 lbank0 lready lbs ltune lrst1 lrst2 lfrz lphase lsinopen ldachold lsleep lcmpen] rebtune_dac
+ain [clk pd por_n force_en chop_en fw4 fw3 fw2 fw1 fw0 q] [dclk dpd dpor dforce dchopen dfw4 dfw3 dfw2 dfw1 dfw0 dq] rebtune_adc
+alogic [dclk dpd dpor dforce dchopen dfw4 dfw3 dfw2 dfw1 dfw0 dq] [dbank4 dbank3 dbank2 dbank1 dbank0 dvalid dready dbs dtune drst1 drst2 dfrz dphase dsinopen ddachold dsleep dcmpen dchop] rebtune_tuner
+aout [dbank4 dbank3 dbank2 dbank1 dbank0 dready dbs dtune drst1 drst2 dfrz dphase dsinopen ddachold dsleep dcmpen dchop] [lbank4 lbank3 lbank2 lbank1 lbank0 lready lbs ltune lrst1 lrst2 lfrz lphase lsinopen ldachold lsleep lcmpen lchop] rebtune_dac
 
 * word to the banks and pins
 * Single-strength cells: the word is static while the loop converts, and each leaks about
@@ -58,12 +58,18 @@ xinvphase phaseb lphase vdd vss sg13g2_inv_1
 xnorph1 ph1 lphase ph2 vdd vss sg13g2_nor2_1
 xnorph2 ph2 phaseb ph1 vdd vss sg13g2_nor2_1
 
+* chopper phases; straight rests high, so chopping off leaves ota1 wired straight through
+xinvchop straight lchop vdd vss sg13g2_inv_1
+xbufchop crossed lchop vdd vss sg13g2_buf_1
+
 * estimated wire loads: clock, phase and comparator output nets across the core
 xwclk cmpclk vss cparasitic c=30f
 xwph1 ph1 vss cparasitic c=50f
 xwph2 ph2 vss cparasitic c=50f
 xwq q vss cparasitic c=20f
 xwqb qb vss cparasitic c=20f
+xwstraight straight vss cparasitic c=20f
+xwcrossed crossed vss cparasitic c=20f
 .ends rebtune
 
 * bridges between the logic and the kit cells

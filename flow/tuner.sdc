@@ -14,7 +14,7 @@ set_timing_derate -late -net_delay 1.05
 set_max_fanout 8 [current_design]
 
 # Budget the clocked ports
-set clocked_inputs [get_ports {force_en fw[*] cmp}]
+set clocked_inputs [get_ports {force_en chop_en fw[*] cmp}]
 set_input_delay [expr {0.2 * $period}] -clock clk $clocked_inputs
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 

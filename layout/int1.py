@@ -139,10 +139,10 @@ def new_channel(base, direction, pins=(), order=(), shared=None):
 
 # devices
 
-def mos(cell, kind, x, y, w, l, ng, drain, gate, source, spread=0.0):
+def mos(cell, kind, x, y, w, l, ng, drain, gate, source, spread=0.0, reach=0.0):
     """A MOS PCell with its gate fingers joined in poly, sources on a Metal2 bar below and
-    drains on a Metal2 bar above, whose pin sits spread further right. Returns the pins and
-    the right edge."""
+    drains on a Metal2 bar above, whose pin sits spread further right. The gate contact sits
+    reach further left. Returns the pins and the right edge."""
     finger = w / ng
     pitch = l + 0.38
     pcell(cell, kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
@@ -150,9 +150,10 @@ def mos(cell, kind, x, y, w, l, ng, drain, gate, source, spread=0.0):
     top_edge = y + finger
 
     # join the gates above the channel
-    box(cell, "poly", x - 0.85, top_edge + 0.1, x + 0.34 + (ng - 1) * pitch + l, top_edge + 0.5)
-    box(cell, "cont", x - 0.68, top_edge + 0.22, x - 0.52, top_edge + 0.38)
-    box(cell, "metal1", x - 0.6 - PAD_W / 2, top_edge + 0.04, x - 0.6 + PAD_W / 2, top_edge + 0.56)
+    gate_x = x - 0.6 - reach
+    box(cell, "poly", gate_x - 0.25, top_edge + 0.1, x + 0.34 + (ng - 1) * pitch + l, top_edge + 0.5)
+    box(cell, "cont", gate_x - 0.08, top_edge + 0.22, gate_x + 0.08, top_edge + 0.38)
+    box(cell, "metal1", gate_x - PAD_W / 2, top_edge + 0.04, gate_x + PAD_W / 2, top_edge + 0.56)
 
     # sources down, drains up
     for k, stripe in enumerate(stripes):
@@ -166,16 +167,18 @@ def mos(cell, kind, x, y, w, l, ng, drain, gate, source, spread=0.0):
     drain_x = stripes[1] + spread
     box(cell, "metal2", stripes[1] - PAD_W / 2, top_edge + 1.0, max(stripes[-1 - (1 - ng % 2)], drain_x) + PAD_W / 2, top_edge + 1.29)
 
-    pins = [Pin(gate, x - 0.6, top_edge + 0.3), Pin(source, stripes[0], y - 0.845), Pin(drain, drain_x, top_edge + 1.145)]
+    pins = [Pin(gate, gate_x, top_edge + 0.3), Pin(source, stripes[0], y - 0.845), Pin(drain, drain_x, top_edge + 1.145)]
     stack(cell, pins[0].x, pins[0].y, 1)
     stack(cell, pins[1].x, pins[1].y, 2)
     stack(cell, pins[2].x, pins[2].y, 2)
     return pins, max(stripes[-1], drain_x) + 0.3
 
 
-def row(y, devices, kind, x=0.0, cell=None, spread=0.0):
+def row(y, devices, kind, x=0.0, cell=None, spread=0.0, shield=False):
     """One row of devices, each (drain, gate, source, bulk, w, l, ng), tied below to its
-    substrate or well. Wells of different bulk nets are kept apart."""
+    substrate or well. Wells of different bulk nets are kept apart. A shielded device has its
+    gate contact moved left, and a grounded Metal4 stub rises between the gate's riser and
+    the source's to the channel's vss rail."""
     cell = cell or top
     pins = []
     heights = [w / ng for (_, _, _, _, w, _, ng) in devices]
@@ -189,9 +192,14 @@ def row(y, devices, kind, x=0.0, cell=None, spread=0.0):
     for bulk, members in groups:
         start = x
         x += 1.5
+        reach = 0.75 if shield else 0.0
         for drain, gate, source, _, w, l, ng in members:
-            device_pins, right = mos(cell, kind, x + 1.0, y, w, l, ng, drain, gate, source, spread)
+            device_pins, right = mos(cell, kind, x + 1.0 + reach, y, w, l, ng, drain, gate, source, spread, reach)
             pins += device_pins
+            if shield:
+                gate_pin = device_pins[0]
+                stack(cell, gate_pin.x + reach, gate_pin.y, 4)
+                pins.append(Pin("vss", gate_pin.x + reach, gate_pin.y))
             x = right + 1.6 + spread
 
         # tie the well or the substrate along the group
@@ -554,8 +562,41 @@ pins, channel_base, _ = row(y, [
 ], "nmos", BLOCK_X)
 channel = new_channel(channel_base, 1, pins)
 
-# OTA: matched load stacks, the two sides side by side at every level
+def chopper_order(pins, phases):
+    """The row's nets in order of appearance, then vss and the chopper's drive lines at the
+    far side of the channel."""
+    tail = ["vss"] + phases
+    return [net for net in dict.fromkeys(pin.net for pin in pins) if net not in tail] + tail
+
+
+# one chopper switch, drawn once
+switch_cell = layout.create_cell("chopper_switch")
+switch_pins, switch_base, switch_width = row(0.0, [("drain", "gate", "source", "vss", 2.0, 0.13, 1)], "nmos",
+                                             cell=switch_cell, shield=True)
+
+
+def chopper_switches(y, x, devices):
+    """Chopper switches, each (drain, gate, source), side by side on one substrate tie. The
+    second half are mirror images of the first, so the piece is symmetric about its middle.
+    Returns the pins, the channel's base and the right edge."""
+    pins = []
+    for k, (drain, gate, source) in enumerate(devices):
+        names = {"drain": drain, "gate": gate, "source": source, "vss": "vss"}
+        trans = pya.DTrans(pya.DTrans.M90, x + switch_width, y) if 2 * k >= len(devices) else pya.DTrans(x, y)
+        top.insert(pya.DCellInstArray(switch_cell.cell_index(), trans))
+        for pin in switch_pins:
+            point = trans * pya.DPoint(pin.x, pin.y)
+            pins.append(Pin(names[pin.net], point.x, point.y))
+        x += switch_width
+    return pins, y + switch_base, x
+
+
+# OTA: output chopper beside the matched load stacks, the two sides side by side at every level
+# The switches mirror about their middle with p and n exchanged, so each drive line meets
+# both sides alike.
 y = channel.far_edge() + 4.5
+chopper = [("ota_firstp", "straight", "ota_drainp"), ("ota_firstn", "crossed", "ota_drainp"),
+           ("ota_firstp", "crossed", "ota_drainn"), ("ota_firstn", "straight", "ota_drainn")]
 loads = []
 for level in range(5):
     for side in ("p", "n"):
@@ -563,16 +604,30 @@ for level in range(5):
         below = f"ota_load{side}{level + 1}" if level < 4 else "vss"
         loads.append((above, "ota_load_gate", below, "vss", 24.0, 4, 12) if level == 0 else
                      (above, "ota_load_gate", below, "vss", 8.0, 8, 4))
-pins, channel_base, _ = row(y, loads, "nmos", BLOCK_X)
-channel = new_channel(channel_base, 1, pins)
+pins, chopper_base, x = chopper_switches(y, BLOCK_X, chopper)
+load_pins, channel_base, _ = row(y, loads, "nmos", x)
+pins += load_pins
+channel = new_channel(max(chopper_base, channel_base), 1, pins, order=chopper_order(pins, ["straight", "crossed"]))
 
-# OTA: input pair, common centroid over two rows of ten segments
-for pattern in ("pnpnpnpnpn", "npnpnpnpnp"):
+# OTA: input pair, common centroid over two rows of ten segments, with the input chopper's
+# switches of one phase in the middle of each row. Each switch sits beside a segment of its
+# own side, so the four mirror through the pair's centre.
+segments = {"p": ("ota_drainp", "ota_gatep", "ota_tail", "vdd", 25.0, 4, 5),
+            "n": ("ota_drainn", "ota_gaten", "ota_tail", "vdd", 25.0, 4, 5)}
+chopper_inputs = {("straight", "p"): "sn", ("straight", "n"): "sp", ("crossed", "p"): "sp", ("crossed", "n"): "sn"}
+for pattern, phase in (("pnpnpnpnpn", "straight"), ("npnpnpnpnp", "crossed")):
     y = channel.far_edge() + 5.0
-    segments = [("ota_firstp", "sn", "ota_tail", "vdd", 25.0, 4, 5) if side == "p" else
-                ("ota_firstn", "sp", "ota_tail", "vdd", 25.0, 4, 5) for side in pattern]
-    pins, channel_base, _ = row(y, segments, "pmos", BLOCK_X)
-    channel = new_channel(channel_base, 1, pins)
+    pins, left_base, x = row(y, [segments[side] for side in pattern[:5]], "pmos", BLOCK_X)
+    switches = [(f"ota_gate{side}", phase, chopper_inputs[phase, side]) for side in pattern[4:6]]
+    middle_pins, _, x = chopper_switches(y, x, switches)
+    right_pins, right_base, _ = row(y, [segments[side] for side in pattern[5:]], "pmos", x + 3.0)
+    pins += middle_pins + right_pins
+
+    # The gates and virtual grounds take the rails nearest the row and the drive line the
+    # furthest, beyond vss, so that only the drive line's own riser crosses them.
+    first = ["ota_gatep", "ota_gaten", "sn", "sp"]
+    order = first + [net for net in chopper_order(pins, [phase]) if net not in first]
+    channel = new_channel(max(left_base, right_base), 1, pins, order=order)
 
 # OTA: current sources, tail and CMFB pair
 y = channel.far_edge() + 5.0
@@ -595,8 +650,8 @@ array_band(channel.far_edge() + 3.0, [(resistors, resistor_pins, BLOCK_X, 0.0)])
 
 
 # routing: pins to rails, rails to spines
-PORTS = ["inp", "inn", "x1p", "x1n", "tune", "rst", "ph1", "ph2", "w0", "w1", "w2", "w3", "w4",
-         "wb0", "wb1", "wb2", "wb3", "wb4", "vref", "vcm", "ib", "dacp", "dacn", "vdd", "vss"]
+PORTS = ["inp", "inn", "x1p", "x1n", "tune", "rst", "ph1", "ph2", "straight", "crossed",
+         "w0", "w1", "w2", "w3", "w4", "wb0", "wb1", "wb2", "wb3", "wb4", "vref", "vcm", "ib", "dacp", "dacn", "vdd", "vss"]
 uses = {}
 for channel in channels:
     for net in {base_net(net) for net in channel.members()}:

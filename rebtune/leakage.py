@@ -32,6 +32,9 @@ BUFFER = ("sg13g2_buf_1", "A", "X")
 CELL_SUPPLIES = ("VDD", "VSS")
 SUPPLIES = ("vdd", "vss")
 
+# the logic's instance in the deck
+INSTANCE = "xlogic"
+
 # the two stored words, the register that holds them and its flag
 WORDS = (0, 31)
 BITS = 5
@@ -281,6 +284,32 @@ def spice_subcircuit(netlist, library):
     return "\n".join(lines) + "\n"
 
 
+def instance_nodes(deck_text, label=INSTANCE):
+    """Nodes of one instance in a deck, continuation lines joined, without its subcircuit."""
+    joined = re.sub(r"\n\+", " ", deck_text)
+    for line in joined.splitlines():
+        words = line.split()
+        if words and words[0].lower() == label:
+            return words[1:-1]
+    raise MeasureError(f"the deck has no instance {label}")
+
+
+def check_pins(deck_text, netlist):
+    """Fail unless the deck's logic instance lists the netlist's port bits in their order.
+
+    The deck writes fw4 where the subcircuit has fw_4, so underscores and case are ignored.
+    """
+    def plain(name):
+        return name.replace("_", "").lower()
+
+    nodes = instance_nodes(deck_text)
+    expected = [node(*bit) for bit in netlist.ports]
+    if [plain(name) for name in nodes[:-len(SUPPLIES)]] != [plain(name) for name in expected] \
+            or len(nodes) != len(expected) + len(SUPPLIES):
+        raise MeasureError(f"the deck connects {INSTANCE} to {' '.join(nodes)}, but the logic's pins are "
+                           f"{' '.join(expected + list(SUPPLIES))}")
+
+
 def cell_counts(netlist):
     return Counter(cell for cell, _, _ in netlist.instances)
 
@@ -301,7 +330,7 @@ def register_levels(word):
     return levels
 
 
-def state_conditions(netlist, levels, vdd, storage=None, top="xlogic"):
+def state_conditions(netlist, levels, vdd, storage=None, top=INSTANCE):
     """.ic lines that set the flops on the given nets to their levels, through their slave latches.
 
     In power-down every other flop is held by pd's asynchronous reset and the latch is
@@ -402,6 +431,7 @@ def main():
     try:
         # map the logic and write it on the kit's cells
         mapped = read_netlist(synthesise(base / "synthesis").read_text())
+        check_pins(DECK.read_text(), mapped)
         library = cell_ports(CELL_SPICE.read_text())
         counts = cell_counts(mapped)
         log(f"{sum(counts.values())} cells: " + ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items())))

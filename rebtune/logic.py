@@ -13,6 +13,9 @@ SOURCES = [ROOT / "tests" / "logic" / "tuner_tb.sv", ROOT / "rtl" / "tuner.sv"]
 TOP = "tuner_tb"
 SECONDS = 600
 
+# output bits of the tuner
+OUTPUTS = 18
+
 SUMMARY = re.compile(r"(\d+) passed, (\d+) failed")
 UNKNOWN = re.compile(r"(\d+) outputs unknown after reset")
 CHECK = re.compile(r"\s+(pass|FAIL)\s+\S")
@@ -41,8 +44,8 @@ def read_summary(text):
                            f"{checks.count('pass')} and {checks.count('FAIL')}")
     if passed + failed == 0:
         raise MeasureError("the testbench made no check")
-    if unknown > 17:
-        raise MeasureError(f"{unknown} unknown outputs, but the tuner has 17")
+    if unknown > OUTPUTS:
+        raise MeasureError(f"{unknown} unknown outputs, but the tuner has {OUTPUTS}")
     return failed, unknown
 
 

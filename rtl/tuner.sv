@@ -7,6 +7,7 @@ module tuner (
   input  logic       pd,
   input  logic       por_n,
   input  logic       force_en,
+  input  logic       chop_en,
   input  logic [4:0] fw,
   input  logic       cmp,
   output logic [4:0] bank,
@@ -21,7 +22,8 @@ module tuner (
   output logic       sin_open,
   output logic       dac_hold,
   output logic       sleep,
-  output logic       cmp_en
+  output logic       cmp_en,
+  output logic       chop
 );
 
   typedef enum logic [2:0] {SETTLE, SEARCH, DECIDE, RELEASE, READY} state_t;
@@ -32,6 +34,8 @@ module tuner (
   logic       pd_sync;
   logic       idle;
   logic       forced;
+  logic       chopping;
+  logic [4:0] chop_count;
   logic [4:0] fw_held;
   state_t     state;
   state_t     state_next;
@@ -73,14 +77,16 @@ module tuner (
 
   assign idle = pd_sync | ~armed;
 
-  // Sample force while idle
+  // Sample force and chop while idle
   always_ff @(posedge clk or posedge power_down)
     if (power_down) begin
-      forced  <= 1'b0;
-      fw_held <= 5'd0;
+      forced   <= 1'b0;
+      chopping <= 1'b0;
+      fw_held  <= 5'd0;
     end else if (idle) begin
-      forced  <= force_en;
-      fw_held <= fw;
+      forced   <= force_en;
+      chopping <= chop_en;
+      fw_held  <= fw;
     end
 
   // Step the sequencer
@@ -178,6 +184,19 @@ module tuner (
       if (window)
         phase <= ~phase;
       freeze_tail <= freeze;
+    end
+
+  // Divide clk to the chopping frequency
+  // chop toggles every 32 falling edges from the release, so f_ch is fs/64 and each edge
+  // comes half a clock after a DAC edge, settled before the next strobe.
+  always_ff @(negedge clk or posedge power_down)
+    if (power_down) begin
+      chop_count <= 5'd0;
+      chop       <= 1'b0;
+    end else if (chopping && converting) begin
+      chop_count <= chop_count + 5'd1;
+      if (chop_count == 5'd31)
+        chop <= ~chop;
     end
 
   // Register the bitstream

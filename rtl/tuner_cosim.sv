@@ -3,14 +3,15 @@
 `timescale 1ns/1ps
 
 module tuner_cosim (
-  input  logic [9:0]  din,
-  output logic [16:0] dout
+  input  logic [10:0] din,
+  output logic [17:0] dout
 );
 
   logic       clk;
   logic       pd;
   logic       por_n;
   logic       force_en;
+  logic       chop_en;
   logic [4:0] fw;
   logic       cmp;
   logic [4:0] bank;
@@ -26,20 +27,22 @@ module tuner_cosim (
   logic       dac_hold;
   logic       sleep;
   logic       cmp_en;
+  logic       chop;
 
   // Unpack in node order
   // d_cosim hands the most significant bit to the first node, so each
   // concatenation below reads in the order of the instance's node list.
-  assign {clk, pd, por_n, force_en, fw, cmp} = din;
+  assign {clk, pd, por_n, force_en, chop_en, fw, cmp} = din;
 
   assign dout = {bank, word_valid, ready, bs, tune, rst1, rst2, frz, phase,
-                 sin_open, dac_hold, sleep, cmp_en};
+                 sin_open, dac_hold, sleep, cmp_en, chop};
 
   tuner tuner (
     .clk       (clk),
     .pd        (pd),
     .por_n     (por_n),
     .force_en  (force_en),
+    .chop_en   (chop_en),
     .fw        (fw),
     .cmp       (cmp),
     .bank      (bank),
@@ -54,7 +57,8 @@ module tuner_cosim (
     .sin_open  (sin_open),
     .dac_hold  (dac_hold),
     .sleep     (sleep),
-    .cmp_en    (cmp_en)
+    .cmp_en    (cmp_en),
+    .chop      (chop)
   );
 
 endmodule

@@ -1,4 +1,5 @@
 """Tests of the logic leakage bench"""
+import re
 import subprocess
 from pathlib import Path
 
@@ -156,6 +157,46 @@ def test_state_conditions_set_each_flop_through_its_latch():
     ]
 
 
+def test_deck_pins_follow_the_netlist():
+    leakage.check_pins((CASES / "leakage_deck.sp").read_text(), register_netlist())
+
+
+@pytest.mark.parametrize("change", [
+    ("d4 d3", "d3 d4"),
+    ("d0\n", "\n"),
+    ("d0\n", "d0 chop\n"),
+    ("vddlogic 0 register", "vddlogic register"),
+    ("xlogic", "xregister"),
+])
+def test_deck_pins_off_the_netlist_fail(change):
+    text = (CASES / "leakage_deck.sp").read_text().replace(*change)
+    with pytest.raises(MeasureError):
+        leakage.check_pins(text, register_netlist())
+
+
+def rtl_ports(text):
+    """Port bits of an ANSI module header in order, as yosys lists them."""
+    header = text.split("(", 1)[1].split(");", 1)[0]
+    ports = []
+    for match in re.finditer(r"(?:input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header):
+        first, last, name = match.groups()
+        if first is None:
+            ports.append((name, None))
+        else:
+            step = -1 if int(first) > int(last) else 1
+            ports += [(name, bit) for bit in range(int(first), int(last) + step, step)]
+    return ports
+
+
+def test_the_bench_deck_follows_the_rtl_ports():
+    ports = rtl_ports(leakage.RTL.read_text())
+    print(f"leakage: {len(ports)} port bits")
+    assert ports[:6] == [("clk", None), ("pd", None), ("por_n", None), ("force_en", None), ("chop_en", None),
+                         ("fw", 4)]
+    assert ports[-1] == ("chop", None) and len(ports) == 11 + 18
+    leakage.check_pins(leakage.DECK.read_text(), leakage.Netlist(leakage.TOP, ports, []))
+
+
 def test_a_bit_that_no_flop_drives_fails():
     with pytest.raises(MeasureError, match=r"no flop drives q\[1\]"):
         leakage.state_conditions(case_netlist(), {"q[1]": 1}, 1.2, CASE_STORAGE)
@@ -255,6 +296,7 @@ def signoff_variables(tmp_path, monkeypatch):
 
     monkeypatch.setattr(leakage, "synthesise", synthesised)
     monkeypatch.setattr(leakage, "CELL_SPICE", CASES / "leakage_cells.spice")
+    monkeypatch.setattr(leakage, "DECK", CASES / "leakage_deck.sp")
     monkeypatch.setattr(leakage, "STORAGE", CASE_STORAGE)
 
 
@@ -284,6 +326,15 @@ def test_main_prints_the_worse_word(tmp_path, monkeypatch, capsys):
 def test_main_fails_on_a_wrong_word(tmp_path, monkeypatch):
     signoff_variables(tmp_path, monkeypatch)
     monkeypatch.setattr(leakage.subprocess, "run", simulator({False: "leakage_word31.log", True: "leakage_word31.log"}))
+    assert leakage.main() == 1
+
+
+def test_main_fails_when_the_deck_misses_a_pin(tmp_path, monkeypatch):
+    signoff_variables(tmp_path, monkeypatch)
+    deck = tmp_path / "deck.sp"
+    deck.write_text((CASES / "leakage_deck.sp").read_text().replace("d0\n", "\n"))
+    monkeypatch.setattr(leakage, "DECK", deck)
+    monkeypatch.setattr(leakage.subprocess, "run", simulator({False: "leakage_word0.log", True: "leakage_word31.log"}))
     assert leakage.main() == 1
 
 

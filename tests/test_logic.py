@@ -14,7 +14,7 @@ PATCH = ROOT / "tests" / "faults" / "logic_bs_rising_edge.patch"
 TRANSCRIPT = """reset
   pass  no unknown output during por
   pass  por: power-down state
-  unknown output 000000000110x1110 at 2000
+  unknown output 000000000110x11100 at 2000
   FAIL  no unknown output after por (at 167960000 ns)
   word 5, ready 35.00 clocks after pd fell
   pass  search ends on the target
@@ -34,6 +34,10 @@ def test_clean_run_reads_zero():
     assert logic.read_summary(text) == (0, 0)
 
 
+def test_every_output_unknown_is_read():
+    assert logic.read_summary(TRANSCRIPT.replace("2 outputs unknown", "18 outputs unknown")) == (1, 18)
+
+
 @pytest.mark.parametrize("old, new", [
     ("3 passed, 1 failed\n", ""),
     ("2 outputs unknown after reset\n", ""),
@@ -41,7 +45,7 @@ def test_clean_run_reads_zero():
     ("3 passed, 1 failed", "1 passed, 3 failed"),
     ("3 passed, 1 failed\n", "3 passed, 1 failed\n3 passed, 1 failed\n"),
     ("2 outputs unknown", "two outputs unknown"),
-    ("2 outputs unknown", "18 outputs unknown"),
+    ("2 outputs unknown", "19 outputs unknown"),
     ("  FAIL  no unknown output after por (at 167960000 ns)\n", ""),
 ])
 def test_garbled_or_missing_summary_fails(old, new):

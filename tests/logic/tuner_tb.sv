@@ -10,6 +10,7 @@ module tuner_tb;
   logic       pd = 1'b0;
   logic       por_n;
   logic       force_en = 1'b0;
+  logic       chop_en = 1'b0;
   logic [4:0] fw = 5'd0;
   logic       cmp = 1'b0;
   logic [4:0] bank;
@@ -25,12 +26,14 @@ module tuner_tb;
   logic       dac_hold;
   logic       sleep;
   logic       cmp_en;
+  logic       chop;
 
   tuner dut (
     .clk       (clk),
     .pd        (pd),
     .por_n     (por_n),
     .force_en  (force_en),
+    .chop_en   (chop_en),
     .fw        (fw),
     .cmp       (cmp),
     .bank      (bank),
@@ -45,11 +48,12 @@ module tuner_tb;
     .sin_open  (sin_open),
     .dac_hold  (dac_hold),
     .sleep     (sleep),
-    .cmp_en    (cmp_en)
+    .cmp_en    (cmp_en),
+    .chop      (chop)
   );
 
-  wire [16:0] outputs = {bank, word_valid, ready, bs, tune, rst1, rst2, frz, phase,
-                         sin_open, dac_hold, sleep, cmp_en};
+  wire [17:0] outputs = {bank, word_valid, ready, bs, tune, rst1, rst2, frz, phase,
+                         sin_open, dac_hold, sleep, cmp_en, chop};
 
   int      passed = 0;
   int      failed = 0;
@@ -57,12 +61,20 @@ module tuner_tb;
   bit      clock_running = 1'b1;
   bit      watch_unknown = 1'b0;
   int      unknown_events = 0;
-  logic [16:0] unknown_outputs = '0;
+  logic [17:0] unknown_outputs = '0;
   int      searches = 0;
   realtime pd_fall = 0;
   realtime ready_rise = 0;
   realtime tune_rise = 0;
   logic [15:0] noise = 16'hace1;
+  int      falls = 0;
+  realtime fall_time = 0;
+  int      release_falls = 0;
+  int      chop_edges = 0;
+  int      chop_off_edge = 0;
+  int      chop_outside = 0;
+  realtime chop_rise = 0;
+  real     chop_period = 0;
 
   // Run the clock
   always begin
@@ -88,13 +100,39 @@ module tuner_tb;
     tune_rise = $realtime;
     searches++;
   end
+  always @(negedge clk) begin
+    falls++;
+    fall_time = $realtime;
+  end
+  always @(negedge sin_open) begin
+    release_falls = falls;
+    chop_rise     = 0;
+    chop_period   = 0;
+  end
+
+  // Record chop edges
+  // pd and por clear chop without a clock, so only the edges outside power-down must fall on
+  // a falling clk edge. chop may rise only while converting.
+  always @(chop)
+    if (pd === 1'b0 && por_n === 1'b1) begin
+      chop_edges++;
+      if ($realtime != fall_time)
+        chop_off_edge++;
+    end
+  always @(posedge chop) begin
+    if (sin_open !== 1'b0)
+      chop_outside++;
+    if (chop_rise > 0)
+      chop_period = ($realtime - chop_rise) / PERIOD;
+    chop_rise = $realtime;
+  end
 
   // Watch for unknown outputs
   // The watch also wakes when it is switched on, so an output that is already unknown counts.
   always @(outputs or watch_unknown)
     if (watch_unknown && $isunknown(outputs)) begin
       unknown_events++;
-      for (int index = 0; index < 17; index++)
+      for (int index = 0; index < 18; index++)
         if ($isunknown(outputs[index]))
           unknown_outputs[index] = 1'b1;
       $display("  unknown output %b at %0t", outputs, $time);
@@ -117,7 +155,7 @@ module tuner_tb;
   // Check the power-down state
   task automatic check_powered_down(input string when);
     check(!ready && !tune && !frz && !phase && rst1 && rst2 && sin_open && dac_hold
-          && !cmp_en && sleep, {when, ": power-down state"});
+          && !cmp_en && sleep && !chop, {when, ": power-down state"});
   endtask
 
   // Reset with pd high
@@ -170,6 +208,7 @@ module tuner_tb;
       if (frz !== (slot == 0 || slot == 5)) errors++;
       if (rst2 !== !(slot == 5 || (slot == 0 && clock > 0))) errors++;
       if (tune !== 1'b1 || sin_open !== 1'b1 || ready !== 1'b0 || bs !== 1'b0) errors++;
+      if (chop !== 1'b0) errors++;
       previous_phase = phase;
 
       @(negedge clk);
@@ -182,7 +221,7 @@ module tuner_tb;
         if (bank !== expected) errors++;
       end
       if (phase !== (previous_phase ^ (slot >= 1 && slot <= 4))) errors++;
-      if (rst2 !== (slot != 5)) errors++;
+      if (rst2 !== (slot != 5) || chop !== 1'b0) errors++;
       if (errors > errors_before)
         $display("  schedule off at search clock %0d", clock);
 
@@ -194,6 +233,42 @@ module tuner_tb;
     @(posedge clk);
     #1;
     if (!ready || !word_valid || bank !== expected) errors++;
+  endtask
+
+  // Follow chop clock by clock
+  // Counted in falling clk edges from the release, chop must toggle at edges 32, 64 and so on
+  // and hold in between, or stay low when chop_en was sampled low. It returns the number of
+  // half clocks off that schedule and of edges missing or extra in the window.
+  task automatic follow_chop(input bit running, input int clocks, output int errors);
+    int  count;
+    int  first;
+    int  edges_before;
+    bit  expected;
+
+    errors       = 0;
+    first        = falls - release_falls;
+    edges_before = chop_edges;
+    for (int clock = 0; clock < clocks; clock++) begin
+      @(negedge clk);
+      #1;
+      count    = falls - release_falls;
+      expected = running && count / 32 % 2 == 1;
+      if (chop !== expected) errors++;
+      @(posedge clk);
+      #1;
+      if (chop !== expected) errors++;
+    end
+    if (chop_edges - edges_before != (running ? count / 32 - first / 32 : 0)) errors++;
+  endtask
+
+  task automatic check_chop(input bit running, input int clocks, input string when);
+    int errors;
+
+    follow_chop(running, clocks, errors);
+    if (running)
+      check(errors == 0, {when, ": chop toggles every 32 falling edges from the release"});
+    else
+      check(errors == 0, {when, ": chop low and static"});
   endtask
 
   // Run a cold wake against a target
@@ -217,6 +292,7 @@ module tuner_tb;
     check(word_valid, "flag set");
     check(ready && clocks <= 36.0, "ready within 36 clocks");
     check(!sin_open && !rst1 && !rst2 && !dac_hold && cmp_en && !sleep, "loop released");
+    check_chop(chop_en, 70, "cold wake");
   endtask
 
   // Run a warm wake
@@ -236,6 +312,7 @@ module tuner_tb;
     check(ready && clocks <= 5.0, "ready within 5 clocks");
     check(searches == searches_before, "no search");
     check(bank == word && word_valid, "banks on the stored word");
+    check_chop(chop_en, 70, "warm wake");
   endtask
 
   // Check the bitstream register
@@ -281,9 +358,11 @@ module tuner_tb;
     check(searches == 0 && !ready && sleep && dac_hold && !cmp_en,
           "pd low through por: not armed, no wake");
 
-    // Search every target
-    for (int index = 0; index < 6; index++)
+    // Search every target, chopping on every other wake
+    for (int index = 0; index < 6; index++) begin
+      chop_en = index % 2;
       cold_wake(targets[index], index % 2 == 0 ? 1.0 : PERIOD - 1.0);
+    end
     check_bitstream();
 
     // Wake warm
@@ -291,10 +370,74 @@ module tuner_tb;
     warm_wake(PERIOD / 2, 5'd31);
     warm_wake(PERIOD - 1.0, 5'd31);
 
+    // Chop
+    $display("chop on a cold wake, chop_en dropped during the search");
+    target  = 11;
+    chop_en = 1'b1;
+    power_on();
+    release_pd(1.0);
+    wait_tune(8);
+    check(tune && chop === 1'b0, "chop low through settle");
+    chop_en = 1'b0;
+    follow_search(errors, expected);
+    check(errors == 0 && bank == 5'd11, "search on the bit schedule with chop low");
+    check_chop(1'b1, 100, "chop_en dropped after the wake");
+    $display("  chop period %.2f clocks", chop_period);
+    check(chop_period > 63.99 && chop_period < 64.01, "chop period of 64 clocks");
+    chop_en = 1'b1;
+    #(10 * PERIOD);
+    chop_en = 1'b0;
+    check_chop(1'b1, 10, "chop_en pulsed while converting");
+    check(chop === 1'b1, "chop high before pd");
+    @(negedge clk);
+    #(PERIOD / 4);
+    pd = 1'b1;
+    #1;
+    check_powered_down("chop high, at once");
+
+    $display("warm wake with chop_en low, raised after the release");
+    #(3 * PERIOD);
+    release_pd(1.0);
+    wait_ready(10);
+    chop_en = 1'b1;
+    check(ready && bank == 5'd11, "warm wake");
+    check_chop(1'b0, 100, "chop_en raised after the wake");
+
+    $display("warm wake with chop_en raised as pd falls");
+    @(negedge clk);
+    pd = 1'b1;
+    chop_en = 1'b0;
+    #(3 * PERIOD);
+    release_pd(1.0);
+    #1;
+    chop_en = 1'b1;
+    wait_ready(10);
+    check(ready && bank == 5'd11, "warm wake");
+    check_chop(1'b1, 80, "chop_en sampled as the sequencer leaves idle");
+
+    $display("warm wake with chop_en dropped in settle");
+    @(negedge clk);
+    pd = 1'b1;
+    #1;
+    check_powered_down("chop running, at once");
+    #(3 * PERIOD);
+    release_pd(1.0);
+    @(posedge clk);
+    @(posedge clk);
+    #1;
+    check(!dac_hold, "sequencer out of idle");
+    chop_en = 1'b0;
+    wait_ready(10);
+    check_chop(1'b1, 80, "chop_en dropped after the wake");
+    @(negedge clk);
+    pd = 1'b1;
+    #(3 * PERIOD);
+
     // Force before any search
     $display("forced wake before any search");
     power_on();
     force_en = 1'b1;
+    chop_en  = 1'b1;
     fw       = 5'd22;
     target   = 7;
     searches_before = searches;
@@ -309,6 +452,7 @@ module tuner_tb;
     fw = 5'd9;
     #(4 * PERIOD);
     check(bank == 5'd22, "fw held until pd");
+    check_chop(1'b1, 70, "forced wake");
 
     $display("cold wake after the forced one");
     @(negedge clk);
@@ -316,6 +460,7 @@ module tuner_tb;
     #1;
     check(bank == 5'd0, "stored word untouched by the forced wake");
     force_en = 1'b0;
+    chop_en  = 1'b0;
     #(3 * PERIOD);
     release_pd(1.0);
     wait_ready(40);
@@ -332,6 +477,7 @@ module tuner_tb;
     release_pd(1.0);
     wait_ready(10);
     check(ready && bank == 5'd3 && searches == searches_before, "banks on fw, no search");
+    check_chop(1'b0, 70, "forced wake with chop_en low");
     @(negedge clk);
     pd = 1'b1;
     #1;
@@ -504,6 +650,9 @@ module tuner_tb;
 
     // Summarise
     check(unknown_events == 0, "no unknown output after the first por");
+    $display("%0d chop edges outside power-down", chop_edges);
+    check(chop_off_edge == 0, "every chop edge on a falling clk edge");
+    check(chop_outside == 0, "chop never rises while the loop is not converting");
     $display("%0d passed, %0d failed", passed, failed);
     $display("%0d outputs unknown after reset", $countones(unknown_outputs));
 

@@ -18,9 +18,9 @@ on the stored word and on force_en.
 | warm | valid word, force_en low | release | at most 5 clocks |
 | forced | force_en high | release with fw on the banks | at most 5 clocks |
 
-force_en and fw are sampled on every clock while the sequencer is idle. The sample taken as it
-leaves idle is held until pd. A forced wake runs no search and leaves the stored word and
-word_valid as they were.
+force_en, fw and chop_en are sampled on every clock while the sequencer is idle. The sample
+taken as it leaves idle is held until pd, so a change after the wake waits for the next pd and
+wake. A forced wake runs no search and leaves the stored word and word_valid as they were.
 
 ## Search
 
@@ -41,6 +41,22 @@ word and word_valid.
 pd high clears the synchroniser, sequencer, search and ready at once without a clock, and the
 power-down controls follow pd through gates alone.
 
+## Chopping
+
+With chop_en sampled high, a 5-bit counter on the falling clk edges runs from the release, and
+chop toggles each time the counter passes 31. chop is low for the first 32 clocks of the
+conversion and high for the next 32, a period of 64 clocks (4 kHz from a 256 kHz clock). Every
+edge of chop comes on a falling edge, half a clock after the strobe that switches the DAC, so it
+has settled before the next strobe.
+
+| state | chop |
+|---|---|
+| pd, por, settle and search | low |
+| converting, chop_en sampled low | low |
+| converting, chop_en sampled high | toggles at every 32nd falling edge after the release |
+
+pd clears the counter and chop at once, so every wake starts its chop period afresh.
+
 ## Ports
 
 | port | direction | function |
@@ -49,6 +65,7 @@ power-down controls follow pd through gates alone.
 | pd | in | power-down, asynchronous |
 | por_n | in | power-on reset, active low |
 | force_en, fw[4:0] | in | force the banks to fw on the next wake |
+| chop_en | in | run chop on the next wake |
 | cmp | in | comparator q |
 | bank[4:0] | out | bank word: trial word while searching, fw when forced, stored word otherwise |
 | word_valid | out | stored word is the result of a completed search |
@@ -62,6 +79,7 @@ power-down controls follow pd through gates alone.
 | dac_hold | out | DAC parked, high while idle or in pd |
 | sleep | out | bias and vcm off, high in pd, during por and until the chip is armed |
 | cmp_en | out | comparator clock enable, low while idle or in pd |
+| chop | out | chopper clock of 64 clocks a period while converting with chop_en, low otherwise |
 
 ## Build and test
 
@@ -70,7 +88,7 @@ the `iverilog` on your PATH. It must be the release that ngspice's libvvp was bu
 (Icarus 13 here). A file from Icarus 12 is refused with "VVP input file 12.0 can not be run".
 
 `make logic-test` runs the self-checking testbench tests/logic/tuner_tb.sv. It prints each
-check as it runs, ends with the lines `103 passed, 0 failed` and `0 outputs unknown after
+check as it runs, ends with the lines `131 passed, 0 failed` and `0 outputs unknown after
 reset`, and exits non-zero on any failure. The second line counts the outputs that were x or z
 at any time from the first por on. The logic bench of signoff (`python3 -m rebtune.logic`)
 reads both lines.
@@ -81,12 +99,12 @@ Feed every input through an adc_bridge and take every output through a dac_bridg
 cell. Give sim_args the absolute path of the .vvp file.
 
 ```
-aadc [clk pd por_n force_en fw4 fw3 fw2 fw1 fw0 cmp]
-+ [clk_d pd_d por_n_d force_en_d fw4_d fw3_d fw2_d fw1_d fw0_d cmp_d] logic_in
+aadc [clk pd por_n force_en chop_en fw4 fw3 fw2 fw1 fw0 cmp]
++ [clk_d pd_d por_n_d force_en_d chop_en_d fw4_d fw3_d fw2_d fw1_d fw0_d cmp_d] logic_in
 .model logic_in adc_bridge(in_low=0.6 in_high=0.6)
-alogic [clk_d pd_d por_n_d force_en_d fw4_d fw3_d fw2_d fw1_d fw0_d cmp_d]
+alogic [clk_d pd_d por_n_d force_en_d chop_en_d fw4_d fw3_d fw2_d fw1_d fw0_d cmp_d]
 + [bank4_d bank3_d bank2_d bank1_d bank0_d word_valid_d ready_d bs_d tune_d rst1_d rst2_d
-+ frz_d phase_d sin_open_d dac_hold_d sleep_d cmp_en_d] tuner_logic
++ frz_d phase_d sin_open_d dac_hold_d sleep_d cmp_en_d chop_d] tuner_logic
 .model tuner_logic d_cosim simulation="ivlng" sim_args=["/path/to/build/tuner.vvp"]
 .model logic_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n)
 ```
@@ -96,19 +114,20 @@ the nodes are listed in the order below.
 
 | node | din bit | signal | | node | dout bit | signal |
 |---|---|---|---|---|---|---|
-| 1 | 9 | clk | | 1 to 5 | 16 to 12 | bank[4] to bank[0] |
-| 2 | 8 | pd | | 6 | 11 | word_valid |
-| 3 | 7 | por_n | | 7 | 10 | ready |
-| 4 | 6 | force_en | | 8 | 9 | bs |
-| 5 to 9 | 5 to 1 | fw[4] to fw[0] | | 9 | 8 | tune |
-| 10 | 0 | cmp | | 10 | 7 | rst1 |
-| | | | | 11 | 6 | rst2 |
-| | | | | 12 | 5 | frz |
-| | | | | 13 | 4 | phase |
-| | | | | 14 | 3 | sin_open |
-| | | | | 15 | 2 | dac_hold |
-| | | | | 16 | 1 | sleep |
-| | | | | 17 | 0 | cmp_en |
+| 1 | 10 | clk | | 1 to 5 | 17 to 13 | bank[4] to bank[0] |
+| 2 | 9 | pd | | 6 | 12 | word_valid |
+| 3 | 8 | por_n | | 7 | 11 | ready |
+| 4 | 7 | force_en | | 8 | 10 | bs |
+| 5 | 6 | chop_en | | 9 | 9 | tune |
+| 6 to 10 | 5 to 1 | fw[4] to fw[0] | | 10 | 8 | rst1 |
+| 11 | 0 | cmp | | 11 | 7 | rst2 |
+| | | | | 12 | 6 | frz |
+| | | | | 13 | 5 | phase |
+| | | | | 14 | 4 | sin_open |
+| | | | | 15 | 3 | dac_hold |
+| | | | | 16 | 2 | sleep |
+| | | | | 17 | 1 | cmp_en |
+| | | | | 18 | 0 | chop |
 
 Two things to watch:
 
