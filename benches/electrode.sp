@@ -23,10 +23,10 @@ ctissuen an inn 47n
 rimbalance bp inp 51k
 cimbalance bp inp 47n
 
-* first integrator at the typical word, tuning bank resting in ph1
+* first integrator at the typical word, tuning bank parked
 xinput inp inn ip in 0 input_rc
 vhigh high 0 {vdd}
-xint1 ip in x1p x1n 0 0 high 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 dacp dacn vdd 0 int1
+xint1 ip in x1p x1n 0 0 0 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 dacp dacn vdd 0 int1
 
 * DAC average in place of the modulator loop
 * In band the loop sets the DAC's average difference to cancel the input current, so the

@@ -29,8 +29,8 @@ vwordb wordb 0 {vdd}
 xbankp vgn outp word word word word word wordb wordb wordb wordb wordb vdd 0 c1bank
 xbankn vgp outn word word word word word wordb wordb wordb wordb wordb vdd 0 c1bank
 
-* tuning bank resting in ph1, as in conversion
-xcsc vgp vgn word word word word word wordb wordb wordb wordb wordb vdd 0 vref vdd 0 cscbank
+* tuning bank parked, as in conversion
+xcsc vgp vgn word word word word word wordb wordb wordb wordb wordb 0 0 0 vref vdd 0 cscbank
 
 * reset switches, open
 xresetp outp 0 vgn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

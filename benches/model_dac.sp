@@ -34,7 +34,7 @@ vsensefilterp ip filterlevel 0
 vsensefiltern in filterlevel 0
 xinput inp inn ip in 0 input_rc
 
-* Both integrators convert, tuning bank resting in ph1, and each output feeds its own input
+* Both integrators convert, tuning bank parked, and each output feeds its own input
 * through 1e15 H. At the operating point no current is left for the capacitors, so whatever
 * reaches a virtual ground besides its resistors' currents is leakage. The transient below
 * holds them in reset and the feedback on 1 H, since its DAC step would drive them out of
@@ -45,7 +45,7 @@ lholdfirstp x1p heldfirstp 1e15
 lholdfirstn x1n heldfirstn 1e15
 vsensefirstp heldfirstp a1p 0
 vsensefirstn heldfirstn a1n 0
-xint1 a1p a1n x1p x1n 0 reset high 0 vdd 0 w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vref vcm ib1 d1p d1n vdd 0 int1
+xint1 a1p a1n x1p x1n 0 reset 0 0 vdd 0 w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vref vcm ib1 d1p d1n vdd 0 int1
 lholdsecondp x2p heldsecondp 1e15
 lholdsecondn x2n heldsecondn 1e15
 vsensesecondp heldsecondp a2p 0

@@ -26,10 +26,10 @@ vwordb2 wb2 0 {(1 - fw2) * vdd}
 vwordb3 wb3 0 {(1 - fw3) * vdd}
 vwordb4 wb4 0 {(1 - fw4) * vdd}
 
-* first integrator converting, DAC resistors on their drivers' levels, tuning bank in ph1
+* first integrator converting, DAC resistors on their drivers' levels, tuning bank parked
 xinput inp inn ip in 0 input_rc
 vhigh high 0 {vdd}
-xint1 ip in x1p x1n 0 0 high 0 vdd 0 w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vref vcm ib1 vref 0 vdd 0 int1
+xint1 ip in x1p x1n 0 0 0 0 vdd 0 w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vref vcm ib1 vref 0 vdd 0 int1
 
 * operating point held by inductors through R1, open above a millihertz
 * Start the levels at 0.3 V, as the noise bench does, for the slow corner's operating point.

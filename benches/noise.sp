@@ -16,7 +16,7 @@ einn inn common difference 0 -0.5
 * first integrator converting at the typical word, DAC resistors on their drivers' levels
 xinput inp inn ip in 0 input_rc
 vhigh high 0 {vdd}
-xint1 ip in x1p x1n 0 0 high 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 vref 0 vdd 0 int1
+xint1 ip in x1p x1n 0 0 0 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 vref 0 vdd 0 int1
 
 * operating point held by inductors through R1, open above a millihertz
 * Start the levels at 0.3 V: without a guess the operating point diverges at ss, 0 C with

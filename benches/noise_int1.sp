@@ -17,7 +17,7 @@ xsourcen inn in 0 rppd w=0.5u l=389.2u b=0
 
 * first integrator converting at word 16, DAC resistors on their drivers' levels
 vhigh high 0 {vdd}
-xint1 ip in x1p x1n 0 0 high 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib vref 0 vdd 0 int1
+xint1 ip in x1p x1n 0 0 0 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib vref 0 vdd 0 int1
 
 * operating point held by inductors through R1, open above a millihertz
 lholdp x1p ip 1e15

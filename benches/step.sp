@@ -25,9 +25,9 @@ rbit bit q 50
 rbitb bitb qb 50
 rhigh highsource high 50
 
-* first integrator integrating at word 16, tuning bank resting in ph1
+* first integrator integrating at word 16, tuning bank parked
 xdac q qb 0 0 0 vref 0 dacp dacn dac2p dac2n vdd dac
-xint1 ip in x1p x1n 0 rst1 high 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 dacp dacn vdd 0 int1
+xint1 ip in x1p x1n 0 rst1 0 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 dacp dacn vdd 0 int1
 xint2 x1p x1n x2p x2n high 0 0 0 0 high high high high high 0 vcm ib2 dac2p dac2n vdd 0 int2
 
 .control

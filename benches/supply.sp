@@ -29,9 +29,9 @@ rsourcep sourcep inp 1k
 rsourcen sourcen inn 1k
 xinput inp inn ip in 0 input_rc
 
-* loop filter at word 16, converting, tuning bank resting in ph1, DAC static on q and qb
+* loop filter at word 16, converting, tuning bank parked, DAC static on q and qb
 xdac q qb 0 0 0 vref 0 dacp dacn dac2p dac2n vdd dac
-xint1 ip in x1p x1n 0 0 high 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 dacp dacn vdd 0 int1
+xint1 ip in x1p x1n 0 0 0 0 vdd 0 0 0 0 0 high high high high high 0 vref vcm ib1 dacp dacn vdd 0 int1
 xint2 x1p x1n x2p x2n 0 0 0 0 0 high high high high high 0 vcm ib2 hold2p hold2n vdd 0 int2
 
 * operating-point hold of int1
@@ -55,8 +55,10 @@ cblock2n dac2n hold2n 1
 xload2p dac2p common 0 rppd w=0.5u l=16200u b=0
 xload2n dac2n common 0 rppd w=0.5u l=16200u b=0
 
-* start the levels at the common mode
-.nodeset v(vcm)=0.3 v(ip)=0.3 v(in)=0.3 v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3 v(hold2p)=0.3 v(hold2n)=0.3
+* start the levels at the common mode and the bias lines near their diodes
+* Without the bias lines, one mismatch sample lost its operating point once ota1 carried the
+* choppers, and its transient fallback did not settle.
+.nodeset v(vcm)=0.3 v(ib1)=0.8 v(ib2)=0.8 v(ip)=0.3 v(in)=0.3 v(x1p)=0.3 v(x1n)=0.3 v(x2p)=0.3 v(x2n)=0.3 v(hold2p)=0.3 v(hold2n)=0.3
 
 .control
 * collect the outputs of every state, source and frequency

@@ -32,8 +32,8 @@ xota sn sp x1p x1n vcm ib straight crossed vdd vss ota1
 xbankp sp x1p w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c1bank
 xbankn sn x1n w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 vdd vss c1bank
 
-* tuning bank
-xcsc sp sn w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 ph1 ph2 vref vdd vss cscbank
+* tuning bank, parked while tune is low
+xcsc sp sn w0 w1 w2 w3 w4 wb0 wb1 wb2 wb3 wb4 ph1 ph2 tune vref vdd vss cscbank
 
 * reset switches
 xrstp x1p rst sp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts C1 in 20 ns

@@ -20,9 +20,9 @@ xreplica4 replica4 load_gate vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.6
 
 * chop the inputs
 * straight is high and crossed low when chopping is off. Each gate then sees its own
-* input through about 1 kOhm, whose pole with the gate's few pF lies far above the GBW.
-xchopin_straightp gatep straight inp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ about 1 kOhm at a 0.3 V input level
-xchopin_straightn gaten straight inn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ about 1 kOhm at a 0.3 V input level
+* input through about 2 kOhm, whose pole with the gate's few pF lies far above the GBW.
+xchopin_straightp gatep straight inp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ about 2 kOhm at slow, at a 0.3 V input level
+xchopin_straightn gaten straight inn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ about 2 kOhm at slow, at a 0.3 V input level
 xchopin_crossedp gatep crossed inn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ alike, so each side injects the same charge
 xchopin_crossedn gaten crossed inp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ alike, so each side injects the same charge
 
@@ -36,22 +36,32 @@ xinputn drainn gaten tail vdd sg13_lv_pmos w=250u l=4u ng=25 as=85p ad=85p ps=50
 * The switches sit between the pair's drains and firstp/firstn, in the path of the pair's
 * current. Below a load cascode they would swap two equal bias currents and leave the
 * signal inverted in the crossed phase, and x1 would rail at the first chop edge.
-xchopout_straightp firstp straight drainp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 2 uA through about 1.5 kOhm, 3 mV off the pair's headroom
-xchopout_straightn firstn straight drainn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 2 uA through about 1.5 kOhm, 3 mV off the pair's headroom
+xchopout_straightp firstp straight drainp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ about 2 kOhm at slow: 3 mV off the pair's headroom
+xchopout_straightn firstn straight drainn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ about 2 kOhm at slow: 3 mV off the pair's headroom
 xchopout_crossedp firstn crossed drainp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ alike, so each side injects the same charge
 xchopout_crossedn firstp crossed drainn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ alike, so each side injects the same charge
 
 * load with a wide cascode over a long stack
-xloadp_top firstp load_gate loadp1 vss sg13_lv_nmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u       $ cascode, gm/ID 24 (nmos L 4u, 0.08 uA/um)
+xloadp_top cascodep load_gate loadp1 vss sg13_lv_nmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u       $ cascode, gm/ID 24 (nmos L 4u, 0.08 uA/um)
 xloadp1 loadp1 load_gate loadp2 vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u            $ gm/ID 9 as one 8u x 32u (nmos L 8u, 1 uA/um), 256 um2
 xloadp2 loadp2 load_gate loadp3 vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u            $ gm/ID 9 as one 8u x 32u (nmos L 8u, 1 uA/um), 256 um2
 xloadp3 loadp3 load_gate loadp4 vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u            $ gm/ID 9 as one 8u x 32u (nmos L 8u, 1 uA/um), 256 um2
 xloadp4 loadp4 load_gate vss vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u               $ gm/ID 9 as one 8u x 32u (nmos L 8u, 1 uA/um), 256 um2
-xloadn_top firstn load_gate loadn1 vss sg13_lv_nmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u       $ cascode, gm/ID 24 (nmos L 4u, 0.08 uA/um)
+xloadn_top cascoden load_gate loadn1 vss sg13_lv_nmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u       $ cascode, gm/ID 24 (nmos L 4u, 0.08 uA/um)
 xloadn1 loadn1 load_gate loadn2 vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u            $ gm/ID 9 as one 8u x 32u (nmos L 8u, 1 uA/um), 256 um2
 xloadn2 loadn2 load_gate loadn3 vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u            $ gm/ID 9 as one 8u x 32u (nmos L 8u, 1 uA/um), 256 um2
 xloadn3 loadn3 load_gate loadn4 vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u            $ gm/ID 9 as one 8u x 32u (nmos L 8u, 1 uA/um), 256 um2
 xloadn4 loadn4 load_gate vss vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u               $ gm/ID 9 as one 8u x 32u (nmos L 8u, 1 uA/um), 256 um2
+
+* chop the loads
+* The loads carry the first stage's bias, so their mismatch is about half of ota1's offset
+* and their flicker noise is not the pair's. These switches swap whole loads, cascode and
+* stack, between firstp and firstn, which moves both to f_ch. They carry bias alone: the
+* pair's chopper above keeps the signal, as a chopper under the cascodes alone would not.
+xchopload_straightp firstp straight cascodep vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ as the pair's switches, so firstp sees both alike
+xchopload_straightn firstn straight cascoden vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ as the pair's switches, so firstp sees both alike
+xchopload_crossedp firstn crossed cascodep vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ alike, so each side injects the same charge
+xchopload_crossedn firstp crossed cascoden vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ alike, so each side injects the same charge
 
 * feed the tail from the CMFB
 * The CMFB sets the whole tail current. The tail then settles at twice the load
@@ -59,16 +69,19 @@ xloadn4 loadn4 load_gate vss vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p p
 xtail tail tail_gate vdd vdd sg13_lv_pmos w=6u l=2u ng=8 as=2.04p ad=2.04p ps=12.68u pd=12.68u                   $ gm/ID 10 (pmos L 2u, 0.67 uA/um), 4 uA
 
 * drive the outputs
-xdrivep outp firstp vss vss sg13_lv_nmos w=2.7u l=4u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u                  $ gm/ID 10.5 (nmos L 4u, 1.3 uA/um), 3.5 uA
-xdriven outn firstn vss vss sg13_lv_nmos w=2.7u l=4u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u                  $ gm/ID 10.5 (nmos L 4u, 1.3 uA/um), 3.5 uA
+* The drivers' offset is not chopped and reaches the input divided by the first stage's gain.
+* Four times the area of the first cut halves it, and longer drivers cost phase margin.
+xdrivep outp firstp vss vss sg13_lv_nmos w=5.4u l=8u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u                $ gm/ID 10.9 (nmos L 8u, 0.58 uA/um), 3.5 uA, 43 um2
+xdriven outn firstn vss vss sg13_lv_nmos w=5.4u l=8u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u                $ gm/ID 10.9 (nmos L 8u, 0.58 uA/um), 3.5 uA, 43 um2
 
 * compensate
-* The nulling resistor is about twice 1/gm of the driver. Its zero then cancels
-* the output pole that the integrating capacitor and the virtual ground form.
+* The nulling resistor is about 2.6 times 1/gm of the driver. Its zero then cancels
+* the output pole that the integrating capacitor and the virtual ground form, and it
+* wins back the margin that the choppers' and the longer drivers' capacitance took.
 xmillerp zerop outp cap_cmim w=51.6u l=51.6u                                                                     $ 4 pF, GBW 2 MHz
 xmillern zeron outn cap_cmim w=51.6u l=51.6u                                                                     $ 4 pF, GBW 2 MHz
-xnullp zerop firstp vss rppd w=1u l=200u b=0                                                                     $ 52 kOhm, about 2/gm of the driver
-xnulln zeron firstn vss rppd w=1u l=200u b=0                                                                     $ 52 kOhm, about 2/gm of the driver
+xnullp zerop firstp vss rppd w=1u l=260u b=0                                                                     $ 68 kOhm: 61 degrees at fast on loop1, 52 kOhm gave 58
+xnulln zeron firstn vss rppd w=1u l=260u b=0                                                                     $ 68 kOhm: 61 degrees at fast on loop1, 52 kOhm gave 58
 
 * sense the output common mode
 * The bypass capacitors are larger than the sensing resistors' own capacitance

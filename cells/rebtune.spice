@@ -53,10 +53,11 @@ xbuffrz frzbuf lfrz vdd vss sg13g2_buf_1
 xinvpd pdlow pd vdd vss sg13g2_inv_1
 xandclk cmpclk clk lcmpen pdlow vdd vss sg13g2_and3_2
 
-* non-overlapping phases; phase low rests in ph1
+* non-overlapping phases; phase low rests in ph1, and both are low while the loop converts
 xinvphase phaseb lphase vdd vss sg13g2_inv_1
-xnorph1 ph1 lphase ph2 vdd vss sg13g2_nor2_1
-xnorph2 ph2 phaseb ph1 vdd vss sg13g2_nor2_1
+xinvpark park sinopen vdd vss sg13g2_inv_1
+xnorph1 ph1 lphase ph2 park vdd vss sg13g2_nor3_1
+xnorph2 ph2 phaseb ph1 park vdd vss sg13g2_nor3_1
 
 * chopper phases; straight rests high, so chopping off leaves ota1 wired straight through
 xinvchop straight lchop vdd vss sg13g2_inv_1

@@ -5,8 +5,8 @@ The plan was reviewed twice before design work, by reading alone. The first roun
 findings R1 to R12, the second the cases S1 to S4. The first cut was then read and run, which
 gave C1 to C7, the crossed corners (X) and the full-range record (F). A review of the built
 circuit gave D1 to D7, a reading of the plan for the work after the specification gave E1 to
-E5 (E1 to E4 belong to the chopped first stage, the lead-off detector and the logic's power
-switch, and are listed with that work), and the benches built for D1 and D6 gave G1. Each row
+E5 (E2 to E4 belong to the lead-off detector and the logic's power switch, and are listed with
+that work), and the benches built for D1 and D6 gave G1. Each row
 gives the failing case, its severity, the fix, and the test or run that covers it, with its
 state in this release. A state of *open* means the covering run exists but does not pass yet;
 *later* means the part that covers it is not built yet. The rows named in the last but one
@@ -278,10 +278,14 @@ the run it is generated from.
      - Stability is shown on the schematic: loop1 models wiring as 40 and 60 fF where the drawn
        int1 carries 10.6 pF; the step bench reads more overshoot on the extraction than on the
        schematic.
-     - ota1's phase margin with the extraction's capacitance at its nodes, words 0 and 31,
-       every corner.
-     - later: with the chopped first stage, which redraws int1 and its loop bench
-     - later
+     - ``loop1_extracted`` runs loop1's circuit with every capacitor of the extracted int1
+       lumped on ota1's nets (a capacitor between two of ota1's nets stays between them, one to
+       any other net goes to ground), words 0 and 31, with the choppers held straight or
+       crossed, at every corner. The nulling resistor went from 52 to 68 kOhm to pay for the
+       choppers' and the longer drivers' capacitance (``doc/failures.rst``).
+     - ``ota1_pm_extracted`` (at least 50 degrees) and the stretch row
+       ``ota1_cm_pm_extracted``; int1's step overshoot on its own extraction
+     - closed
    * - D5
      - medium
      - The SNDR row has no distortion in it: the model holds one A0 up to the output clamp, and
@@ -314,6 +318,19 @@ the run it is generated from.
        ``doc/tuning.md`` and out of ``signoff/pending``.
      - ``make mim-edge``; ``doc/tuning.md``
      - closed
+   * - E1
+     - critical
+     - An output chopper between each load cascode and its stack swaps two equal bias currents,
+       while the pair's signal current goes into firstp/firstn and the Miller capacitor. In the
+       crossed phase the input chopper inverts the gates, C1 becomes positive feedback and x1
+       rails within about 1 us of the first chop edge.
+     - The output chopper sits between the pair's drains and firstp/firstn and carries the
+       pair's signal current. A third chopper swaps the whole loads, cascode and stack, under
+       firstp/firstn; it carries bias alone and takes the loads' offset and flicker noise to
+       f_ch as well.
+     - ``function_chop`` at every corner; x1 and the virtual grounds over chop edges at slow and
+       fast (``doc/failures.rst``, chopped first stage)
+     - closed
    * - E5
      - medium
      - CI ran 4,888 s on a clean clone on one eight-core machine against 2,797 s on another;
@@ -335,9 +352,10 @@ the run it is generated from.
        ground and the other's VSS plate on the other: at fast the off switches leak into one
        side, -1.7 mV of input offset and -54 dB of balanced common-mode conversion, and VREF
        ripple reaches the input through Csc at 70 dB below itself at 50 Hz.
-     - A parking state inside ``cscbank`` that ties both near plates alike, with int1 redrawn;
-       holding both phases low instead leaves the near plates floating, and loop1's operating
-       point failed (``doc/failures.rst``).
-     - ``cm_balanced_50hz`` and ``dc_zero`` at fast; ``vref_rejection_50hz``; later: the redraw
-       of int1 for the chopped first stage
-     - later
+     - Outside the search both phases are low and a PMOS switch in each half bank, on while
+       tune is low, parks its near plates on its far plates at VREF; int1 is redrawn with them.
+       Holding both phases low without the park left the near plates floating, and loop1's
+       operating point failed (``doc/failures.rst``).
+     - ``cm_balanced_50hz`` and ``dc_zero`` at fast; ``vref_rejection_50hz``; ``offset_chop``
+       without mismatch
+     - closed

@@ -230,7 +230,7 @@ schematic runs at the typical corner unless a corner is given.
      - The conversion, DC, range, tune and forced-wake decks release pd at 80 us again, 75 us after the slow corner's supply passes 1.08 V, as in commit 770c081, and the 17 clocks a run, about 900 clocks or 1,900 s of CPU in CI, are not saved. The wake bench keeps its first release 8 us after 1.08 V, and the datasheet's host wait stays at 8 us.
    * - At fast and 70 C the resting tuning bank puts an input offset of -1.7 mV (-0.85% FS) on the first integrator, and common mode converts to a differential input at -54 dB with balanced leads (``electrode`` bench, extracted int1), against -85 dB at tt. Referred to the input, ripple on VREF reaches 70 dB below itself at 50 Hz and 6 dB above it at fs/2 (``supply`` bench, tt).
      - Between searches the bank rests in ph1: half bank a holds its far plates on VREF and its near plates on sn, half bank b its far plates on VSS and its near plates on sp. VREF thus drives about 1 pF into one virtual ground alone, and at fast the off unit switches of half b leak about 0.4 nA each from sp into their far plate at VSS, while those of half a, with 0.3 V less gate drive, barely leak. With both phases low in the same benches (a copy of the deck) the offset fell to 0.04 mV and the balanced conversion to -94 dB.
-     - Not fixed. Holding both phases low outside the search (an inverter and a three-input NOR on ph1) leaves the near plates floating, held only by leakage. The electrode bench's copy still found its operating point, but loop1's failed at tt at word 0, with nodesets on the plates and with ``rshunt=1e12`` alike, and the other operating-point benches (model_dac, noise, step, supply) would stand on the same ground, so the change was taken back. The fix needs a parking state inside ``cscbank`` that ties the near plates, and int1 redrawn; it goes with the redraw of int1 for the chopped first stage (G1 in ``doc/design_review.rst``). The DC rows hold at fast meanwhile (-0.55% FS at zero in the CI run of 183ae8a).
+     - Fixed with the redraw of int1 for the chopped first stage. Outside the search both phases are now low (an inverter on sinopen and a three-input NOR on each phase), and a PMOS switch in each half bank, on while int1's tune input is low, parks the near plates on their far plates at VREF, so no unit holds charge and nothing floats. Each virtual ground then sees two off near switches from plates 0.3 V above it, alike on both sides. Holding both phases low without the park had left the near plates floating and loop1's operating point failed. With the park (``signoff sim`` of the block benches on 2026-12-21, extracted int1): balanced conversion at 50 Hz -92.8 dB at tt and -92.0 dB at fast, -78.9 to -62.3 dB over six samples at tt; VREF rejection at 50 Hz 108 dB at tt against 70 dB; int1's chopped offset bench reads 0.0003 uV at fast without mismatch (schematic), where the resting bank gave 35 uV at tt.
    * - The whole-circuit decks still cost 2.1 to 2.3 s of CPU a clock on the machine of this release, with three to five other runs on it (convert, tt), against 0.81 to 1.14 s for the same deck on another machine.
      - The Newton iterations are the same on both machines (119,453 for the convert deck of commit 770c081); about 85% of the CPU is the evaluation of the 370 PSP transistors, and the rest the solution of the 1,300-node matrix.
      - Not cut further. KLU solved the matrix of 0.55 ms of dc_zero at tt in 51 s against 71 s, with the same 55,353 iterations, time points and bits, and the tune bench kept its words and time constants at all three corners; but in CI the wake bench at fast then stopped with 'timestep too small' at 200.224 us, 5 ns after a clock edge in the cold wake, where the same deck without KLU runs to its end with the figures of the deck before. KLU was taken out again. A step limit of 2 or 4 us instead of 1 us changed nothing, because the step is set by the clock's edges and the comparator's time grid. Keeping that grid through the search alone stopped 3 of 5 DC runs with 'timestep too small' in conversion (tt, fast, and fast at +0.7 FS), so it stays on every clock. xtrtol 15 or 30 and reltol 2e-3 took 11.6%, 13.6% and 11.1% of the iterations off the same 0.55 ms; they loosen the accuracy of every whole-circuit figure and would still leave CI above 60 minutes on this machine, so they were not taken.
@@ -240,6 +240,63 @@ schematic runs at the typical corner unless a corner is given.
    * - Ripple on vdd reaches the input through S_in's gate: 107 dB below itself at 50 Hz on the extraction against 142 dB on the schematic (``supply`` bench, tt).
      - In the drawn int1 the wire of tuneb, the input switches' gate at vdd, couples 16.7 fF into r1p and 1.2 fF into r1n, and S_in's on-resistance moves with vdd, most at slow, where its gate drive is least.
      - None needed at these figures; the redraw of int1 should route tuneb alike to both sides.
+   * - With ota1 chopped at its gates and at the pair's drains alone, chopping took int1's offset only to half: sigma 87 uV against 176 uV unchopped over six samples, referred to the input (``offset_chop``, schematic, tt, 4 kHz), and 35 uV without mismatch.
+     - The load stacks carry the first stage's bias under the cascodes, outside both choppers, so their mismatch, about half of ota1's offset, stayed at DC. The 35 uV without mismatch was the resting tuning bank's leakage (G1, above).
+     - A third chopper swaps the loads. Between each cascode and its stack it left -38.6 to 27.4 uV, because the cascodes' own mismatch stayed outside: cascodes of sixteen times the area took the worst sample from -38.6 to 1.4 uV. Placed between firstp/firstn and the cascodes' drains, so that cascode and stack are swapped together, it left -10.3 to 25.6 uV. Its switches carry bias alone, and the pair's chopper carries the signal, so the crossed phase keeps the integrator's sign (E1).
+   * - The worst of those samples still read 25.6 uV, against the plan's 20 uV.
+     - The drivers' offset is not chopped and reaches the input divided by the first stage's gain. Drivers of sixteen times the area took that sample to 6.1 uV, while larger current sources or smaller switches moved it by less than 2 uV, so charge injection is not what is left.
+     - The drivers are 5.4/8 um, four times the area: 12.4 uV for that sample, -6.6 to 12.4 uV at tt and -3.8 to 10.4 uV at slow over six samples (schematic, 4 kHz). They cost loop1 7.5 degrees at fast (65.7 to 58.1), and a nulling resistor of 68 kOhm instead of 52 kOhm gave back 60.7 degrees on the schematic (52.0 degrees at 84 kOhm, 38.2 at 104 kOhm and 46.3 at 39 kOhm). On the extraction at 8 kHz the residual reads -18.2 to 10.6 uV at tt and -16.6 to 10.5 uV at slow, the injection mismatch that would give it 1.4 fC at most (``signoff sim`` of the block benches on 2026-12-21).
+   * - ota1's flicker corner read 1.32 to 1.54 kHz over the three corners at 0 and 70 C (``noise_chop``, extracted int1), above a third of the planned fs/64 = 4 kHz.
+     - The pair's 1000 um2 holds its flicker noise low, but its white floor is low too: 27.6 nV/√Hz at tt.
+     - The logic chops at fs/32 = 8 kHz, still a multiple of fs/128, so every odd harmonic of the chopped offset falls on a zero of the sinc2 filter; a third of it is 2.67 kHz. The chopped estimate reads 3.28 to 4.07 uVrms against 5.0 to 6.2 unchopped.
+   * - ota_char's operating point failed at tt once the chopper switches sat between ota1's inputs and the pair's gates.
+     - The deck asked for an absolute current tolerance of 1 fA, which the switches' off leakage never met in gmin or source stepping.
+     - The deck uses the default of 1 pA. ota1's noise reads 2.7987 uVrms at tt against 2.798 before, and the offset sigma of six samples 0.166 mV.
+   * - One of the supply bench's six mismatch samples lost its operating point after the changes above, and its transient fallback did not settle.
+     - Gmin stepping failed, and source stepping met a singular matrix at R1's midpoint in int1.
+     - Nodesets on the bias lines (0.8 V) start the operating point near its answer, and every sample converges. With nodesets on the DAC ends at 0.3 V as well, where they never sit, another sample failed instead.
+
+
+Chopped first stage
+-------------------
+
+With chop_en high the choppers switch half a clock after a DAC edge, every 16 clocks. Each
+hazard below was read from x1, the virtual grounds and ota1's internal nodes over several chop
+periods at slow and fast, in copies of the ``convert_chop`` deck that also save ota1's nodes
+(extracted int1, +0.9 FS through the electrode model, 2026-12-21); ``doc/chop_waveforms.png``
+shows x1 and the virtual grounds from the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - hazard
+     - what the runs show
+   * - The chopper folds the virtual grounds' content at odd harmonics of f_ch into the band.
+     - Between the input chopper and the output chopper the virtual grounds' difference is
+       multiplied by the square wave twice, so it returns to itself except within the pair's
+       own bandwidth and the 50 ps or so at each edge when both phases are off or both on. The
+       chopped conversion reads -0.058, -0.113 and -0.038% FS at tt, slow and fast, beside
+       the unchopped rows of the same run (``function``).
+   * - The chopped first-stage node slews at each chop edge.
+     - The pair's drains swap between firstp and firstn, which stand 30 mV apart at slow and up
+       to 65 mV at fast while x1 swings. Their difference reverses within about 50 ns (up to
+       1.8 V/us at fast), and firstp - firstn dips towards zero for the crossing and returns
+       within 0.3 us, long before the next strobe 1.95 us later. Across a chop edge x1's mean
+       over 8 strobes steps by 37 mV rms at slow, as it does across any strobe (39 mV rms).
+   * - Charge injection at the virtual grounds.
+     - sp - sn steps by 0.75 mV at fast and 1.1 mV at slow at a chop edge and settles within
+       0.3 us, against 4.5 mV after a DAC edge. Its DC part is in the residual offset of
+       ``offset_chop``: at most 18.2 uV over twelve samples at tt and slow, which would need
+       1.4 fC of injection mismatch.
+   * - x1's ripple at full scale.
+     - The whole-circuit runs carry no mismatch, so their x1 holds the systematic offset
+       alone: x1 at the strobes averages -112.8 and -100.6 mV over the two chop phases at
+       slow and -104.4 and -108.7 mV at fast, differences within the spread of the modulator's
+       own pattern over 17 chop edges. With mismatch, the plan's estimate 1.5 Vos T_ch / (4 R1 C1)
+       gives 3 mV at 8 kHz for three sigma of ota1's offset (0.5 mV), against x1's swing of
+       300 mV at +0.9 FS; in ``offset_chop`` x1's ripple is 0.46 to 1.34 mV with its gain of
+       3.5.
 
 Simulation settings
 -------------------

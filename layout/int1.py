@@ -414,9 +414,9 @@ def resistor_array():
     x += 17.0
     unit(x, "x1n", "ota_sense", w="0.5u", l="193.9u", b=19)
     x += 17.0
-    unit(x, "ota_zerop", "ota_firstp", w="1u", l="99.3u", b=1)
+    unit(x, "ota_zerop", "ota_firstp", w="1u", l="129.3u", b=1)
     x += 6.0
-    unit(x, "ota_zeron", "ota_firstn", w="1u", l="99.3u", b=1)
+    unit(x, "ota_zeron", "ota_firstn", w="1u", l="129.3u", b=1)
     return cell, pins
 
 
@@ -442,7 +442,7 @@ def array_band(floor, blocks, height=None, order=(), shared=None):
 
 # floor plan, bottom up
 BLOCK_X = 110.0
-CSC_GAP = 98.0
+CSC_GAP = 103.0
 CSC_A_X = BLOCK_X + CSC_GAP
 CSC_B_X = CSC_A_X + 11 * CSC_PITCH + CSC_GAP
 
@@ -473,15 +473,21 @@ def csc_switches(far, near, far_phase, to_sn, to_sp):
     return devices
 
 
+def csc_pmos(far, near, far_phase):
+    """A half bank's park switch, which ties the near plate to the far one while tune is
+    low, and the far-plate pull-up, in one well on vref."""
+    return [(near, "tune", far, "vref", 0.5, 0.13, 1), (far, far_phase, "vref", "vref", 2.0, 0.13, 1)]
+
+
 # A switch's source and drain pins often run to their rails side by side. The drain pin moves
 # 1.2 um right, because at the 0.51 um finger pitch each micron of that run adds about 0.2 fF
 # between a bank's two plates.
 SWITCH_SPREAD = 1.2
 
 # Switches of the banks, the input and the reset, in one row of pieces. The tuning bank's
-# switches sit left of their own half with the far-plate pull-up beside them, and their bank
-# pins drop to the tuning bank's channel, every other pin rises. The integrating banks'
-# switches sit over half a.
+# switches sit left of their own half with the park switch and far-plate pull-up beside them,
+# and their bank pins drop to the tuning bank's channel, every other pin rises. The
+# integrating banks' switches sit over half a.
 y = csc_channel.far_edge() + 4.5
 c1_switches = []
 for side, vg, out in (("bp", "sp", "x1p"), ("bn", "sn", "x1n")):
@@ -493,10 +499,10 @@ c1_switches += [("r1p", "tuneb", "sp", "vss", 2.0, 0.13, 1), ("r1n", "tuneb", "s
                 ("tuneb", "tune", "vss", "vss", 0.4, 0.13, 1),
                 ("x1p", "rst", "sp", "vss", 1.0, 0.13, 1), ("x1n", "rst", "sn", "vss", 1.0, 0.13, 1)]
 pieces = [(BLOCK_X, csc_switches("csc_fa", "csc_na", "ph2", "ph1", "ph2"), "nmos", None),
-          (None, [("csc_fa", "ph2", "vref", "vref", 2.0, 0.13, 1)], "pmos", CSC_A_X - 3.0),
+          (None, csc_pmos("csc_fa", "csc_na", "ph2"), "pmos", CSC_A_X - 3.0),
           (None, c1_switches, "nmos", None),
           (CSC_B_X - CSC_GAP + 2.0, csc_switches("csc_fb", "csc_nb", "ph1", "ph2", "ph1"), "nmos", None),
-          (None, [("csc_fb", "ph1", "vref", "vref", 2.0, 0.13, 1)], "pmos", CSC_B_X - 3.0)]
+          (None, csc_pmos("csc_fb", "csc_nb", "ph1"), "pmos", CSC_B_X - 3.0)]
 rising, bases, x = [], [], BLOCK_X
 array_risers = risers(csc_channel, csc_channel.pins)
 for start, devices, kind, limit in pieces:
@@ -551,8 +557,8 @@ pins, channel_base, _ = row(y, [
     ("ota_replica2", "ota_load_gate", "ota_replica3", "vss", 2.0, 8, 1),
     ("ota_replica3", "ota_load_gate", "ota_replica4", "vss", 2.0, 8, 1),
     ("ota_replica4", "ota_load_gate", "vss", "vss", 2.0, 8, 1),
-    ("x1p", "ota_firstp", "vss", "vss", 2.7, 4, 1),
-    ("x1n", "ota_firstn", "vss", "vss", 2.7, 4, 1),
+    ("x1p", "ota_firstp", "vss", "vss", 5.4, 8, 1),
+    ("x1n", "ota_firstn", "vss", "vss", 5.4, 8, 1),
     ("ota_cmfb_dump", "ota_cmfb_dump", "ota_dump_source", "vss", 4.0, 2, 1),
     ("ota_dump_source", "ota_cmfb_dump", "vss", "vss", 1.0, 8, 1),
     ("ota_cmfb_mirror", "ota_cmfb_mirror", "ota_diode_source", "vss", 4.0, 2, 1),
@@ -564,8 +570,9 @@ channel = new_channel(channel_base, 1, pins)
 
 def chopper_order(pins, phases):
     """The row's nets in order of appearance, then vss and the chopper's drive lines at the
-    far side of the channel."""
-    tail = ["vss"] + phases
+    far side of the channel, under a grounded cover rail. The cover keeps the drive lines off
+    the gate fingers of the row above, which face them across the gap."""
+    tail = ["vss"] + phases + ["vss:cover"]
     return [net for net in dict.fromkeys(pin.net for pin in pins) if net not in tail] + tail
 
 
@@ -591,22 +598,27 @@ def chopper_switches(y, x, devices):
     return pins, y + switch_base, x
 
 
-# OTA: output chopper beside the matched load stacks, the two sides side by side at every level
-# The switches mirror about their middle with p and n exchanged, so each drive line meets
-# both sides alike.
+# OTA: output and load choppers beside the matched load stacks, the two sides side by side
+# at every level
+# Each chopper's switches mirror about their middle with p and n exchanged, so each drive
+# line meets both sides alike. The load chopper sits next to the stacks, whose cascodes it
+# serves.
 y = channel.far_edge() + 4.5
 chopper = [("ota_firstp", "straight", "ota_drainp"), ("ota_firstn", "crossed", "ota_drainp"),
            ("ota_firstp", "crossed", "ota_drainn"), ("ota_firstn", "straight", "ota_drainn")]
+load_chopper = [("ota_firstp", "straight", "ota_cascodep"), ("ota_firstn", "crossed", "ota_cascodep"),
+                ("ota_firstp", "crossed", "ota_cascoden"), ("ota_firstn", "straight", "ota_cascoden")]
 loads = []
 for level in range(5):
     for side in ("p", "n"):
-        above = f"ota_first{side}" if level == 0 else f"ota_load{side}{level}"
+        above = f"ota_cascode{side}" if level == 0 else f"ota_load{side}{level}"
         below = f"ota_load{side}{level + 1}" if level < 4 else "vss"
         loads.append((above, "ota_load_gate", below, "vss", 24.0, 4, 12) if level == 0 else
                      (above, "ota_load_gate", below, "vss", 8.0, 8, 4))
 pins, chopper_base, x = chopper_switches(y, BLOCK_X, chopper)
+load_chopper_pins, _, x = chopper_switches(y, x, load_chopper)
 load_pins, channel_base, _ = row(y, loads, "nmos", x)
-pins += load_pins
+pins += load_chopper_pins + load_pins
 channel = new_channel(max(chopper_base, channel_base), 1, pins, order=chopper_order(pins, ["straight", "crossed"]))
 
 # OTA: input pair, common centroid over two rows of ten segments, with the input chopper's

@@ -28,6 +28,7 @@ PINS = """| pin | direction | function |
 | clk | in | 256 kHz sample clock |
 | pd | in | power-down, asynchronous; a wake starts when pd falls |
 | force_en, fw0 to fw4 | in | force the banks to fw at the next wake, skipping the search |
+| chop_en | in | chop ota1 at 8 kHz from the next wake's release |
 | vref | in | 0.6 V reference |
 | vdd, vss | supply | 1.08 to 1.32 V |
 | bs | out | bitstream, registered on the falling edge of clk |
@@ -51,7 +52,14 @@ above the power-on reset's trip point.
 
 To skip the search, hold force_en high and set fw0 to fw4 while pd is high. The next wake then
 uses the pins' word. bs is valid from the first falling clock edge after ready rises; decimate
-it with a sinc2 filter of 256 clocks (two boxcars of 128) for one sample per millisecond."""
+it with a sinc2 filter of 256 clocks (two boxcars of 128) for one sample per millisecond.
+
+To chop the first amplifier, hold chop_en high while pd is high. The wake samples it with
+force_en and keeps it until the next power-down. From the release, ota1's input pair and its
+loads are swapped between its two sides every 16 clocks, so its offset and flicker noise move
+to 8 kHz (fs/32), where the sinc2 filter has a zero on every odd harmonic. The search always
+runs unchopped. With chop_en low, every switch stays static and the circuit is the unchopped
+one."""
 
 SNDR_NOTE = """The SNDR rows come from the behavioural model (`doc/model.md`), with every parameter from this
 run's own block simulations at the corner. The model includes the coefficients at the searched
@@ -277,6 +285,34 @@ def over_samples(values, name):
     return min(found), max(found)
 
 
+def worst_at(rows, values, name, corner):
+    """A row's worst value at one corner, over its temperatures."""
+    entries = [entry for entry in values.get(name, []) if corner_of(entry[0]) == corner and not is_sample(entry[0])]
+    if not entries:
+        raise DatasheetError(f"row {name} has no value at {corner}")
+    return worst(rows[name], entries)[1]
+
+
+def chop_section(run, rows, values):
+    """The chopped mode against the unchopped one at each corner, and the offset of each sample."""
+    lines = ["| figure | tt | slow | fast |", "|---|---|---|---|"]
+    for name, label in (("function", "conversion error at +0.9 FS, chop_en low (% FS)"),
+                        ("function_chop", "the same, chop_en high (% FS)"),
+                        ("noise", "input noise 0.5-250 Hz, worse of 0 and 70 C, chop_en low (uVrms)"),
+                        ("noise_chop", "the same, chop_en high (uVrms)"),
+                        ("ota1_flicker_corner", "ota1's flicker corner, worse of 0 and 70 C (Hz)"),
+                        ("ota1_pm_extracted", "ota1's phase margin on int1's extracted wiring, both phases (deg)")):
+        cells = [f"{worst_at(rows, values, name, corner):.4g}" for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines += ["", "| sample | unchopped at tt (uV) | chopped at tt (uV) | unchopped at slow (uV) | chopped at slow (uV) |",
+              "|---|---|---|---|---|"]
+    for sample in range(1, 7):
+        cells = [f"{printed(run, 'offset_chop', f'{corner}_sample_{sample}', name, 'run.log'):.3g}"
+                 for corner in ("tt", "slow") for name in ("offset_unchopped_uv", "residual_uv")]
+        lines.append(f"| {sample} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def input_resistance(values, corner):
     """Each input's resistance to its virtual ground, from the single-ended impedance at 10 Hz.
 
@@ -403,7 +439,22 @@ def write(run, int1_run, run_name, target=DOC / "datasheet.md"):
         "The first integrator on its own extraction (`signoff run signoff/int1.toml`):", "",
         row_table(int1_rows, int1_values, int1_states, int1_labels), "",
     ]
-    lines += ["## Input at the electrodes", "",
+    lines += ["## Chopped mode", "",
+              "With chop_en high, ota1 carries three choppers, each four NMOS switches driven by the "
+              "top level's kit cells: one between its inputs and the pair's gates, one between the "
+              "pair's drains and the first-stage nodes, and one that swaps the two loads under those "
+              "nodes. The pair's offset and flicker noise and those of its loads move to 8 kHz. What "
+              "is left is the drivers' offset divided by the first stage's gain and the switches' "
+              "charge injection. The conversion rows are the whole circuit at +0.9 FS through the "
+              "benches' electrode. The chopped noise is an estimate from two .noise runs: the "
+              "density of the devices between the choppers, from ota1 alone, is modulated by the "
+              "chopping square wave (odd harmonics k of 8 kHz with weights 8/(pi^2 k^2)), and their "
+              "share of int1's input density is scaled by the same ratio, every other source as "
+              ".noise gives it. The offset is int1 alone with its input shorted and x1 fed back "
+              "through Rdac1, referred to the modulator's input, for the same mismatch samples "
+              "unchopped and chopped.", ""]
+    lines += chop_section(run, rows, values)
+    lines += ["", "## Input at the electrodes", "",
               "The rows are referred to the pins. Each input is Rin, about 1 MOhm of rppd, into a "
               "virtual ground, and Rdac1 = 2 Rin ties the virtual grounds' common mode to the DAC's "
               "0.3 V, so it sits at (2 Vc + 0.3)/3 for an electrode common mode Vc. The electrode "

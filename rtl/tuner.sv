@@ -35,7 +35,7 @@ module tuner (
   logic       idle;
   logic       forced;
   logic       chopping;
-  logic [4:0] chop_count;
+  logic [3:0] chop_count;
   logic [4:0] fw_held;
   state_t     state;
   state_t     state_next;
@@ -187,15 +187,15 @@ module tuner (
     end
 
   // Divide clk to the chopping frequency
-  // chop toggles every 32 falling edges from the release, so f_ch is fs/64 and each edge
+  // chop toggles every 16 falling edges from the release, so f_ch is fs/32 and each edge
   // comes half a clock after a DAC edge, settled before the next strobe.
   always_ff @(negedge clk or posedge power_down)
     if (power_down) begin
-      chop_count <= 5'd0;
+      chop_count <= 4'd0;
       chop       <= 1'b0;
     end else if (chopping && converting) begin
-      chop_count <= chop_count + 5'd1;
-      if (chop_count == 5'd31)
+      chop_count <= chop_count + 4'd1;
+      if (chop_count == 4'd15)
         chop <= ~chop;
     end
 

@@ -236,7 +236,7 @@ module tuner_tb;
   endtask
 
   // Follow chop clock by clock
-  // Counted in falling clk edges from the release, chop must toggle at edges 32, 64 and so on
+  // Counted in falling clk edges from the release, chop must toggle at edges 16, 32 and so on
   // and hold in between, or stay low when chop_en was sampled low. It returns the number of
   // half clocks off that schedule and of edges missing or extra in the window.
   task automatic follow_chop(input bit running, input int clocks, output int errors);
@@ -252,13 +252,13 @@ module tuner_tb;
       @(negedge clk);
       #1;
       count    = falls - release_falls;
-      expected = running && count / 32 % 2 == 1;
+      expected = running && count / 16 % 2 == 1;
       if (chop !== expected) errors++;
       @(posedge clk);
       #1;
       if (chop !== expected) errors++;
     end
-    if (chop_edges - edges_before != (running ? count / 32 - first / 32 : 0)) errors++;
+    if (chop_edges - edges_before != (running ? count / 16 - first / 16 : 0)) errors++;
   endtask
 
   task automatic check_chop(input bit running, input int clocks, input string when);
@@ -266,7 +266,7 @@ module tuner_tb;
 
     follow_chop(running, clocks, errors);
     if (running)
-      check(errors == 0, {when, ": chop toggles every 32 falling edges from the release"});
+      check(errors == 0, {when, ": chop toggles every 16 falling edges from the release"});
     else
       check(errors == 0, {when, ": chop low and static"});
   endtask
@@ -383,7 +383,7 @@ module tuner_tb;
     check(errors == 0 && bank == 5'd11, "search on the bit schedule with chop low");
     check_chop(1'b1, 100, "chop_en dropped after the wake");
     $display("  chop period %.2f clocks", chop_period);
-    check(chop_period > 63.99 && chop_period < 64.01, "chop period of 64 clocks");
+    check(chop_period > 31.99 && chop_period < 32.01, "chop period of 32 clocks");
     chop_en = 1'b1;
     #(10 * PERIOD);
     chop_en = 1'b0;

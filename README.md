@@ -7,6 +7,8 @@ level on the open IHP SG13G2 kit. A second-order continuous-time delta-sigma mod
 current against a switched-capacitor current and a 5-bit search sets every integrating
 capacitor bank. Warm wakes reuse the stored word, so the patch can sleep between bursts. The
 first integrator is drawn and extracted; the whole-circuit benches simulate its extraction.
+With chop_en high, the first amplifier is chopped at 8 kHz, which takes its offset and flicker
+noise out of the band.
 
 ```
  inp ─[Rp]─┬─[R1]─[S_in]─┐         ┌─[R2]─┐                  clk
@@ -16,6 +18,7 @@ first integrator is drawn and extracted; the whole-circuit benches simulate its 
            Rdac1 ────────┘ Csc(w)  │ Rdac2┘         │               ├─> dac (drivers on VREF) ─> Rdac1, Rdac2
                                                                     └─> tuner logic: bs, search, sequencer
  bias (beta multiplier, Rb in rppd) ─> ota1, ota2      vcm = VREF/2      por ─> tuner logic
+ chop_en ─> tuner logic ─> chop at fs/32 ─> straight, crossed ─> ota1's choppers (gates, pair, loads)
 ```
 
 The datasheet, `doc/datasheet.md`, gives the pins, the operation and every row over corners

@@ -43,9 +43,9 @@ power-down controls follow pd through gates alone.
 
 ## Chopping
 
-With chop_en sampled high, a 5-bit counter on the falling clk edges runs from the release, and
-chop toggles each time the counter passes 31. chop is low for the first 32 clocks of the
-conversion and high for the next 32, a period of 64 clocks (4 kHz from a 256 kHz clock). Every
+With chop_en sampled high, a 4-bit counter on the falling clk edges runs from the release, and
+chop toggles each time the counter passes 15. chop is low for the first 16 clocks of the
+conversion and high for the next 16, a period of 32 clocks (8 kHz from a 256 kHz clock). Every
 edge of chop comes on a falling edge, half a clock after the strobe that switches the DAC, so it
 has settled before the next strobe.
 
@@ -53,7 +53,7 @@ has settled before the next strobe.
 |---|---|
 | pd, por, settle and search | low |
 | converting, chop_en sampled low | low |
-| converting, chop_en sampled high | toggles at every 32nd falling edge after the release |
+| converting, chop_en sampled high | toggles at every 16th falling edge after the release |
 
 pd clears the counter and chop at once, so every wake starts its chop period afresh.
 
@@ -79,7 +79,7 @@ pd clears the counter and chop at once, so every wake starts its chop period afr
 | dac_hold | out | DAC parked, high while idle or in pd |
 | sleep | out | bias and vcm off, high in pd, during por and until the chip is armed |
 | cmp_en | out | comparator clock enable, low while idle or in pd |
-| chop | out | chopper clock of 64 clocks a period while converting with chop_en, low otherwise |
+| chop | out | chopper clock of 32 clocks a period while converting with chop_en, low otherwise |
 
 ## Build and test
 
