@@ -21,6 +21,9 @@ xreplica4 replica4 load_gate vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.6
 * chop the inputs
 * straight is high and crossed low when chopping is off. Each gate then sees its own
 * input through about 2 kOhm, whose pole with the gate's few pF lies far above the GBW.
+* The logic chops at fs/32 = 8 kHz, a multiple of fs/128, so the sinc2 filter's zeros fall
+* on every odd harmonic of the chopped offset. fs/64 would sit within three times this
+* amplifier's flicker corner, which reaches 1.54 kHz at fast and 70 C.
 xchopin_straightp gatep straight inp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ about 2 kOhm at slow, at a 0.3 V input level
 xchopin_straightn gaten straight inn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ about 2 kOhm at slow, at a 0.3 V input level
 xchopin_crossedp gatep crossed inn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ alike, so each side injects the same charge

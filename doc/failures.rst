@@ -571,3 +571,43 @@ a clock alone). What is left is the whole-circuit clock on this machine (``clock
 their mismatch samples. A machine 1.8 times slower than this one would be at the hard limit of
 120 minutes, and the CI machine of the run of 3ae73d8 ran as fast as this one (3,972 s, with
 one DC run stopped early).
+
+The chopped first stage was costed at this rate before its benches were added. Its devices
+(twelve chopper switches, two park switches in the tuning bank, and four kit cells or cell
+changes at the top, 26 transistors on about 414) sit in every whole-circuit deck, about 6% of
+each clock's device evaluation. Chopping itself costs few steps: the chopped conversion at tt
+took 120,055 Newton iterations and 33,195 time points, against 119,447 and 33,081 for the
+unchopped deck of commit 183ae8a (hand-run copies of ``convert_chop``, extracted int1,
+2026-12-21, 765 to 795 s of CPU a corner with six to eight runs on the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - new bench
+     - runs
+     - whole-circuit clocks a run
+     - estimated run time (s)
+   * - convert_chop (``function_chop`` at every corner)
+     - 3
+     - 335
+     - 2,400
+   * - offset_chop (int1 alone, six samples at tt and slow)
+     - 12
+     -
+     - 300
+   * - noise_chop (two .noise runs a corner and temperature)
+     - 6
+     -
+     - 100
+   * - loop1_extracted (AC, both phases and end words)
+     - 3
+     -
+     - 60
+   * - the 6% more devices in the existing whole-circuit decks
+     -
+     -
+     - 1,900
+
+That is about 4,800 s of run time, ten minutes of the spec stage on eight workers, so CI was
+expected near 90 minutes on this machine, against the 60 minutes that it must keep. The table
+of CI's wall time above gives what the run took.

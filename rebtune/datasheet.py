@@ -304,11 +304,13 @@ def chop_section(run, rows, values):
                         ("ota1_pm_extracted", "ota1's phase margin on int1's extracted wiring, both phases (deg)")):
         cells = [f"{worst_at(rows, values, name, corner):.4g}" for corner in CORNERS]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    lines += ["", "| sample | unchopped at tt (uV) | chopped at tt (uV) | unchopped at slow (uV) | chopped at slow (uV) |",
-              "|---|---|---|---|---|"]
+    lines += ["", "The offset of each mismatch sample, unchopped and chopped, and the mismatch of the choppers' "
+              "charge injection that would give the chopped residual on its own, 2 f_ch dq R1:", "",
+              "| sample | unchopped at tt (uV) | chopped at tt (uV) | dq at tt (fC) | unchopped at slow (uV) "
+              "| chopped at slow (uV) | dq at slow (fC) |", "|---|---|---|---|---|---|---|"]
     for sample in range(1, 7):
         cells = [f"{printed(run, 'offset_chop', f'{corner}_sample_{sample}', name, 'run.log'):.3g}"
-                 for corner in ("tt", "slow") for name in ("offset_unchopped_uv", "residual_uv")]
+                 for corner in ("tt", "slow") for name in ("offset_unchopped_uv", "residual_uv", "injection_fc")]
         lines.append(f"| {sample} | " + " | ".join(cells) + " |")
     return lines
 
