@@ -11,7 +11,7 @@ CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
 CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator kick noise dac
 JOBS     ?= 2
 
-.PHONY: all setup logic logic-test flow tables unit-test test convert crossings range settled layout extract mim-edge model-plots
+.PHONY: all setup logic logic-test flow tables unit-test test convert crossings range settled layout extract mim-edge model-plots chop-plot
 
 all: logic
 
@@ -97,6 +97,15 @@ model-plots: setup logic extract
 	done
 	$(PYTHON) -m rebtune.model_plot $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)) \
 	  --dc $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model_dc/$(corner)) --out doc
+
+# Run the chopped conversion at slow and fast and plot x1 and the virtual grounds, outside CI;
+# about 15 minutes on two cores
+CHOP_RUN := build/chop/spec/convert_chop
+
+chop-plot: setup logic extract
+	$(SIGNOFF) sim $(CONFIG) convert_chop --corner slow,fast -j 2 --out build/chop
+	$(PYTHON) -m rebtune.chop_plot doc/chop_waveforms.png "slow (extracted int1)" $(CHOP_RUN)/slow/convert.dat \
+	  "fast (extracted int1)" $(CHOP_RUN)/fast/convert.dat
 
 # Draw int1 and its picture
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

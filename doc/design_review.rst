@@ -276,7 +276,7 @@ the run it is generated from.
    * - D4
      - medium
      - Stability is shown on the schematic: loop1 models wiring as 40 and 60 fF where the drawn
-       int1 carries 10.6 pF; the step bench reads more overshoot on the extraction than on the
+       int1 carries 10.6 pF (11.0 pF with the choppers); the step bench reads more overshoot on the extraction than on the
        schematic.
      - ``loop1_extracted`` runs loop1's circuit with every capacitor of the extracted int1
        lumped on ota1's nets (a capacitor between two of ota1's nets stays between them, one to
@@ -343,9 +343,10 @@ the run it is generated from.
        bench is costed there.
      - ``model_dc`` and ``sndr`` rows; CI wall time printed by ``.ci/run``; the cost table in
        ``doc/failures.rst``
-     - open: the faults stage took 358 s against 1,078 s, but CI took 4,814 s on this machine
-       (CI run of 44752fd), above 45 minutes and above 60; the cost table in
-       ``doc/failures.rst`` gives what is left and why (``clock_cost`` in ``signoff/pending``)
+     - open: the faults stage took 235 s against 1,078 s, but CI took 5,168 s on this machine
+       with the chopped first stage (CI run of 2247d95), above 45 minutes and above 60; the
+       cost table in ``doc/failures.rst`` gives what is left and why (``clock_cost`` in
+       ``signoff/pending``)
    * - G1
      - medium
      - Between searches the tuning bank rests in ph1, one half bank's VREF plate on one virtual

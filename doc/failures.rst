@@ -264,7 +264,8 @@ With chop_en high the choppers switch half a clock after a DAC edge, every 16 cl
 hazard below was read from x1, the virtual grounds and ota1's internal nodes over several chop
 periods at slow and fast, in copies of the ``convert_chop`` deck that also save ota1's nodes
 (extracted int1, +0.9 FS through the electrode model, 2026-12-21); ``doc/chop_waveforms.png``
-shows x1 and the virtual grounds from the CI run.
+shows x1 and the virtual grounds from the CI run of 2247d95 (``make chop-plot`` draws it
+afresh).
 
 .. list-table::
    :header-rows: 1
@@ -279,8 +280,8 @@ shows x1 and the virtual grounds from the CI run.
        chopped conversion reads -0.058, -0.113 and -0.038% FS at tt, slow and fast, beside
        the unchopped rows of the same run (``function``).
    * - The chopped first-stage node slews at each chop edge.
-     - The pair's drains swap between firstp and firstn, which stand 30 mV apart at slow and up
-       to 65 mV at fast while x1 swings. Their difference reverses within about 50 ns (up to
+     - The pair's drains swap between firstp and firstn, which stand up to 42 mV apart at slow
+       and 66 mV at fast while x1 swings. Their difference reverses within about 50 ns (up to
        1.8 V/us at fast), and firstp - firstn dips towards zero for the crossing and returns
        within 0.3 us, long before the next strobe 1.95 us later. Across a chop edge x1's mean
        over 8 strobes steps by 37 mV rms at slow, as it does across any strobe (39 mV rms).
@@ -495,6 +496,10 @@ machine of this release). The spec and faults stages are signoff's own times fro
      - 4,705
      - 4,278
      - 355
+   * - CI run of 2026-12-21, commit 2247d95, with the chopped first stage
+     - 5,168
+     - 4,838
+     - 235
 
 The faults stage fell by 720 s: ``int2_r2_decimal`` reruns ``model`` alone, 2.6 to 3.2 minutes
 a corner. The spec stage rose by 636 s. It now holds the electrode, supply and leakage benches
@@ -609,5 +614,9 @@ unchopped deck of commit 183ae8a (hand-run copies of ``convert_chop``, extracted
      - 1,900
 
 That is about 4,800 s of run time, ten minutes of the spec stage on eight workers, so CI was
-expected near 90 minutes on this machine, against the 60 minutes that it must keep. The table
-of CI's wall time above gives what the run took.
+expected near 90 minutes on this machine, against the 60 minutes that it must keep. In the CI
+run of 2247d95 the runs summed to 38,284 s against 34,250 s: the four new benches took 2,685 s
+(convert_chop 2,208 s, offset_chop 391 s, loop1_extracted 51 s, noise_chop 35 s) and the
+existing ones 1,350 s more, the DC runs 22,892 s against 21,900 s. The spec stage took 4,838 s
+and the whole run 5,168 s, 86 minutes, which misses the 60 minutes as the runs before it did
+(E5 in ``doc/design_review.rst``, ``clock_cost`` in ``signoff/pending``).

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from .measure import MeasureError
+from .measure import MeasureError, read_table
 from .post import run_folder
 
 CHOP_HZ = 256e3 / 32
@@ -78,22 +78,7 @@ def vector_names(header):
 
 def read_noise(path):
     """Read a wrdata file of a .noise density plot with every device's vector."""
-    try:
-        with open(path) as handle:
-            names = vector_names(handle.readline())
-            rows = [line.split() for line in handle if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if not names or not rows:
-        raise MeasureError(f"{path} has no data")
-    try:
-        data = numpy.array(rows, dtype=float)
-    except ValueError as error:
-        raise MeasureError(f"{path} has a garbled line: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns for {len(names)} names")
-    if not numpy.all(numpy.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not a number")
+    names, data = read_table(path, vector_names)
 
     # find the two spectra and the device totals
     columns = {}

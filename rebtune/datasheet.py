@@ -512,6 +512,7 @@ def write(run, int1_run, run_name, target=DOC / "datasheet.md"):
               "![Cold and warm wake at tt](datasheet_wake.png)", ""]
     for name, title in (("model_spectrum.png", "Output spectrum at the worst corner (model)"),
                         ("model_dc.png", "DC transfer, model against transistors"),
+                        ("chop_waveforms.png", "x1 and the virtual grounds with chop_en high at slow and fast"),
                         ("int1_layout.png", "int1 as drawn")):
         if (DOC / name).exists():
             lines += [f"![{title}]({name})", ""]

@@ -13,13 +13,16 @@ class MeasureError(Exception):
     """A measurement that cannot be made from the data it was given."""
 
 
-def read_waves(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, names=str.split):
+    """The vector names and the data of an ngspice wrdata file written with wr_vecnames.
+
+    names turns the header line into the vector names, one for each column.
+    """
     try:
         with open(path) as handle:
-            header = handle.readline().split()
+            header = names(handle.readline())
             rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     if not header or not rows:
         raise MeasureError(f"{path} has no data")
@@ -31,6 +34,12 @@ def read_waves(path):
         raise MeasureError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns for {len(header)} names")
     if not numpy.all(numpy.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not a number")
+    return header, data
+
+
+def read_waves(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    header, data = read_table(path)
     time = data[:, 0]
     if numpy.any(numpy.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")

@@ -36,45 +36,50 @@ state read from the run's report, and every row per corner in `doc/results.md`. 
 their reasons are in `signoff/pending`.
 
 <!-- results begin -->
-From the CI run of 2026-12-21 (.ci/run, commit 44752fd), written by `python3 -m rebtune.results`.
+From the CI run of 2026-12-21 (.ci/run, commit 2247d95), written by `python3 -m rebtune.results`.
 
 | row | limit | tt | slow | fast | netlist | state |
 |---|---|---|---|---|---|---|
-| function_typical: +0.9 FS, sinc2 of bs against the pin voltage | ±1.5% FS | -0.0948 |  |  | extracted int1 | met |
-| function: the same at every corner | ±1.5% FS | -0.0948 | -0.095 | -0.642 | extracted int1 | met |
-| dc_neg / dc_zero / dc_pos, -0.7 / 0 / +0.7 FS from 1 kΩ | ±1.5% FS | 0.0903 / -0.0366 / -0.164 | 0.164 / 0 / -0.127 | -0.422 / -0.549 / -0.676 | extracted int1 | met |
-| the same, six mismatch samples at tt | ±1.5% FS | -0.0562 to 0.347 / -0.201 to 0.238 / -0.365 to 0.166 |  |  | extracted int1 | met |
-| tau: tuned RC against nominal | ±6% | -0.365 | -0.885 | -1.24 | extracted int1 | met |
-| tau_mismatch: six samples at tt | ±6% | -2.34 to -0.363 |  |  | extracted int1 | met |
-| tune_drift: word found at one end of 0 to 70 C, used at the other | ±6% |  | -3.18 | -2.49 | extracted int1 | met |
+| function_typical: +0.9 FS, sinc2 of bs against the pin voltage | ±1.5% FS | -0.0399 |  |  | extracted int1 | met |
+| function: the same at every corner | ±1.5% FS | -0.0399 | -0.095 | -0.0565 | extracted int1 | met |
+| function_chop: the same with chop_en high | ±1.5% FS | -0.0582 | -0.113 | -0.0382 | extracted int1 | met |
+| dc_neg / dc_zero / dc_pos, -0.7 / 0 / +0.7 FS from 1 kΩ | ±1.5% FS | 0.109 / 0 / -0.109 | 0.145 / 0 / -0.127 | 0.127 / 0 / -0.0903 | extracted int1 | met |
+| the same, six mismatch samples at tt | ±1.5% FS | -0.0195 to 0.328 / -0.0549 to 0.165 / -0.145 to 0.0745 |  |  | extracted int1 | met |
+| tau: tuned RC against nominal | ±6% | -0.357 | -0.875 | -1.23 | extracted int1 | met |
+| tau_mismatch: six samples at tt | ±6% | -2.31 to 0.323 |  |  | extracted int1 | met |
+| tune_drift: word found at one end of 0 to 70 C, used at the other | ±6% |  | -3.17 | -2.48 | extracted int1 | met |
 | cold_wake / warm_wake | ≤ 200 / ≤ 30 µs | 138 / 16.4 | 138 / 16.4 | 138 / 16.4 | extracted int1 | met |
 | ready_after_valid: ready margin, worst wake | ≥ 0 µs | 3.91 | 3.91 | 3.91 | extracted int1 | met |
 | pd_keeps_word / force_bypass | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted int1 | met |
 | power at 1.2 V, 27 C | ≤ 100 µW | 33.4 |  |  | extracted int1 | met |
-| noise, 0.5-250 Hz, worse of 0 and 70 C (.noise estimate) | ≤ 10 µVrms | 5.97 | 6.23 | 5.81 | extracted int1 | met |
-| ota1_pm / ota1_cm_pm, worse of words 0 and 31 | ≥ 50° | 70.9 / 70.7 | 75.5 / 74.6 | 64.8 / 65.2 | schematic | met |
+| noise, 0.5-250 Hz, worse of 0 and 70 C (.noise estimate) | ≤ 10 µVrms | 5.96 | 6.23 | 5.69 | extracted int1 | met |
+| noise_chop: the same with ota1 chopped at 8 kHz (.noise estimate) | ≤ 4.5 µVrms | 3.88 | 4.07 | 3.7 | extracted int1 | met |
+| offset_chop: int1 chopped, input shorted, six samples at tt and slow | ±20 µV | -18.2 to 10.6 | -16.6 to 10.5 |  | extracted int1 | met |
+| ota1_flicker_corner, worse of 0 and 70 C | ≤ 2667 Hz | 1.44e+03 | 1.33e+03 | 1.54e+03 | extracted int1 | met |
+| ota1_pm / ota1_cm_pm, worse of words 0 and 31 | ≥ 50° | 64.9 / 81 | 67.8 / 85.8 | 60.7 / 74.3 | schematic | met |
+| ota1_pm_extracted: the same on int1's extracted wiring, both chop phases | ≥ 50° | 59.2 | 61.8 | 55 | extracted int1 | met |
 | ota2_pm / ota2_cm_pm, the same | ≥ 50° | 65.3 / 67 | 69.1 / 70.9 | 60.1 / 61.4 | schematic | met |
 | bias_start | ≤ 10 µs | 0.446 | 0.457 | 0.449 | schematic | met |
 | por_release / por_trip | ≤ 8 µs / ≤ 0.93 V | 2.11 / 0.741 | 3.27 / 0.871 | 1.3 / 0.57 | schematic | met |
 | the same, six mismatch samples at tt and slow | ≤ 8 µs / ≤ 0.93 V | 1.99 to 2.2 / 0.732 to 0.749 | 3.11 to 3.39 / 0.863 to 0.878 |  | schematic | met |
-| ota1_gain / ota1_noise / ota1_offset (sigma of six) | ≥ 70 dB / ≤ 4 µVrms / ≤ 0.4 mV | 76.9 / 2.8 / 0.112 | 77.8 / 2.77 | 73.6 / 2.88 | schematic | met |
+| ota1_gain / ota1_noise / ota1_offset (sigma of six) | ≥ 70 dB / ≤ 4 µVrms / ≤ 0.4 mV | 78 / 2.8 / 0.166 | 78.8 / 2.77 | 72.3 / 2.88 | schematic | met |
 | comparator decision at 1 mV / spread | ≤ 10 / ≤ 5 ns | 2.75 / 0.732 | 3.81 / 0.966 | 2.43 / 0.705 | schematic | met |
 | comparator kick at x2, on int2 | ≤ 1 mV | 1.57 | 0.116 | 2.68 | schematic | open |
 | comparator offset (sigma of twelve samples at tt) | ≤ 1.5 mV | 0.936 |  |  | schematic | met |
 | dac Ron P / N, edge match | ≤ 1 kΩ / ≤ 1 kΩ / ≤ 2 ns | 312 / 450 / 0.788 | 618 / 557 / 1.87 | 193 / 437 / 0.493 | schematic | met |
-| sndr / sndr_stretch: -6 dBFS, 40 Hz, 0.5-250 Hz | ≥ 72 / ≥ 78 dB | 83.2 / 83.2 | 83.1 / 83.1 | 82.8 / 82.8 | model | met / stretch met |
-| model_dc: model against the whole circuit at +0.35 FS | ≤ 0.5% FS | 0.00652 | 0.00138 | 0.0303 | model against extracted int1 | met |
+| sndr / sndr_stretch: -6 dBFS, 40 Hz, 0.5-250 Hz | ≥ 72 / ≥ 78 dB | 83.1 / 83.1 | 83.1 / 83.1 | 83 / 83 | model | met / stretch met |
+| model_dc: model against the whole circuit at +0.35 FS | ≤ 0.5% FS | 0.0206 | 0.000622 | 0.00403 | model against extracted int1 | met |
 | logic_bench / logic_reset | 0 / 0 | 0 / 0 |  |  | RTL in Icarus | met |
-| logic_slack / logic_route | ≥ 0 ns / 0 | 0.124 / 0 |  |  | routed logic, the flow's extraction | met |
-| pd_current: analog blocks in power-down, fast (stretch) | ≤ 100 nA |  |  | 151 | extracted int1 | stretch missed |
-| logic_pd: the tuner logic's own leakage in power-down (printed) |  | 29.9 | 2.22 | 950 | synthesised logic on the kit's cells | printed |
+| logic_slack / logic_route | ≥ 0 ns / 0 | 0.119 / 0 |  |  | routed logic, the flow's extraction | met |
+| pd_current: analog blocks in power-down, fast (stretch) | ≤ 100 nA |  |  | 163 | extracted int1 | stretch missed |
+| logic_pd: the tuner logic's own leakage in power-down (printed) |  | 33.5 | 2.51 | 1.06e+03 | synthesised logic on the kit's cells | printed |
 | zin_p / zin_n: each pin at 10 Hz, the other held (printed) |  | 1.48 / 1.48 | 1.63 / 1.63 | 1.34 / 1.34 | extracted int1 | printed |
-| lead_current: DC at +1.0 FS, the larger lead (printed) |  | 96.1 | 88.1 | 105 | extracted int1 | printed |
-| cm_imbalance_50hz: common mode to input, 51 kΩ ∥ 47 nF in one lead (printed) |  | -37.3 | -38.2 | -35.6 | extracted int1 | printed |
-| cm_balanced_50hz: the same with balanced leads, six samples at tt (printed) |  | -80.2 to -61.9 |  |  | extracted int1 | printed |
-| vdd_rejection / vref_rejection at 50 Hz, referred to the input (printed) |  | 107 / 70.4 | 106 / 68.8 | 108 / 65.5 | extracted int1 | printed |
-| int1 alone: noise, worse of 0 and 70 C | ≤ 10 µVrms | 5.99 | 6.23 | 5.86 | extracted | met |
-| int1 alone: step overshoot after a DAC edge (stretch) | ≤ 25% | 18.1 | 16.3 | 21.3 | extracted | stretch met |
+| lead_current: DC at +1.0 FS, the larger lead (printed) |  | 96.1 | 88.1 | 106 | extracted int1 | printed |
+| cm_imbalance_50hz: common mode to input, 51 kΩ ∥ 47 nF in one lead (printed) |  | -37.4 | -38.2 | -36.5 | extracted int1 | printed |
+| cm_balanced_50hz: the same with balanced leads, six samples at tt (printed) |  | -78.9 to -62.3 |  |  | extracted int1 | printed |
+| vdd_rejection / vref_rejection at 50 Hz, referred to the input (printed) |  | 105 / 108 | 105 / 108 | 106 / 109 | extracted int1 | printed |
+| int1 alone: noise, worse of 0 and 70 C | ≤ 10 µVrms | 5.98 | 6.23 | 5.73 | extracted | met |
+| int1 alone: step overshoot after a DAC edge (stretch) | ≤ 25% | 18.1 | 16.4 | 22.7 | extracted | stretch met |
 <!-- results end -->
 
 The rows are referred to the pins. Each input is Rin, about 1 MΩ, into a virtual ground, so
@@ -98,9 +103,9 @@ still falls as the electrodes recharge.
 ![int1 as drawn](doc/int1_layout.png)
 
 int1 as drawn by `layout/int1.py` (`make doc/int1_layout.png`): ota1 with its common-centroid
-input pair, the interdigitated R1 and Rdac1 array, the two C1 arrays and the two Csc half
-banks, each ringed by dummy units, and the switch rows. It measures 723 x 665 um
-(481,000 um2 with its empty corners) and carries 10.6 pF of extracted wiring capacitance.
+input pair and its input chopper, the interdigitated R1 and Rdac1 array, the two C1 arrays and
+the two Csc half banks, each ringed by dummy units, and the switch rows. It measures 723 x 683
+um (494,000 um2 with its empty corners) and carries 11.0 pF of extracted wiring capacitance.
 
 ## Quick start
 
@@ -114,13 +119,14 @@ make test       # every test and the whole sign-off of each configuration
 
 `make test` runs the measurement tests, the logic testbench and `signoff run` on each
 configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
-`make test` and prints the wall time: 4,814 s on an eight-core machine in the run above
+`make test` and prints the wall time: 5,168 s on an eight-core machine in the run above
 (`doc/failures.rst` gives its cost), ending SIGNOFF PASS for int1 and SIGNOFF OPEN for
 rebtune. `make crossings` runs the block benches once at nine crossed corners
 (`doc/crossings.md`), `make range` runs the full-scale and overload records (`doc/range.md`),
 `make settled` runs the conversion against the settled electrode source (`doc/electrode.md`),
-`make mim-edge` extracts a bare MIM unit of each bank (`doc/tuning.md`), and `make layout`
-draws int1 into `build/layout/int1.gds`.
+`make mim-edge` extracts a bare MIM unit of each bank (`doc/tuning.md`), `make chop-plot`
+plots x1 and the virtual grounds of the chopped conversion (`doc/chop_waveforms.png`), and
+`make layout` draws int1 into `build/layout/int1.gds`.
 
 ## Tools
 
@@ -190,13 +196,13 @@ is half a unit short, so the search rounds to the nearest word.
 Each block is one subcircuit in `cells/`, hand-written SPICE. Devices are sized from the gm/ID
 tables in `sizing/tables`, which `sizing/gmid.py` generates in ngspice; the reason for each size
 is the label beside the device. The figures are schematic unless marked, and those of a bench
-in the run column come from the CI run of 2026-12-21 (`.ci/run`, commit 44752fd).
+in the run column come from the CI run of 2026-12-21 (`.ci/run`, commit 2247d95).
 
 | cell | what it is | measured at tt (slow / fast where run) | run |
 |---|---|---|---|
 | `input_rc` | Rp = 0.2 MΩ a side (rppd), Cd = 10 pF differential | input pole near 40 kHz | by design |
-| `int1` | ota1, R1 = 0.8 MΩ, S_in, Rdac1 = 2 MΩ, two `c1bank`, `cscbank`, reset switches; drawn | 723 x 665 um, DRC clean, LVS match, 10.6 pF of wiring; noise 6.23 µVrms worst, step overshoot 18.1% (16.3 / 21.3), extracted | `signoff/int1.toml` |
-| `ota1` | two-stage Miller, PMOS pair 250/4 (1000 µm² each), cascoded NMOS loads, continuous CMFB, 14 µA; three choppers (gates, pair's drains, loads) on straight and crossed | A0 76.9 dB (77.8 / 73.6), PM 70.9° (75.5 / 64.8) and CM PM 70.7° (74.6 / 65.2) over bank words 0 and 31 on the bias cell, block noise 2.8 µVrms, offset sigma 0.11 mV | `loop1`, `ota_char` |
+| `int1` | ota1, R1 = 0.8 MΩ, S_in, Rdac1 = 2 MΩ, two `c1bank`, `cscbank`, reset switches; drawn | 723 x 683 um, DRC clean, LVS match, 11.0 pF of wiring; noise 6.23 µVrms worst, step overshoot 18.1% (16.4 / 22.7), extracted | `signoff/int1.toml` |
+| `ota1` | two-stage Miller, PMOS pair 250/4 (1000 µm² each), cascoded NMOS loads, continuous CMFB, 14 µA; three choppers (gates, pair's drains, loads) on straight and crossed | A0 78.0 dB (78.8 / 72.3), PM 64.9° (67.8 / 60.7) and CM PM 81.0° (85.8 / 74.3) over bank words 0 and 31 on the bias cell, 59.2° (61.8 / 55.0) with the extraction's wiring in both chop phases, block noise 2.8 µVrms, offset sigma 0.17 mV, flicker corner 1.44 kHz (1.33 / 1.54) | `loop1`, `loop1_extracted`, `ota_char`, `noise_chop` |
 | `c1bank` | C1(w) = 9.77 pF (0.7 + 0.6 w/31), 189 fF units, unused units shorted | 6.81 / 9.64 / 12.67 pF at w = 0 / 15 / 31 | bank transient |
 | `cscbank` | two half banks of C1(w)/10; fixed part of 34 units and a 3.36 fF trim unit, which with the near plates' 25 fF of drawn wiring make 35.5 units; near plates parked on the far plates outside the search | Csc/C1 on the extraction 0.0980 / 0.0987 / 0.0987 at w = 0 / 16 / 31 | `layout/balance.py` |
 | `int2` | ota2, R2 = 2.5 MΩ, Rdac2 = 8.33 MΩ (crossed), two `c2bank`, reset switches | R2 C2 follows the word of the search | `tune` |
@@ -215,7 +221,9 @@ than tied to VCM, whose 0.75 MΩ divider the integrator outputs would otherwise 
 vdd port for its gating logic. In tune mode both DAC2 resistors are parked at VSS rather than
 alternated, since the second integrator is held in reset except during the freeze clock. frz
 is high in the reset clock as well as the freeze clock, so that the reference window into the
-first integrator starts and stops on a DAC edge.
+first integrator starts and stops on a DAC edge. `ota1` and `int1` have straight and crossed
+ports for the choppers, `cscbank` has a tune port for its park switches, and the top has
+chop_en.
 
 The tuner logic is `rtl/tuner.sv`; `rtl/README.md` gives its timing and ports. In ngspice it
 runs through d_cosim with Icarus, and each of its outputs reaches the analog blocks through a
@@ -226,9 +234,16 @@ kit standard cell at transistor level.
 `layout/int1.py` draws int1 from the kit's PCells and places its wires by hand; `make layout`
 writes `build/layout/int1.gds`, which is never committed. signoff extracts it with Magic
 (capacitance only) and matches it with Netgen. `make extract` folds the extraction's parallel
-fingers into one device each (`layout/merge.py`, 255 fingers into 88 devices), which the
+fingers into one device each (`layout/merge.py`, 269 fingers into 102 devices), which the
 whole-circuit benches simulate in place of the schematic int1, so that the fingers do not
 triple the transistor count of a clock.
+
+The choppers' switches are one small cell with its own substrate tie. The input chopper's four
+sit in the middle of the input pair's two common-centroid rows, straight in one row and crossed
+in the other, and the pair's and the loads' choppers sit at the end of the load row, each
+group mirrored about its middle. The drive lines run outermost in their channels with
+grounded rails between them and every signal rail, so each couples less than 0.16 fF to
+the virtual grounds or the pair's gates.
 
 The Csc near plates are routed in their own shielded channel, because a first routing beside
 the far plates and ph1 put 12 to 23% of Csc across them and the search ended on word 7. The
