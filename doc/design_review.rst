@@ -343,8 +343,9 @@ the run it is generated from.
        bench is costed there.
      - ``model_dc`` and ``sndr`` rows; CI wall time printed by ``.ci/run``; the cost table in
        ``doc/failures.rst``
-     - open: the faults stage took 235 s against 1,078 s, but CI took 5,168 s on this machine
-       with the chopped first stage (CI run of 2247d95), above 45 minutes and above 60; the
+     - open: the faults stage took 235 to 372 s against 1,078 s, but CI took 5,168 s and
+       4,478 s on this machine with the chopped first stage (CI runs of 2247d95 and 8c4ba20),
+       above 45 minutes and above 60; the
        cost table in ``doc/failures.rst`` gives what is left and why (``clock_cost`` in
        ``signoff/pending``)
    * - G1

@@ -500,6 +500,10 @@ machine of this release). The spec and faults stages are signoff's own times fro
      - 5,168
      - 4,838
      - 235
+   * - the same circuit and benches with these documents, commit 8c4ba20, the same figures
+     - 4,478
+     - 4,042
+     - 372
 
 The faults stage fell by 720 s: ``int2_r2_decimal`` reruns ``model`` alone, 2.6 to 3.2 minutes
 a corner. The spec stage rose by 636 s. It now holds the electrode, supply and leakage benches
@@ -618,5 +622,6 @@ expected near 90 minutes on this machine, against the 60 minutes that it must ke
 run of 2247d95 the runs summed to 38,284 s against 34,250 s: the four new benches took 2,685 s
 (convert_chop 2,208 s, offset_chop 391 s, loop1_extracted 51 s, noise_chop 35 s) and the
 existing ones 1,350 s more, the DC runs 22,892 s against 21,900 s. The spec stage took 4,838 s
-and the whole run 5,168 s, 86 minutes, which misses the 60 minutes as the runs before it did
-(E5 in ``doc/design_review.rst``, ``clock_cost`` in ``signoff/pending``).
+and the whole run 5,168 s, 86 minutes, and the next run of the same circuit 4,478 s, 75
+minutes, with nothing else on the machine. Both miss the 60 minutes, as the runs before them
+did (E5 in ``doc/design_review.rst``, ``clock_cost`` in ``signoff/pending``).

@@ -119,9 +119,9 @@ make test       # every test and the whole sign-off of each configuration
 
 `make test` runs the measurement tests, the logic testbench and `signoff run` on each
 configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
-`make test` and prints the wall time: 5,168 s on an eight-core machine in the run above
-(`doc/failures.rst` gives its cost), ending SIGNOFF PASS for int1 and SIGNOFF OPEN for
-rebtune. `make crossings` runs the block benches once at nine crossed corners
+`make test` and prints the wall time: 5,168 s on an eight-core machine in the run above and
+4,478 s in the next run of the same circuit (`doc/failures.rst` gives its cost), ending
+SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune. `make crossings` runs the block benches once at nine crossed corners
 (`doc/crossings.md`), `make range` runs the full-scale and overload records (`doc/range.md`),
 `make settled` runs the conversion against the settled electrode source (`doc/electrode.md`),
 `make mim-edge` extracts a bare MIM unit of each bank (`doc/tuning.md`), `make chop-plot`
