@@ -133,6 +133,24 @@ def logical_lines(text):
     return lines
 
 
+def subcircuits(text):
+    """{name: (ports, lines)} of every subcircuit in a netlist, the lines outside any under "".
+
+    Each line is its list of words, continuations joined and comments dropped.
+    """
+    cells, current = {"": ([], [])}, ""
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt" and len(words) >= 2:
+            current = words[1]
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = ""
+        else:
+            cells[current][1].append(words)
+    return cells
+
+
 def read_netlist(deck):
     """Subcircuits and top-level instances of a run deck and the files it includes.
 
@@ -149,24 +167,20 @@ def read_netlist(deck):
             raise MeasureError(f"cannot read {path}: {error}") from error
         if title:
             text = text.partition("\n")[2]
-        current = ""
-        for line in logical_lines(text):
-            words = line.split()
-            if words[0] == ".include" and len(words) == 2:
-                included = (path.parent / words[1].strip("'\"")).resolve()
-                if included not in seen:
-                    seen.add(included)
-                    read(included, seen)
-            elif words[0] == ".subckt" and len(words) >= 2:
-                current = words[1]
-                cells[current] = ([word for word in words[2:] if "=" not in word], [])
-            elif words[0] == ".ends":
-                current = ""
-            elif words[0].startswith("x"):
-                nodes = [word for word in words[1:] if "=" not in word]
-                if len(nodes) < 2:
-                    raise MeasureError(f"{path}: instance without a model: {line}")
-                cells.setdefault(current, ([], []))[1].append((words[0], nodes[:-1], nodes[-1]))
+        for cell, (ports, lines) in subcircuits(text).items():
+            if cell:
+                cells[cell] = (ports, [])
+            for words in lines:
+                if words[0] == ".include" and len(words) == 2:
+                    included = (path.parent / words[1].strip("'\"")).resolve()
+                    if included not in seen:
+                        seen.add(included)
+                        read(included, seen)
+                elif words[0].startswith("x"):
+                    nodes = [word for word in words[1:] if "=" not in word]
+                    if len(nodes) < 2:
+                        raise MeasureError(f"{path}: instance without a model: {' '.join(words)}")
+                    cells[cell][1].append((words[0], nodes[:-1], nodes[-1]))
 
     read(deck, {deck.resolve()}, title=True)
     return cells

@@ -6,7 +6,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from .chop_noise import logical_lines
+from .chop_noise import subcircuits
 from .drift import compose
 from .measure import MeasureError
 from .model_bench import bench_environment, simulate
@@ -48,21 +48,6 @@ def spice_number(word):
         raise MeasureError(f"{word} is not a SPICE value")
     scale = 1e6 if match.group(2) == "meg" else UNITS.get(match.group(2), 1.0)
     return float(match.group(1)) * scale
-
-
-def subcircuits(text):
-    """{name: (ports, lines)} of every subcircuit in a netlist."""
-    cells, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0] == ".subckt" and len(words) >= 2:
-            current = words[1]
-            cells[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            cells[current][1].append(words)
-    return cells
 
 
 def capacitors(cells, cell=CELL):
