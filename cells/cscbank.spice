@@ -11,7 +11,7 @@
 * 25 fF are the near plates' own wiring in the drawn int1 (layout/balance.py on its
 * extraction), so the schematic draws 34 units and a 3.36 fF trim unit.
 * An unused unit is shorted, so it carries no charge whatever its plates do.
-* Outside the search both phases are low and tune is low: each near plate is parked on its
+* While the loop converts both phases are low and tune is low: each near plate is parked on its
 * far plate at vref, so no unit holds charge and the near switches see the virtual grounds
 * from a plate 0.3 V above them, off alike on both sides. A bank resting in ph1 would hang
 * vref on one virtual ground and vss on the other, and its off unit switches leaked into one

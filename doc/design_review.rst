@@ -354,7 +354,7 @@ the run it is generated from.
        ground and the other's VSS plate on the other: at fast the off switches leak into one
        side, -1.7 mV of input offset and -54 dB of balanced common-mode conversion, and VREF
        ripple reaches the input through Csc at 70 dB below itself at 50 Hz.
-     - Outside the search both phases are low and a PMOS switch in each half bank, on while
+     - While the loop converts both phases are low and a PMOS switch in each half bank, on while
        tune is low, parks its near plates on its far plates at VREF; int1 is redrawn with them.
        Holding both phases low without the park left the near plates floating, and loop1's
        operating point failed (``doc/failures.rst``).

@@ -230,7 +230,7 @@ schematic runs at the typical corner unless a corner is given.
      - The conversion, DC, range, tune and forced-wake decks release pd at 80 us again, 75 us after the slow corner's supply passes 1.08 V, as in commit 770c081, and the 17 clocks a run, about 900 clocks or 1,900 s of CPU in CI, are not saved. The wake bench keeps its first release 8 us after 1.08 V, and the datasheet's host wait stays at 8 us.
    * - At fast and 70 C the resting tuning bank puts an input offset of -1.7 mV (-0.85% FS) on the first integrator, and common mode converts to a differential input at -54 dB with balanced leads (``electrode`` bench, extracted int1), against -85 dB at tt. Referred to the input, ripple on VREF reaches 70 dB below itself at 50 Hz and 6 dB above it at fs/2 (``supply`` bench, tt).
      - Between searches the bank rests in ph1: half bank a holds its far plates on VREF and its near plates on sn, half bank b its far plates on VSS and its near plates on sp. VREF thus drives about 1 pF into one virtual ground alone, and at fast the off unit switches of half b leak about 0.4 nA each from sp into their far plate at VSS, while those of half a, with 0.3 V less gate drive, barely leak. With both phases low in the same benches (a copy of the deck) the offset fell to 0.04 mV and the balanced conversion to -94 dB.
-     - Fixed with the redraw of int1 for the chopped first stage. Outside the search both phases are now low (an inverter on sinopen and a three-input NOR on each phase), and a PMOS switch in each half bank, on while int1's tune input is low, parks the near plates on their far plates at VREF, so no unit holds charge and nothing floats. Each virtual ground then sees two off near switches from plates 0.3 V above it, alike on both sides. Holding both phases low without the park had left the near plates floating and loop1's operating point failed. With the park (``signoff sim`` of the block benches on 2026-12-21, extracted int1): balanced conversion at 50 Hz -92.8 dB at tt and -92.0 dB at fast, -78.9 to -62.3 dB over six samples at tt; VREF rejection at 50 Hz 108 dB at tt against 70 dB; int1's chopped offset bench reads 0.0003 uV at fast without mismatch (schematic), where the resting bank gave 35 uV at tt.
+     - Fixed with the redraw of int1 for the chopped first stage. While the loop converts both phases are now low (an inverter on sinopen and a three-input NOR on each phase), and a PMOS switch in each half bank, on while int1's tune input is low, parks the near plates on their far plates at VREF, so no unit holds charge and nothing floats. Each virtual ground then sees two off near switches from plates 0.3 V above it, alike on both sides. Holding both phases low without the park had left the near plates floating and loop1's operating point failed. With the park (``signoff sim`` of the block benches on 2026-12-21, extracted int1): balanced conversion at 50 Hz -92.8 dB at tt and -92.0 dB at fast, -78.9 to -62.3 dB over six samples at tt; VREF rejection at 50 Hz 108 dB at tt against 70 dB; int1's chopped offset bench reads 0.0003 uV at fast without mismatch (schematic, 4 kHz), where the resting bank gave 35 uV at tt.
    * - The whole-circuit decks still cost 2.1 to 2.3 s of CPU a clock on the machine of this release, with three to five other runs on it (convert, tt), against 0.81 to 1.14 s for the same deck on another machine.
      - The Newton iterations are the same on both machines (119,453 for the convert deck of commit 770c081); about 85% of the CPU is the evaluation of the 370 PSP transistors, and the rest the solution of the 1,300-node matrix.
      - Not cut further. KLU solved the matrix of 0.55 ms of dc_zero at tt in 51 s against 71 s, with the same 55,353 iterations, time points and bits, and the tune bench kept its words and time constants at all three corners; but in CI the wake bench at fast then stopped with 'timestep too small' at 200.224 us, 5 ns after a clock edge in the cold wake, where the same deck without KLU runs to its end with the figures of the deck before. KLU was taken out again. A step limit of 2 or 4 us instead of 1 us changed nothing, because the step is set by the clock's edges and the comparator's time grid. Keeping that grid through the search alone stopped 3 of 5 DC runs with 'timestep too small' in conversion (tt, fast, and fast at +0.7 FS), so it stays on every clock. xtrtol 15 or 30 and reltol 2e-3 took 11.6%, 13.6% and 11.1% of the iterations off the same 0.55 ms; they loosen the accuracy of every whole-circuit figure and would still leave CI above 60 minutes on this machine, so they were not taken.

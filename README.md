@@ -204,7 +204,7 @@ in the run column come from the CI run of 2026-12-21 (`.ci/run`, commit 2247d95)
 | `int1` | ota1, R1 = 0.8 MΩ, S_in, Rdac1 = 2 MΩ, two `c1bank`, `cscbank`, reset switches; drawn | 723 x 683 um, DRC clean, LVS match, 11.0 pF of wiring; noise 6.23 µVrms worst, step overshoot 18.1% (16.4 / 22.7), extracted | `signoff/int1.toml` |
 | `ota1` | two-stage Miller, PMOS pair 250/4 (1000 µm² each), cascoded NMOS loads, continuous CMFB, 14 µA; three choppers (gates, pair's drains, loads) on straight and crossed | A0 78.0 dB (78.8 / 72.3), PM 64.9° (67.8 / 60.7) and CM PM 81.0° (85.8 / 74.3) over bank words 0 and 31 on the bias cell, 59.2° (61.8 / 55.0) with the extraction's wiring in both chop phases, block noise 2.8 µVrms, offset sigma 0.17 mV, flicker corner 1.44 kHz (1.33 / 1.54) | `loop1`, `loop1_extracted`, `ota_char`, `noise_chop` |
 | `c1bank` | C1(w) = 9.77 pF (0.7 + 0.6 w/31), 189 fF units, unused units shorted | 6.81 / 9.64 / 12.67 pF at w = 0 / 15 / 31 | bank transient |
-| `cscbank` | two half banks of C1(w)/10; fixed part of 34 units and a 3.36 fF trim unit, which with the near plates' 25 fF of drawn wiring make 35.5 units; near plates parked on the far plates outside the search | Csc/C1 on the extraction 0.0980 / 0.0987 / 0.0987 at w = 0 / 16 / 31 | `layout/balance.py` |
+| `cscbank` | two half banks of C1(w)/10; fixed part of 34 units and a 3.36 fF trim unit, which with the near plates' 25 fF of drawn wiring make 35.5 units; near plates parked on the far plates while the loop converts | Csc/C1 on the extraction 0.0980 / 0.0987 / 0.0987 at w = 0 / 16 / 31 | `layout/balance.py` |
 | `int2` | ota2, R2 = 2.5 MΩ, Rdac2 = 8.33 MΩ (crossed), two `c2bank`, reset switches | R2 C2 follows the word of the search | `tune` |
 | `ota2` | the same topology at 6 µA, PMOS pair 50/4 | PM 65.3° (69.1 / 60.1), CM PM 67.0° (70.9 / 61.4) over words 0 and 31 | `loop2` |
 | `c2bank` | C2(w) = 3.91 pF (0.7 + 0.6 w/31), 75.7 fF units | | |
