@@ -19,7 +19,9 @@ xdetect supply_low sense vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.6
 xhold supply_low por_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; latch, least subthreshold leakage
 
 * Keep the charge switch weak and bleed the timer through the dump switch below, so that
-* the timer stays empty while the supply is below 0.2 V and no device has gain.
+* the timer stays empty while the supply is below 0.2 V and no device has gain. This holds for
+* a ramp to 1.08 V within 1 ms; a 10 ms ramp at ff, 70 C fills the timer through the switch's
+* leakage, and the reset never asserts.
 
 * time the release
 xcharge timer_switch supply_low vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak below 0.2 V

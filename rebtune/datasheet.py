@@ -36,10 +36,15 @@ PINS = """| pin | direction | function |
 | w0 to w4 | out | the tuning word in use |"""
 
 OPERATION = """Hold pd high while the supply ramps, then wait for the power-on reset and release pd with clk
-running. The power-on reset releases within 3.4 us of the supply passing 1.08 V at every corner
-and mismatch sample, so a host wait of 8 us after that point is enough. The wake bench's first,
-forced wake releases pd 8 us after it at the slow corner; the other whole-circuit benches
-release it 75 us after it.
+running. The supply must rise from 0 V to 1.08 V within 1 ms. On a slower ramp at fast process
+and 70 C the power-on reset can fail to assert, and the stored word and its flag then keep their
+power-up state. A 10 ms ramp at ff, 1.08 V and 70 C fails this way (the por cell alone,
+schematic, run by hand; the por bench ramps in 5 us and 1 ms).
+
+After a 5 us ramp the power-on reset releases within 3.4 us of the supply passing 1.08 V at
+every corner and mismatch sample. A faster ramp releases later. Wait 8 us after that point
+before you release pd. The wake bench's first, forced wake releases pd 8 us after it at the
+slow corner; the other whole-circuit benches release it 75 us after it.
 
 At the first release after power-up (a cold wake) the tuner holds both integrators in reset
 for two clocks, then searches the 5-bit word. For each bit, the first integrator integrates

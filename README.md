@@ -157,11 +157,17 @@ plots x1 and the virtual grounds of the chopped conversion (`doc/chop_waveforms.
 
 ## Operation
 
+The supply must rise from 0 V to 1.08 V within 1 ms. On a slower ramp at fast process and 70 C
+the power-on reset can fail to assert, and the stored word and its flag then keep their
+power-up state. A 10 ms ramp at ff, 1.08 V and 70 C fails this way (the por cell alone,
+schematic, run by hand; the `por` bench ramps in 5 us and 1 ms).
+
 A wake starts on a falling edge of pd, after the power-on reset has released and pd has been
-high. Hold pd high after power-up until VDD has reached 1.08 V and for 8 us after that: the
-power-on reset releases within 3.4 us of that point at every corner and mismatch sample, and
-it trips at 0.93 V or below at every crossing (`por` bench, schematic). A falling pd while the
-power-on reset is still active is ignored.
+high. Hold pd high after power-up until VDD has reached 1.08 V and for 8 us after that. After a
+5 us ramp the power-on reset releases within 3.4 us of that point at every corner and mismatch
+sample; a faster ramp releases later. On a 1 ms ramp it trips at 0.93 V or below at every
+crossing (`por` bench, schematic). A falling pd while the power-on reset is still active is
+ignored.
 
 | wake | when | ready after pd falls |
 |---|---|---|
@@ -171,7 +177,7 @@ power-on reset is still active is ignored.
 
 pd high stops everything at once, with or without a clock, and never touches the stored word
 or its flag. A pd during a search aborts it and the next wake searches again. The power-on
-reset clears the word.
+reset clears the word on a supply ramp within 1 ms.
 
 After a wake the input switches close and each electrode's capacitance recharges through the
 electrode and the 1 MΩ input resistance. With the electrode model of the benches (1 kΩ in
