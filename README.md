@@ -36,7 +36,7 @@ state read from the run's report, and every row per corner in `doc/results.md`. 
 their reasons are in `signoff/pending`.
 
 <!-- results begin -->
-From the CI run of 2026-12-21 (.ci/run, commit 2247d95), written by `python3 -m rebtune.results`.
+From the CI run of 2026-12-21 (.ci/run, commit e505a46), written by `python3 -m rebtune.results`.
 
 | row | limit | tt | slow | fast | netlist | state |
 |---|---|---|---|---|---|---|
@@ -202,7 +202,7 @@ is half a unit short, so the search rounds to the nearest word.
 Each block is one subcircuit in `cells/`, hand-written SPICE. Devices are sized from the gm/ID
 tables in `sizing/tables`, which `sizing/gmid.py` generates in ngspice; the reason for each size
 is the label beside the device. The figures are schematic unless marked, and those of a bench
-in the run column come from the CI run of 2026-12-21 (`.ci/run`, commit 2247d95).
+in the run column come from the CI run of 2026-12-21 (`.ci/run`, commit e505a46).
 
 | cell | what it is | measured at tt (slow / fast where run) | run |
 |---|---|---|---|
