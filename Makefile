@@ -11,7 +11,7 @@ CONVERT  := build/signoff/rebtune.sim.convert/spec/convert/tt
 CROSSING_BENCHES := bias ota_char loop1 loop2 por comparator kick noise dac
 JOBS     ?= 2
 
-.PHONY: all setup logic logic-test flow tables unit-test test convert crossings range settled layout extract mim-edge model-plots chop-plot
+.PHONY: all setup logic logic-test flow tables unit-test test convert crossings range settled layout wide-space extract mim-edge model-plots chop-plot
 
 all: logic
 
@@ -55,7 +55,7 @@ unit-test: setup
 # Run every test and the whole sign-off of each configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: setup logic extract tables unit-test logic-test
+test: setup logic extract wide-space tables unit-test logic-test
 	@status=0; for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -115,6 +115,10 @@ layout: build/layout/int1.gds
 build/layout/int1.gds: layout/int1.py
 	mkdir -p build/layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/int1.py
+
+# Check the wide-line metal spaces, which the kit's deck as signoff runs it leaves unreported
+wide-space: build/layout/int1.gds
+	$(PYTHON) layout/wide_space.py $<
 
 doc/int1_layout.png: build/layout/int1.gds layout/picture.py
 	$(KLAYOUT_ENV) klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py

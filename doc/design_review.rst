@@ -6,12 +6,13 @@ R1 to R12, the second the cases S1 to S4. The first cut was then read and run, w
 C7, the crossed corners (X) and the full-range record (F). A review of the built circuit gave
 D1 to D7, a reading of the plan for the work after the specification gave E1 to E5 (E2 to E4
 belong to the lead-off detector and the logic's power switch, and are listed with that work),
-the benches built for D1 and D6 gave G1, and runs of the power-on reset alone on slow supply
-ramps gave P1. Each row gives the failing case, its severity, the fix, and the test or run that
-covers it, with its state in this release. A state of *open* means the covering run exists but
-does not pass yet; *later* means the part that covers it is not built yet. The rows named in
-the last but one column are the sign-off's; the datasheet's review table gives their worst
-value and state in the run it is generated from.
+the benches built for D1 and D6 gave G1, runs of the power-on reset alone on slow supply ramps
+gave P1, and a check of the drawn int1 against the kit's wide-line space rules gave L1. Each
+row gives the failing case, its severity, the fix, and the test or run that covers it, with its
+state in this release. A state of *open* means the covering run exists but does not pass yet;
+*later* means the part that covers it is not built yet. The rows named in the last but one
+column are the sign-off's; the datasheet's review table gives their worst value and state in
+the run it is generated from.
 
 .. list-table::
    :header-rows: 1
@@ -367,4 +368,13 @@ value and state in the run it is generated from.
        their power-up state.
      - The datasheet requires a ramp to 1.08 V within 1 ms.
      - ``por_trip`` rows (1 ms ramp)
+     - closed
+   * - L1
+     - medium
+     - 172 Metal5 spaces of 0.21 um beside lines wider than 0.39 um in the Csc arrays, under the
+       kit's 0.24 um (M5.e). The kit's deck as signoff runs it finds no wide-line space between
+       two wide lines.
+     - The grounded plane keeps 0.24 um from the far plates; ``layout/wide_space.py`` checks the
+       kit's M1.e, M1.f, Mn.e and Mn.f on int1, with a planted copy that it must fail.
+     - ``make wide-space`` in ``make test``; ``tests/test_wide_space.py``
      - closed

@@ -255,6 +255,9 @@ schematic runs at the typical corner unless a corner is given.
    * - One of the supply bench's six mismatch samples lost its operating point after the changes above, and its transient fallback did not settle.
      - Gmin stepping failed, and source stepping met a singular matrix at R1's midpoint in int1.
      - Nodesets on the bias lines (0.8 V) start the operating point near its answer, and every sample converges. With nodesets on the DAC ends at 0.3 V as well, where they never sit, another sample failed instead.
+   * - The drawn int1 held 172 Metal5 spaces of 0.21 um beside lines wider than 0.39 um, under the kit's 0.24 um (M5.e), and signoff's drc passed it.
+     - The grounded Metal5 plane over the Csc tracks lay at the plain minimum space (M5.b, 0.21 um) from the far plates' columns and bar. Both are wider than 0.39 um. The kit's KLayout deck tests M5.e, and every other wide-line space rule (M1.e, M1.f, Mn.e, Mn.f), as the separation of a metal from its own wide part, which finds a space beside a narrow line but none between two wide ones.
+     - The plane keeps 0.24 um from the far plates (``layout/int1.py``), and ``make wide-space`` (``layout/wide_space.py``) checks those rules on int1 in ``make test``: no space under any of them. A planted copy with the 0.21 um plane fails it (``tests/faults/int1_plane_space.patch``). The extraction's wiring went from 11,002 to 10,934 fF (``signoff run signoff/int1.toml --only drc,lvs,pex``).
 
 
 Chopped first stage

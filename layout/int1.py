@@ -326,8 +326,9 @@ def csc_array(far, near, switched):
             pins.append(Pin("vss", shield, -0.3))
 
         # A grounded Metal5 plane over the tracks, open only round each via, keeps the
-        # TopMetal1 leads and pads off the tracks of the other near plates.
-        plane = pya.Region(pya.DBox(x + 4.31, -0.39, x + 13.19, 10 * pitch_y + 4.1).to_itype(layout.dbu))
+        # TopMetal1 leads and pads off the tracks of the other near plates. It keeps 0.24 um from
+        # the far plates' columns and bar, the space beside a line wider than 0.39 um (M5.e).
+        plane = pya.Region(pya.DBox(x + 4.34, -0.36, x + 13.16, 10 * pitch_y + 4.1).to_itype(layout.dbu))
         for row_index in range(11):
             y = row_index * pitch_y
             net = inner.get((column - 1, row_index - 1), far)

@@ -117,8 +117,9 @@ make convert    # the typical conversion: figures, and the plot build/convert.pn
 make test       # every test and the whole sign-off of each configuration
 ```
 
-`make test` runs the measurement tests, the logic testbench and `signoff run` on each
-configuration in `signoff/`, then prints the open items. CI runs `.ci/run`, which calls
+`make test` runs the measurement tests, the logic testbench, the wide-line metal space check
+on int1 (`make wide-space`) and `signoff run` on each configuration in `signoff/`, then prints
+the open items. CI runs `.ci/run`, which calls
 `make test` and prints the wall time: 5,168 s on an eight-core machine in the run above and
 4,478 s in the next run of the same circuit (`doc/failures.rst` gives its cost), ending
 SIGNOFF PASS for int1 and SIGNOFF OPEN for rebtune. `make crossings` runs the block benches once at nine crossed corners
@@ -135,7 +136,7 @@ plots x1 and the virtual grounds of the chopped conversion (`doc/chop_waveforms.
 | signoff | the project's sign-off: `signoff run` on a configuration runs every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. While designing, give `signoff sim` `--samples 0`, because it otherwise starts every mismatch sample at once. |
 | ngspice 45 | every circuit simulation, with the kit's PSP and r3_cmc models through OSDI |
 | Icarus Verilog 13 | the tuner logic, co-simulated in ngspice through d_cosim, and its testbench. The `.vvp` file must come from the Icarus release that ngspice's libvvp was built from. |
-| KLayout 0.30 with the kit's PCells | the int1 layout script |
+| KLayout 0.30 with the kit's PCells | the int1 layout script, and its Python module for the wide-line metal space check (`layout/wide_space.py`) |
 | Yosys and OpenROAD-flow-scripts (OpenROAD 26Q2), platform ihp-sg13g2 | synthesis, place and route of the tuner logic on sg13g2_stdcell (`flow/`) |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | Python 3 with numpy, matplotlib, pytest | measurements on the waveforms, plots and tests (`requirements.txt`) |
@@ -207,7 +208,7 @@ in the run column come from the CI run of 2026-12-21 (`.ci/run`, commit e505a46)
 | cell | what it is | measured at tt (slow / fast where run) | run |
 |---|---|---|---|
 | `input_rc` | Rp = 0.2 MΩ a side (rppd), Cd = 10 pF differential | input pole near 40 kHz | by design |
-| `int1` | ota1, R1 = 0.8 MΩ, S_in, Rdac1 = 2 MΩ, two `c1bank`, `cscbank`, reset switches; drawn | 723 x 683 um, DRC clean, LVS match, 11.0 pF of wiring; noise 6.23 µVrms worst, step overshoot 18.1% (16.4 / 22.7), extracted | `signoff/int1.toml` |
+| `int1` | ota1, R1 = 0.8 MΩ, S_in, Rdac1 = 2 MΩ, two `c1bank`, `cscbank`, reset switches; drawn | 723 x 683 um, DRC clean in the kit's deck and in `make wide-space`, LVS match, 10.9 pF of wiring; noise 6.23 µVrms worst, step overshoot 18.1% (16.4 / 22.7), extracted | `signoff/int1.toml` |
 | `ota1` | two-stage Miller, PMOS pair 250/4 (1000 µm² each), cascoded NMOS loads, continuous CMFB, 14 µA; three choppers (gates, pair's drains, loads) on straight and crossed | A0 78.0 dB (78.8 / 72.3), PM 64.9° (67.8 / 60.7) and CM PM 81.0° (85.8 / 74.3) over bank words 0 and 31 on the bias cell, 59.2° (61.8 / 55.0) with the extraction's wiring in both chop phases, block noise 2.8 µVrms, offset sigma 0.17 mV, flicker corner 1.44 kHz (1.33 / 1.54) | `loop1`, `loop1_extracted`, `ota_char`, `noise_chop` |
 | `c1bank` | C1(w) = 9.77 pF (0.7 + 0.6 w/31), 189 fF units, unused units shorted | 6.81 / 9.64 / 12.67 pF at w = 0 / 15 / 31 | bank transient |
 | `cscbank` | two half banks of C1(w)/10; fixed part of 34 units and a 3.36 fF trim unit, which with the near plates' 25 fF of drawn wiring make 35.5 units; near plates parked on the far plates while the loop converts | Csc/C1 on the extraction 0.0980 / 0.0987 / 0.0987 at w = 0 / 16 / 31 | `layout/balance.py` |
@@ -306,6 +307,11 @@ edge, where the comparator decides, every 0.1 us over the supply ramp and every 
 
 Every row of the specification that is not met yet, and every cell, bench and planted fault not
 built yet, is listed in `signoff/pending` with its figure and reason. CI prints that list.
+
+The kit's KLayout deck, which signoff's drc runs, finds no wide-line metal space (M1.e, M1.f,
+Mn.e, Mn.f) between two lines that are both wider than the rule's width. `make wide-space`
+(`layout/wide_space.py`) checks those rules on int1 in `make test` and fails on any space under
+them; the row `wide_metal_space` in `signoff/pending` keeps the gap in the sign-off open.
 
 Whole-circuit runs once stopped with 'timestep too small' about once in 300 to 1,000 clocks.
 Newton's method overshot into NaN where a latch regenerates or the circuit starts up, with a
