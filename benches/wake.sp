@@ -17,11 +17,16 @@ vclockgate clockgate 0 pwl(0 1 371u 1 371.002u 0 411u 0 411.002u 1)
 bclock clocksource 0 v = v(clockraw) * v(clockgate)
 rclock clocksource clk 50
 
-* time grid for the comparator's decision, as in clock.spice
+* time grid for the comparator's decision, as in clock.spice but every 0.25 ns: with the 0.5 ns
+* grid the forced wake at fast stopped with 'timestep too small' 2.2 ns after a rising edge
 vgrid1 grid1 0 pulse(0 1 {1u + 1.5n} 0.5n 0.5n 0.5n {period})
 vgrid2 grid2 0 pulse(0 1 {1u + 3.5n} 0.5n 0.5n 0.5n {period})
+vgrid3 grid3 0 pulse(0 1 {1u + 1.25n} 0.5n 0.5n 0.5n {period})
+vgrid4 grid4 0 pulse(0 1 {1u + 3.25n} 0.5n 0.5n 0.5n {period})
 rgrid1 grid1 0 1k
 rgrid2 grid2 0 1k
+rgrid3 grid3 0 1k
+rgrid4 grid4 0 1k
 
 * time grid for the supply ramp, as in supplies.spice
 vrampgrid rampgrid 0 pulse(0 1 0 0.1u 0.1u 0.1u 0.4u 15)

@@ -258,6 +258,9 @@ schematic runs at the typical corner unless a corner is given.
    * - The drawn int1 held 172 Metal5 spaces of 0.21 um beside lines wider than 0.39 um, under the kit's 0.24 um (M5.e), and signoff's drc passed it.
      - The grounded Metal5 plane over the Csc tracks lay at the plain minimum space (M5.b, 0.21 um) from the far plates' columns and bar. Both are wider than 0.39 um. The kit's KLayout deck tests M5.e, and every other wide-line space rule (M1.e, M1.f, Mn.e, Mn.f), as the separation of a metal from its own wide part, which finds a space beside a narrow line but none between two wide ones.
      - The plane keeps 0.24 um from the far plates (``layout/int1.py``), and ``make wide-space`` (``layout/wide_space.py``) checks those rules on int1 in ``make test``: no space under any of them. A planted copy with the 0.21 um plane fails it (``tests/faults/int1_plane_space.patch``). The extraction's wiring went from 11,002 to 10,934 fF (``signoff run signoff/int1.toml --only drc,lvs,pex``).
+   * - With the plane moved, the wake bench at fast stopped in CI with 'timestep too small' at 24.4397 us (timestep 1.25e-18, cause unrecorded, 1,010 iterations at the last point), 2.2 ns after a rising clock edge, three clocks into the forced wake. Run again from a copy of its run folder it stops at the same point, and so it does with ``itl4=100``.
+     - The latch's stop described above: the extraction's 68 fF less wiring draws the run anew, and the 0.5 ns grid makes a stop rare, not impossible. Every other whole-circuit deck of that CI run ran to its end.
+     - The wake bench's grid puts a breakpoint every 0.25 ns from 1.25 to 5 ns after each rising edge (``benches/wake.sp``); the other decks keep the 0.5 ns grid. The bench then runs to its end at tt, slow and fast with the figures of the run before (cold wake 138.03 us, warm wake 16.39 us, words 16, 7 and 27, 162.8 nA at fast), in 142,700 to 146,100 Newton iterations a corner against 106,500 to 107,800 (``signoff sim signoff/rebtune.toml wake --corner tt,slow,fast``). ``reltol=5e-4`` also took the first 120 us past the stop.
 
 
 Chopped first stage

@@ -320,7 +320,8 @@ with time grids of unconnected pulses (`benches/clock.spice`, `benches/supplies.
 `benches/released.spice`), and the comparator's outputs carry their wire load;
 `doc/failures.rst` gives the cause, the evidence and what was tried. The grids make a stop
 rare, not impossible: with pd released 17 clocks earlier, dc_pos stopped at fast, so the
-benches still release pd at 80 us, 75 us after the supply passes 1.08 V.
+benches still release pd at 80 us, 75 us after the supply passes 1.08 V, and the wake bench,
+which stopped at fast once int1's wiring changed by 68 fF, has a breakpoint every 0.25 ns.
 
 ## Documents
 
