@@ -36,7 +36,7 @@ state read from the run's report, and every row per corner in `doc/results.md`. 
 their reasons are in `signoff/pending`.
 
 <!-- results begin -->
-From the CI run of 2026-12-21 (.ci/run, commit e505a46), written by `python3 -m rebtune.results`.
+From the CI run of 2026-12-24 (.ci/run, commit 3a8190f), written by `python3 -m rebtune.results`.
 
 | row | limit | tt | slow | fast | netlist | state |
 |---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ From the CI run of 2026-12-21 (.ci/run, commit e505a46), written by `python3 -m 
 | dc_neg / dc_zero / dc_pos, -0.7 / 0 / +0.7 FS from 1 kΩ | ±1.5% FS | 0.109 / 0 / -0.109 | 0.145 / 0 / -0.127 | 0.127 / 0 / -0.0903 | extracted int1 | met |
 | the same, six mismatch samples at tt | ±1.5% FS | -0.0195 to 0.328 / -0.0549 to 0.165 / -0.145 to 0.0745 |  |  | extracted int1 | met |
 | tau: tuned RC against nominal | ±6% | -0.357 | -0.875 | -1.23 | extracted int1 | met |
-| tau_mismatch: six samples at tt | ±6% | -2.31 to 0.323 |  |  | extracted int1 | met |
-| tune_drift: word found at one end of 0 to 70 C, used at the other | ±6% |  | -3.17 | -2.48 | extracted int1 | met |
+| tau_mismatch: six samples at tt | ±6% | -2.31 to 0.324 |  |  | extracted int1 | met |
+| tune_drift: word found at one end of 0 to 70 C, used at the other | ±6% |  | -3.18 | -2.48 | extracted int1 | met |
 | cold_wake / warm_wake | ≤ 200 / ≤ 30 µs | 138 / 16.4 | 138 / 16.4 | 138 / 16.4 | extracted int1 | met |
 | ready_after_valid: ready margin, worst wake | ≥ 0 µs | 3.91 | 3.91 | 3.91 | extracted int1 | met |
 | pd_keeps_word / force_bypass | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted int1 | met |
@@ -67,8 +67,8 @@ From the CI run of 2026-12-21 (.ci/run, commit e505a46), written by `python3 -m 
 | comparator kick at x2, on int2 | ≤ 1 mV | 1.57 | 0.116 | 2.68 | schematic | open |
 | comparator offset (sigma of twelve samples at tt) | ≤ 1.5 mV | 0.936 |  |  | schematic | met |
 | dac Ron P / N, edge match | ≤ 1 kΩ / ≤ 1 kΩ / ≤ 2 ns | 312 / 450 / 0.788 | 618 / 557 / 1.87 | 193 / 437 / 0.493 | schematic | met |
-| sndr / sndr_stretch: -6 dBFS, 40 Hz, 0.5-250 Hz | ≥ 72 / ≥ 78 dB | 83.1 / 83.1 | 83.1 / 83.1 | 83 / 83 | model | met / stretch met |
-| model_dc: model against the whole circuit at +0.35 FS | ≤ 0.5% FS | 0.0206 | 0.000622 | 0.00403 | model against extracted int1 | met |
+| sndr / sndr_stretch: -6 dBFS, 40 Hz, 0.5-250 Hz | ≥ 72 / ≥ 78 dB | 83.1 / 83.1 | 83.2 / 83.2 | 82.9 / 82.9 | model | met / stretch met |
+| model_dc: model against the whole circuit at +0.35 FS | ≤ 0.5% FS | 0.0206 | 0.00065 | 0.00403 | model against extracted int1 | met |
 | logic_bench / logic_reset | 0 / 0 | 0 / 0 |  |  | RTL in Icarus | met |
 | logic_slack / logic_route | ≥ 0 ns / 0 | 0.119 / 0 |  |  | routed logic, the flow's extraction | met |
 | pd_current: analog blocks in power-down, fast (stretch) | ≤ 100 nA |  |  | 163 | extracted int1 | stretch missed |
@@ -203,7 +203,7 @@ is half a unit short, so the search rounds to the nearest word.
 Each block is one subcircuit in `cells/`, hand-written SPICE. Devices are sized from the gm/ID
 tables in `sizing/tables`, which `sizing/gmid.py` generates in ngspice; the reason for each size
 is the label beside the device. The figures are schematic unless marked, and those of a bench
-in the run column come from the CI run of 2026-12-21 (`.ci/run`, commit e505a46).
+in the run column come from the CI run of 2026-12-24 (`.ci/run`, commit 3a8190f).
 
 | cell | what it is | measured at tt (slow / fast where run) | run |
 |---|---|---|---|
@@ -300,8 +300,9 @@ Every whole-circuit deck runs Gear integration with reltol 1e-3, `chgtol=1e-13` 
 `xtrtol=7`, and convert, the DC benches and wake limit the step to 1 us. The clock's edges are
 built from two 1 ns halves, so that each edge has a corner where the logic's input bridge
 switches. Unconnected pulses put breakpoints every 0.5 ns from 1.5 to 5 ns after each rising
-edge, where the comparator decides, every 0.1 us over the supply ramp and every 20 ns for
-1.6 us after the wake. `doc/failures.rst` records what each setting changed.
+edge, where the comparator decides (every 0.25 ns from 1.25 ns in the wake bench), every 0.1 us
+over the supply ramp and every 20 ns for 1.6 us after the wake. `doc/failures.rst` records what
+each setting changed.
 
 ## Open items
 
